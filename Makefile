@@ -1,0 +1,83 @@
+# ============================================================================
+# Makefile    SAFLO build, main job, tests and review runs
+# ============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+RTL      := rtl/saflo_sar_cosim.sv rtl/saflo_sar.sv
+CONFIGS  := $(wildcard signoff/*.toml)
+
+.PHONY: all netlist logic staircase test pytest signoff pending review logic-check cosim-smoke clean
+
+all: netlist logic staircase
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and every run keeps its undo buffer in
+# memory so that runs started in the same second do not collide
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --tcl 'set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+logic: build/saflo_sar.vvp
+
+build/saflo_sar.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Main job: staircase at the typical corner
+# ----------------------------------------------------------------------------
+
+staircase: netlist logic
+	signoff sim signoff/saflo.toml staircase --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist logic
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design-review runs, recorded under review/results
+# ----------------------------------------------------------------------------
+
+
+review: netlist logic
+	@mkdir -p review/results
+	@set -e; while read -r bench corner extra; do \
+	    case "$$bench" in ''|\#*) continue;; esac; \
+	    out=review/results/$$bench.$$corner$$(echo $$extra | tr -c 'a-z0-9=.\n' '_' | sed 's/^/./;s/^\.$$//').txt; \
+	    echo "== $$bench at $$corner $$extra"; \
+	    if signoff sim review/review.toml $$bench --corner $$corner $$extra > $$out 2>&1; \
+	    then echo "   ran, see $$out"; else echo "   FAILED, see $$out"; fi; \
+	    done < review/runs.txt
+
+logic-check: logic
+	$(MAKE) -C tests/logic
+
+cosim-smoke: logic
+	cd build && timeout 300 ngspice -b ../tests/cases/cosim_smoke.sp
+
+clean:
+	rm -rf build

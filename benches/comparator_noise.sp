@@ -1,0 +1,173 @@
+SAFLO comparator noise bench
+* ============================================================================
+* comparator_noise.sp    Comparator input noise, estimate from .noise
+* ============================================================================
+
+* ngspice devices are silent in .tran, so this is an estimate. Spectra come
+* from .noise at frozen operating points, the line timing from .tran, and
+* saflo.noise integrates and sums what this deck writes.
+
+.include $ROOT/spice/comparator.spice
+
+* KLU breaks .noise
+.option sparse
+
+* ----------------------------------------------------------------------------
+* Timing: whole comparator
+* ----------------------------------------------------------------------------
+.param vdiff = 0
+.csparam vdd_c = {vdd}
+
+vsupply vdda 0 {vdd}
+
+vvcm vcm_source 0 0.9
+rvcm vcm_source inn 100
+vtop top_source 0 {0.9 + vdiff}
+rtop top_source inp 100
+
+vclock clock_source 0 pulse(0 {vdd} 5n 1n 1n 47.8n 200n)
+rclock clock_source clk 100
+
+xdut clk inp inn cmp rdy vdda 0 comparator
+
+* logic input and wire
+ccmp cmp 0 20f
+crdy rdy 0 20f
+
+* ----------------------------------------------------------------------------
+* Discharge path: evaluating stage with x held at vdd/2
+* ----------------------------------------------------------------------------
+* vhold takes the whole current of the stage's first inverter, and hsense
+* turns it into a voltage (1 V per A), so .noise refers it to vgate.
+vgate gate 0 dc 0.9 ac 1
+xpath vdda gate path_out vdda 0 vcdl_stage
+xpath_load path_out vcm_source path_next vdda 0 vcdl_stage
+vhold xpath.x 0 {vdd / 2}
+hsense sense 0 vhold 1
+
+* ----------------------------------------------------------------------------
+* Sense inverter at its trip point
+* ----------------------------------------------------------------------------
+vtrip xsense.x 0 dc {vdd / 2} ac 1
+xsense vdda vcm_source sense_out vdda 0 vcdl_stage
+xsense_load sense_out vcm_source sense_next vdda 0 vcdl_stage
+
+* ----------------------------------------------------------------------------
+* Arbiter input gate at its trip point
+* ----------------------------------------------------------------------------
+* endn low holds latn high, so latp is an inverter of endp
+vend end_in 0 dc {vdd / 2} ac 1
+xarb end_in 0 arb_cmp arb_rdy vdda 0 arbiter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* no file of an earlier run may stand in for this one
+shell rm -f timing.txt noise_path.txt noise_sense.txt noise_arbiter.txt
+echo "stages 8" > timing.txt
+
+* ----------------------------------------------------------------------------
+* Trip points
+* ----------------------------------------------------------------------------
+* Sweeps run from 0 in 1 mV steps, so a trip point is its index in mV.
+* A missing crossing indexes past the end of its vector, an error that
+* voids the run.
+dc vtrip 0 $&vdd_c 1m
+let n = length(v(sense_out))
+let index = vector(n)
+let hit = v(sense_out) lt 0.5 * vdd_c
+let i = vecmin(hit * index + (1 - hit) * n)
+let j = i - 1
+let trip_x = j * 1m
+set trip_x = "$&trip_x"
+destroy $curplot
+
+dc vend 0 $&vdd_c 1m
+let n = length(v(xarb.latp))
+let index = vector(n)
+let hit = v(xarb.latp) lt 0.5 * vdd_c
+let i = vecmin(hit * index + (1 - hit) * n)
+let j = i - 1
+let trip_end = j * 1m
+set trip_end = "$&trip_end"
+destroy $curplot
+
+* ----------------------------------------------------------------------------
+* Line timing at vcm and at vcm -/+ 2 mV
+* ----------------------------------------------------------------------------
+foreach step 0 -2m 2m
+  alterparam vdiff = $step
+  reset
+  tran 5p 45n 0 5p
+  let n = length(time)
+  let index = vector(n)
+
+  * clock edge at the comparator pin
+  let hit = v(clk) ge 0.5 * vdd_c
+  let i = vecmin(hit * index + (1 - hit) * n)
+  let j = i - 1
+  let t_clk = time[$&j] + (0.5 * vdd_c - v(clk)[$&j]) * (time[$&i] - time[$&j]) / (v(clk)[$&i] - v(clk)[$&j])
+
+  * end of line P
+  let hit = v(xdut.endp) ge 0.5 * vdd_c
+  let i = vecmin(hit * index + (1 - hit) * n)
+  let j = i - 1
+  let t_end = time[$&j] + (0.5 * vdd_c - v(xdut.endp)[$&j]) * (time[$&i] - time[$&j]) / (v(xdut.endp)[$&i] - v(xdut.endp)[$&j])
+  let delay = t_end - t_clk
+  if $step eq 0
+    set delay_mid = "$&delay"
+
+    * slope of x at the sense trip, fourth stage of line P
+    let hit = v(xdut.xp4.x) le $trip_x + 50m
+    let i = vecmin(hit * index + (1 - hit) * n)
+    let hit = v(xdut.xp4.x) le $trip_x - 50m
+    let k = vecmin(hit * index + (1 - hit) * n)
+    let slope_x = (v(xdut.xp4.x)[$&i] - v(xdut.xp4.x)[$&k]) / (time[$&k] - time[$&i])
+
+    * slope of the line end at the arbiter trip
+    let hit = v(xdut.endp) ge $trip_end - 0.1 * vdd_c
+    let i = vecmin(hit * index + (1 - hit) * n)
+    let hit = v(xdut.endp) ge $trip_end + 0.1 * vdd_c
+    let k = vecmin(hit * index + (1 - hit) * n)
+    let slope_end = (v(xdut.endp)[$&k] - v(xdut.endp)[$&i]) / (time[$&k] - time[$&i])
+
+    echo "line_delay_s $&delay" >> timing.txt
+    echo "slope_x_v_per_s $&slope_x" >> timing.txt
+    echo "slope_end_v_per_s $&slope_end" >> timing.txt
+  end
+  if $step lt 0
+    set delay_low = "$&delay"
+  end
+  if $step gt 0
+    set delay_high = "$&delay"
+  end
+  destroy $curplot
+end
+let dtdv = ($delay_low - $delay_high) / 4m
+echo "dtdv_s_per_v $&dtdv" >> timing.txt
+
+* ----------------------------------------------------------------------------
+* Spectra
+* ----------------------------------------------------------------------------
+* reset in the timing runs restored the netlist, so the trip points go back on
+alter vtrip dc = $trip_x
+alter vend dc = $trip_end
+
+noise v(sense) vgate dec 20 100 100g
+setplot previous
+wrdata noise_path.txt onoise_spectrum inoise_spectrum
+
+noise v(sense_out) vtrip dec 20 100 100g
+setplot previous
+wrdata noise_sense.txt onoise_spectrum inoise_spectrum
+
+noise v(xarb.latp) vend dec 20 100 100g
+setplot previous
+wrdata noise_arbiter.txt onoise_spectrum inoise_spectrum
+
+let delay_ns = $delay_mid * 1e9
+echo "td_ns = $&delay_ns"
+.endc
+.end

@@ -1,0 +1,116 @@
+SAFLO core: kickback on the floating top plate and trip point
+* ============================================================================
+* r3_kickback.sp    Top-plate kickback and trip point, core level
+* ============================================================================
+* One MSB decision of the whole core driven by bench control waveforms: the
+* top plate floats after sampling, vcm comes through 100 Ohm. The trip point
+* is bisected on the input, and the top-plate step during evaluation is
+* measured with the input at the trip point.
+
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/saflo_core.spice
+
+* series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters
+.option rshunt=1e12
+.option method=gear
+
+.param tclk=97.66n
+.param vin=0.88125
+
+* supplies, references and common mode
+vvdda vdda 0 {vdd}
+vvrefp refp_src 0 1.5
+rrefp refp_src vrefp 100
+vvrefn refn_src 0 0.3
+rrefn refn_src vrefn 100
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 100
+
+* live column 6 behind the pixel's 5 kOhm and its 1 pF line
+vin in_src 0 {vin}
+rin in_src col6 5k
+cline col6 0 1p
+vc0 s0 0 0.3
+rc0 s0 col0 5k
+vc1 s1 0 1.5
+rc1 s1 col1 5k
+vc2 s2 0 0.3
+rc2 s2 col2 5k
+vc3 s3 0 1.5
+rc3 s3 col3 5k
+vc4 s4 0 0.3
+rc4 s4 col4 5k
+vc5 s5 0 1.5
+rc5 s5 col5 5k
+vc7 s7 0 1.5
+rc7 s7 col7 5k
+vc8 s8 0 0.3
+rc8 s8 col8 5k
+vc9 s9 0 1.5
+rc9 s9 col9 5k
+vc10 s10 0 0.3
+rc10 s10 col10 5k
+vc11 s11 0 1.5
+rc11 s11 col11 5k
+vc12 s12 0 0.3
+rc12 s12 col12 5k
+vc13 s13 0 1.5
+rc13 s13 col13 5k
+vc14 s14 0 0.3
+rc14 s14 col14 5k
+vc15 s15 0 1.5
+rc15 s15 col15 5k
+
+* control: c0 clear, track, sample at c5, MSB trial, decision at c5 falling
+vsel sel6 0 {vdd}
+vseloff seloff 0 0
+vtopr top_reset 0 pwl(0 {vdd} {tclk} {vdd} {tclk+0.2n} 0)
+vtrk trk 0 pwl(0 0 {tclk/2} 0 {tclk/2+0.2n} {vdd} {5*tclk} {vdd} {5*tclk+0.2n} 0)
+vmsb dac10 0 pwl(0 0 {5*tclk} 0 {5*tclk+0.2n} {vdd})
+vclk cmp_clk 0 pwl(0 0 {5.5*tclk} 0 {5.5*tclk+0.2n} {vdd} {6*tclk} {vdd} {6*tclk+0.2n} 0)
+
+xcore col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
++ vrefp vrefn vcm vdda 0
++ seloff seloff seloff seloff seloff seloff sel6 seloff seloff seloff seloff seloff seloff seloff seloff seloff
++ trk top_reset dac10 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff cmp_clk cmp rdy
++ saflo_core
+
+.control
+set num_threads=1
+save v(xcore.top) v(cmp) v(rdy) v(cmp_clk) v(col6)
+let low = 0.86
+let high = 0.90
+let half = 0.5
+let step = 0
+* cmp = 1 means the input is above the trial level, so the trip point lies below
+while step < 14
+  let mid = (low + high)/2
+  alterparam vin = $&mid
+  reset
+  tran 0.1n 600n 0 0.5n
+  meas tran vcmp find v(cmp) at=585n
+  if vcmp > 0.5
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+let trip = (low + high)/2
+alterparam vin = $&trip
+reset
+tran 0.1n 600n 0 0.5n
+meas tran vbefore find v(xcore.top) at=537n
+meas tran vtopmax max v(xcore.top) from=538n to=585n
+meas tran vtopmin min v(xcore.top) from=538n to=585n
+let kick_up = abs(vtopmax - vbefore)*1e3
+let kick_down = abs(vtopmin - vbefore)*1e3
+let kick_mv = kick_up
+if kick_down > kick_up
+  let kick_mv = kick_down
+end
+let trip_mv = (trip - 0.88125)*1e3
+echo "trip_mv = $&trip_mv"
+echo "kick_mv = $&kick_mv"
+.endc
+.end

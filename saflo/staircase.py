@@ -1,0 +1,163 @@
+# ============================================================================
+# staircase.py    Staircase figures: best-fit error, offset, power
+# ============================================================================
+
+import math
+import re
+
+import numpy as np
+
+VREFN = 0.3
+VREFP = 1.5
+LSB_V = (VREFP - VREFN) / 1024
+CODE_AT_VREFN = 16
+LEVELS = 8
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Levels
+# ----------------------------------------------------------------------------
+
+def target_levels(count=LEVELS):
+    step = (VREFP - VREFN) / (count - 1)
+    return [VREFN + k * step for k in range(count)]
+
+
+def solve_gate_levels(gate, column, targets):
+    """Gate voltages that put the column on each target, from a DC sweep."""
+    gate = np.asarray(gate, dtype=float)
+    column = np.asarray(column, dtype=float)
+    if gate.size < 2 or gate.size != column.size:
+        raise MeasurementError("pixel sweep is empty or its columns differ in length")
+    if not np.all(np.isfinite(column)):
+        raise MeasurementError("pixel sweep holds a non-finite column voltage")
+    if np.any(np.diff(column) <= 0):
+        raise MeasurementError("pixel column voltage does not rise with its gate")
+
+    levels = []
+    for target in targets:
+        if not column[0] <= target <= column[-1]:
+            raise MeasurementError(
+                f"column target {target:.4f} V is outside the pixel's range "
+                f"{column[0]:.4f} to {column[-1]:.4f} V")
+        levels.append(float(np.interp(target, column, gate)))
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def _check_pairs(volts, codes):
+    volts = np.asarray(volts, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if volts.size != codes.size:
+        raise MeasurementError("levels and codes differ in number")
+    if volts.size < 3:
+        raise MeasurementError("a best-fit line needs at least three levels")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(codes))):
+        raise MeasurementError("a level or code is not a number")
+    if np.ptp(volts) <= 0:
+        raise MeasurementError("the levels do not span any input range")
+    return volts, codes
+
+
+def best_fit(volts, codes):
+    """Least-squares line code = intercept + slope * volts."""
+    volts, codes = _check_pairs(volts, codes)
+    slope, intercept = np.polyfit(volts, codes, 1)
+    return float(slope), float(intercept)
+
+
+def inl_lsb(volts, codes):
+    """Largest distance of a code from the best-fit line, in LSB."""
+    volts, codes = _check_pairs(volts, codes)
+    slope, intercept = best_fit(volts, codes)
+    return float(np.max(np.abs(codes - (intercept + slope * volts))))
+
+
+def offset_mv(volts, codes):
+    """Best-fit code at vrefn less its nominal code, in mV of input."""
+    slope, intercept = best_fit(volts, codes)
+    return (intercept + slope * VREFN - CODE_AT_VREFN) * LSB_V * 1e3
+
+
+def gain_error(volts, codes):
+    slope, _ = best_fit(volts, codes)
+    return slope * LSB_V - 1.0
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def power_uw(sources):
+    """Power drawn from the supplies, from each source's voltage and mean current.
+
+    A source that takes charge back (vrefn can) is counted at its magnitude,
+    because a reference buffer burns that power rather than returning it.
+    """
+    if not sources:
+        raise MeasurementError("no supply currents were measured")
+    total = 0.0
+    for name, (volts, amps) in sources.items():
+        if not (math.isfinite(volts) and math.isfinite(amps)):
+            raise MeasurementError(f"supply {name} has no valid voltage or current")
+        total += abs(volts * amps)
+    return total * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Simulation log
+# ----------------------------------------------------------------------------
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SAMPLE = re.compile(rf"^sample\s+(\d+)\s+t\s*=\s*({_NUMBER})\s+vcol\s*=\s*({_NUMBER})\s+code\s*=\s*({_NUMBER})\s*$")
+_SUPPLY = re.compile(rf"^supply\s+(\w+)\s+v\s*=\s*({_NUMBER})\s+i\s*=\s*({_NUMBER})\s*$")
+
+
+def read_log(text, conversions=LEVELS, supplies=()):
+    """Samples and supply currents that the transient deck printed.
+
+    Every expected line must be present exactly once, and codes must be
+    whole numbers within the converter's range.
+    """
+    samples = {}
+    currents = {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = _SAMPLE.match(line)
+        if match:
+            index = int(match.group(1))
+            if index in samples:
+                raise MeasurementError(f"sample {index} printed twice")
+            code = float(match.group(4))
+            if abs(code - round(code)) > 0.05 or not 0 <= round(code) <= 1055:
+                raise MeasurementError(f"sample {index} has no valid code: {match.group(4)}")
+            samples[index] = (float(match.group(2)), float(match.group(3)), int(round(code)))
+            continue
+        match = _SUPPLY.match(line)
+        if match:
+            name = match.group(1)
+            if name in currents:
+                raise MeasurementError(f"supply {name} printed twice")
+            currents[name] = (float(match.group(2)), float(match.group(3)))
+
+    missing = [k for k in range(1, conversions + 1) if k not in samples]
+    if missing:
+        raise MeasurementError(f"the simulation printed no sample for conversion {missing}")
+    extra = sorted(set(samples) - set(range(1, conversions + 1)))
+    if extra:
+        raise MeasurementError(f"unexpected sample numbers {extra}")
+    absent = [name for name in supplies if name not in currents]
+    if absent:
+        raise MeasurementError(f"the simulation printed no current for supply {absent}")
+
+    times = [samples[k][0] for k in range(1, conversions + 1)]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasurementError("sampling instants are not in order")
+    return [samples[k] for k in range(1, conversions + 1)], currents

@@ -49,8 +49,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Trip point by bisection
 * ----------------------------------------------------------------------------
-* cmp = 1 means line N won, so inp sits below the trip point.
-* A bisection run stops 2 ns before cmp_clk falls and reads cmp there.
+* cmp = 1 means line N won, so inp sits below the trip point. A bisection
+* run ends as cmp_clk starts to fall and reads cmp over the 2 ns before.
 set lo = -20m
 set hi = 20m
 set hung = 0

@@ -37,8 +37,9 @@ crdy rdy 0 20f
 * ----------------------------------------------------------------------------
 * Discharge path: evaluating stage with x held at vdd/2
 * ----------------------------------------------------------------------------
-* vhold takes the whole current of the stage's first inverter, and hsense
-* turns it into a voltage (1 V per A), so .noise refers it to vgate.
+* vhold sits on the stage's own node x (xpath.x) and takes the whole current
+* of its first inverter. hsense turns that current into a voltage (1 V per A),
+* so .noise refers it to vgate.
 vgate gate 0 dc 0.9 ac 1
 xpath vdda gate path_out vdda 0 vcdl_stage
 xpath_load path_out vcm_source path_next vdda 0 vcdl_stage
@@ -48,6 +49,7 @@ hsense sense 0 vhold 1
 * ----------------------------------------------------------------------------
 * Sense inverter at its trip point
 * ----------------------------------------------------------------------------
+* vtrip drives node x of the stage; its level is set to the trip below
 vtrip xsense.x 0 dc {vdd / 2} ac 1
 xsense vdda vcm_source sense_out vdda 0 vcdl_stage
 xsense_load sense_out vcm_source sense_next vdda 0 vcdl_stage

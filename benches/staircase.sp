@@ -12,7 +12,8 @@ SAFLO staircase: whole converter with the SAR logic in d_cosim
 
 * series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters
 .option rshunt=1e12
-.option method=trap
+* bypass skips transistors whose terminals have not moved: 20 % faster, same codes
+.option method=trap bypass=1
 
 .param tclk=@TCLK@
 .param trst=@TRST@

@@ -144,9 +144,14 @@ let i = vecmin(hit * index + (1 - hit) * n)
 let t_fall = time[$&i]
 let window = (time gt t_fall) and (time lt t_fall + 45n)
 let t_last = t_fall
-foreach stage 1 2 3 4 5 6 7 8
-  let bad = window * (((v(x$stage.x) lt 0.9 * vdd_c) + (v(s$stage) gt 0.1 * vdd_c)) gt 0)
-  let t_bad = vecmax(bad * time)
+foreach node x1.x x2.x x3.x x4.x x5.x x6.x x7.x x8.x
+  let t_bad = vecmax(window * (v($node) lt 0.9 * vdd_c) * time)
+  if t_bad gt t_last
+    let t_last = t_bad
+  end
+end
+foreach node s1 s2 s3 s4 s5 s6 s7 s8
+  let t_bad = vecmax(window * (v($node) gt 0.1 * vdd_c) * time)
   if t_bad gt t_last
     let t_last = t_bad
   end

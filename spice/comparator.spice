@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Clock buffer
 * ----------------------------------------------------------------------------
-* One buffer feeds both first stages, so the race starts at the same edge.
-* 2/0.15 and 1/0.15 last stage: about 10 fF of gates and wire in 100 ps.
+* One buffer starts both lines, so the race begins on the same edge.
+* clk_b also drives the kickback devices (about 35 fF of gate).
 xclk1p clk_b clk vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xclk1n clk_b clk vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+* 2/0.15 and 1/0.15: two first stages and their wire, about 8 fF
 xclk2p go clk_b vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xclk2n go clk_b vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
@@ -21,11 +22,12 @@ xclk2n go clk_b vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * ----------------------------------------------------------------------------
 * Kickback compensation
 * ----------------------------------------------------------------------------
-* An input device gives up about a third of its channel charge while its
-* stage runs, one stage at a time, which lifts the floating top plate. These
-* devices on clk_b form a channel on the same gate when evaluation starts,
-* taking back about that charge. Same L as the input devices, so the charge
-* tracks Vov over corners. Line N gets one too, for symmetry.
+* While its stage runs, an input device loses about a third of its channel
+* charge, and with one or two stages running at a time this lifts the
+* floating top plate by a few mV. Each device here forms a channel on clk_b
+* falling and takes that charge back. L = 2 as in the input devices, so the
+* charge tracks Vov over corners. 1.1/2 leaves under 0.5 mV at every corner
+* on 1.4 pF. Line N gets one too, to stay symmetric.
 xkickp clk_b inp clk_b vssa sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1
 + ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.264 nrs=0.264 sa=0 sb=0 sd=0
 xkickn clk_b inn clk_b vssa sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1
@@ -63,7 +65,8 @@ xarb endp endn cmp rdy vdda vssa arbiter
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Lines interleaved stage by stage, so P and N see the same wires.
+* Lines interleaved stage by stage, so P and N see the same wires:
+* 8 fF along each input, 1.5 fF between stages, 3 fF to the arbiter.
 cw_go   go   vssa 4f
 cw_inp  inp  vssa 8f
 cw_inn  inn  vssa 8f

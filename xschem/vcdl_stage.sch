@@ -6,10 +6,11 @@ V {}
 S {}
 E {}
 T {vcdl_stage.sch    Starved delay stage with its own input device} 60 -560 0 0 0.4 0.4 {}
-T {0.42/0.25: eight stages reset in about 12 ns at ss_cold
+T {0.42/0.25: eight stages reset in about 13 ns at ss_cold
 and still hold cmp about 5 ns after cmp_clk falls at ff_hot} 250 -380 0 0 0.2 0.2 {}
-T {0.5/0.15: small, so little charge moves
-from x onto foot when in rises} 250 -225 0 0 0.2 0.2 {}
+T {1/0.3: while x is high its Vth sets foot, which moves the
+input current through DIBL. At 0.15 um length that alone
+gave 0.9 mV offset sigma; at 1/0.3 it is below 0.2 mV.} 250 -235 0 0 0.2 0.2 {}
 T {2/2: about 1.9 mV sigma at the gate, averaged over eight per line;
 11 uA at vcm on ss_cold} 250 -110 0 0 0.2 0.2 {}
 T {2.55 x 2.55 um, about 15 fF. Top plate (capm) on x;
@@ -41,8 +42,8 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l3 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l4 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=Mtrig
-W=0.5
-L=0.15
+W=1
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

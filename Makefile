@@ -65,9 +65,10 @@ pending:
 
 review: netlist logic
 	@mkdir -p review/results
-	@set -e; while read -r bench corner extra; do \
+	@while read -r bench corner extra; do \
 	    case "$$bench" in ''|\#*) continue;; esac; \
-	    out=review/results/$$bench.$$corner$$(echo $$extra | tr -c 'a-z0-9=.\n' '_' | sed 's/^/./;s/^\.$$//').txt; \
+	    tag=$$(echo "$$extra" | sed 's/--at //; s/--//; s/[ =]//g'); \
+	    out=review/results/$$bench.$$corner$${tag:+.$$tag}.txt; \
 	    echo "== $$bench at $$corner $$extra"; \
 	    if signoff sim review/review.toml $$bench --corner $$corner $$extra > $$out 2>&1; \
 	    then echo "   ran, see $$out"; else echo "   FAILED, see $$out"; fi; \

@@ -1,3 +1,4 @@
+SAFLO DAC capacitance of the MSB bank and the 1 LSB weight
 * ============================================================================
 * m5_dac_spread.sp    Capacitance of the 512 LSB bank and small weights
 * ============================================================================

@@ -1,3 +1,4 @@
+SAFLO mux off-path leakage
 * ============================================================================
 * m6_mux_leak.sp    Off-path leakage of one column mux path
 * ============================================================================

@@ -1,3 +1,4 @@
+SAFLO switch on-resistance over the input span
 * ============================================================================
 * r2_ron.sp    On-resistance of every signal switch, 0.3 to 1.5 V
 * ============================================================================
@@ -31,13 +32,15 @@ xsample bus1 xp top1 xp trk rst vdda 0 sample_switch
 
 * bottom-plate TG of one driver (vs to bot), tracking
 vdac x bot1 0
-xdac d0 trk xp bot1 vrefp vrefn vdda 0 dac_switch
+xtiming trk tg_n tg_p ref_en ref_off vdda 0 dac_timing
+xdac d0 tg_n tg_p ref_en ref_off xp bot1 vrefp vrefn vdda 0 dac_switch
 
 * reference devices of two drivers in conversion
 vbotp botp2 0 1.499
 vbotn botn3 0 0.301
-xrefp d1 rst vs2 botp2 vrefp vrefn vdda 0 dac_switch
-xrefn d0 rst vs3 botn3 vrefp vrefn vdda 0 dac_switch
+xconv rst conv_tgn conv_tgp conv_en conv_off vdda 0 dac_timing
+xrefp d1 conv_tgn conv_tgp conv_en conv_off vs2 botp2 vrefp vrefn vdda 0 dac_switch
+xrefn d0 conv_tgn conv_tgp conv_en conv_off vs3 botn3 vrefp vrefn vdda 0 dac_switch
 rvs2 vs2 0 1g
 rvs3 vs3 0 1g
 

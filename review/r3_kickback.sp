@@ -77,39 +77,43 @@ xcore col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 
 
 .control
 set num_threads=1
-save v(xcore.top) v(cmp) v(rdy) v(cmp_clk) v(col6)
-let low = 0.86
-let high = 0.90
-let half = 0.5
-let step = 0
-* cmp = 1 means the input is above the trial level, so the trip point lies below
-while step < 14
-  let mid = (low + high)/2
+save v(xcore.top) v(cmp) v(rdy)
+
+* Bisection: cmp = 1 means the input is above the trial level, so the trip
+* point lies below. Values live in variables, because each run's vectors go
+* with its plot, and ">" would be read as a redirection.
+set low = 0.86
+set high = 0.90
+set step = 0
+while $step lt 14
+  let mid = ($low + $high)/2
   alterparam vin = $&mid
   reset
-  tran 0.1n 600n 0 0.5n
-  meas tran vcmp find v(cmp) at=585n
-  if vcmp > 0.5
-    let high = mid
+  tran 0.1n 590n 0 0.5n
+  let late = (time gt 580n) and (time lt 585n)
+  let cmp_late = mean(late * v(cmp)) / mean(late)
+  if cmp_late gt 0.5
+    set high = "$&mid"
   else
-    let low = mid
+    set low = "$&mid"
   end
-  let step = step + 1
+  destroy $curplot
+  let next = $step + 1
+  set step = "$&next"
 end
-let trip = (low + high)/2
-alterparam vin = $&trip
+let trip = ($low + $high)/2
+set trip = "$&trip"
+
+* top-plate step during evaluation, with the input at the trip point
+alterparam vin = $trip
 reset
-tran 0.1n 600n 0 0.5n
-meas tran vbefore find v(xcore.top) at=537n
-meas tran vtopmax max v(xcore.top) from=538n to=585n
-meas tran vtopmin min v(xcore.top) from=538n to=585n
-let kick_up = abs(vtopmax - vbefore)*1e3
-let kick_down = abs(vtopmin - vbefore)*1e3
-let kick_mv = kick_up
-if kick_down > kick_up
-  let kick_mv = kick_down
-end
-let trip_mv = (trip - 0.88125)*1e3
+tran 0.1n 590n 0 0.5n
+let before = (time gt 532n) and (time lt 537n)
+let top_before = mean(before * v(xcore.top)) / mean(before)
+let during = (time gt 538n) and (time lt 585n)
+let excursion = during * abs(v(xcore.top) - top_before)
+let kick_mv = vecmax(excursion) * 1e3
+let trip_mv = ($trip - 0.88125) * 1e3
 echo "trip_mv = $&trip_mv"
 echo "kick_mv = $&kick_mv"
 .endc

@@ -19,23 +19,31 @@ xsample bus vs top vcm trk top_reset vdda vssa sample_switch
 * wire load: input rail along 12 bottom-plate drivers
 cwire_vs vs vssa 30f
 
+* break-before-make phases shared by every bottom-plate driver
+xtiming trk tg_n tg_p ref_en ref_off vdda vssa dac_timing
+* wire loads: each phase runs along 12 drivers, about 250 um of metal1
+cwire_tgn tg_n vssa 25f
+cwire_tgp tg_p vssa 25f
+cwire_en ref_en vssa 25f
+cwire_off ref_off vssa 25f
+
 * bottom-plate drivers, 512 to 32 LSB
-xdrv512 dac10 trk vs b9 vrefp vrefn vdda vssa dac_switch
-xdrv256 dac9 trk vs b8 vrefp vrefn vdda vssa dac_switch
-xdrv128 dac8 trk vs b7 vrefp vrefn vdda vssa dac_switch
-xdrv64 dac7 trk vs b6 vrefp vrefn vdda vssa dac_switch
-xdrv32 dac6 trk vs b5 vrefp vrefn vdda vssa dac_switch
+xdrv512 dac10 tg_n tg_p ref_en ref_off vs b9 vrefp vrefn vdda vssa dac_switch
+xdrv256 dac9 tg_n tg_p ref_en ref_off vs b8 vrefp vrefn vdda vssa dac_switch
+xdrv128 dac8 tg_n tg_p ref_en ref_off vs b7 vrefp vrefn vdda vssa dac_switch
+xdrv64 dac7 tg_n tg_p ref_en ref_off vs b6 vrefp vrefn vdda vssa dac_switch
+xdrv32 dac6 tg_n tg_p ref_en ref_off vs b5 vrefp vrefn vdda vssa dac_switch
 
 * redundant 32r, never samples the input
-xdrv32r dac5 trk brp brn vrefp vrefn vdda vssa dac_redundant
+xdrv32r dac5 ref_en ref_off brp brn vrefp vrefn vdda vssa dac_redundant
 
 * bottom-plate drivers, 16 to 1 LSB and termination
-xdrv16 dac4 trk vs b4 vrefp vrefn vdda vssa dac_switch
-xdrv8 dac3 trk vs b3 vrefp vrefn vdda vssa dac_switch
-xdrv4 dac2 trk vs b2 vrefp vrefn vdda vssa dac_switch
-xdrv2 dac1 trk vs b1 vrefp vrefn vdda vssa dac_switch
-xdrv1 dac0 trk vs b0 vrefp vrefn vdda vssa dac_switch
-xdrvterm vssa trk vs bt vrefp vrefn vdda vssa dac_switch
+xdrv16 dac4 tg_n tg_p ref_en ref_off vs b4 vrefp vrefn vdda vssa dac_switch
+xdrv8 dac3 tg_n tg_p ref_en ref_off vs b3 vrefp vrefn vdda vssa dac_switch
+xdrv4 dac2 tg_n tg_p ref_en ref_off vs b2 vrefp vrefn vdda vssa dac_switch
+xdrv2 dac1 tg_n tg_p ref_en ref_off vs b1 vrefp vrefn vdda vssa dac_switch
+xdrv1 dac0 tg_n tg_p ref_en ref_off vs b0 vrefp vrefn vdda vssa dac_switch
+xdrvterm vssa tg_n tg_p ref_en ref_off vs bt vrefp vrefn vdda vssa dac_switch
 
 * capacitor array
 xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn cdac_array

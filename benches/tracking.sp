@@ -1,5 +1,6 @@
+SAFLO tracking of pixel, mux, switches and array
 * ============================================================================
-* r2_tracking.sp    Tracking error of pixel, mux, switches and array
+* tracking.sp    Tracking error of pixel, mux, switches and array
 * ============================================================================
 
 * Three conversions: column 1 at 0.3 V (warm-up, its bits tested and dropped),
@@ -92,19 +93,20 @@ xmux col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 c
 + sel0 sel1 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
 + bus vdda 0 colmux
 xsample bus vs top vcm trk top_reset vdda 0 sample_switch
+xtiming trk tg_n tg_p ref_en ref_off vdda 0 dac_timing
 
-xsw512 d512 trk vs b512 vrefp vrefn vdda 0 dac_switch
-xsw256 d256 trk vs b256 vrefp vrefn vdda 0 dac_switch
-xsw128 d128 trk vs b128 vrefp vrefn vdda 0 dac_switch
-xsw64 d64 trk vs b64 vrefp vrefn vdda 0 dac_switch
-xsw32 d32 trk vs b32 vrefp vrefn vdda 0 dac_switch
-xred d32r trk b32p b32n vrefp vrefn vdda 0 dac_redundant
-xsw16 d16 trk vs b16 vrefp vrefn vdda 0 dac_switch
-xsw8 d8 trk vs b8 vrefp vrefn vdda 0 dac_switch
-xsw4 d4 trk vs b4 vrefp vrefn vdda 0 dac_switch
-xsw2 d2 trk vs b2 vrefp vrefn vdda 0 dac_switch
-xsw1 d1 trk vs b1 vrefp vrefn vdda 0 dac_switch
-xswterm dlow trk vs bt vrefp vrefn vdda 0 dac_switch
+xsw512 d512 tg_n tg_p ref_en ref_off vs b512 vrefp vrefn vdda 0 dac_switch
+xsw256 d256 tg_n tg_p ref_en ref_off vs b256 vrefp vrefn vdda 0 dac_switch
+xsw128 d128 tg_n tg_p ref_en ref_off vs b128 vrefp vrefn vdda 0 dac_switch
+xsw64 d64 tg_n tg_p ref_en ref_off vs b64 vrefp vrefn vdda 0 dac_switch
+xsw32 d32 tg_n tg_p ref_en ref_off vs b32 vrefp vrefn vdda 0 dac_switch
+xred d32r ref_en ref_off b32p b32n vrefp vrefn vdda 0 dac_redundant
+xsw16 d16 tg_n tg_p ref_en ref_off vs b16 vrefp vrefn vdda 0 dac_switch
+xsw8 d8 tg_n tg_p ref_en ref_off vs b8 vrefp vrefn vdda 0 dac_switch
+xsw4 d4 tg_n tg_p ref_en ref_off vs b4 vrefp vrefn vdda 0 dac_switch
+xsw2 d2 tg_n tg_p ref_en ref_off vs b2 vrefp vrefn vdda 0 dac_switch
+xsw1 d1 tg_n tg_p ref_en ref_off vs b1 vrefp vrefn vdda 0 dac_switch
+xswterm dlow tg_n tg_p ref_en ref_off vs bt vrefp vrefn vdda 0 dac_switch
 
 xarray top b512 b256 b128 b64 b32 b16 b8 b4 b2 b1 bt b32p b32n cdac_array
 

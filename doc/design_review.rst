@@ -1,0 +1,159 @@
+.. ============================================================================
+.. design_review.rst    Review findings, their fixes and covering runs
+.. ============================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand, and every
+finding below gives the failing case they showed. A second reading of the plan
+later added three cases (S1 to S3). The table gives each finding with its
+severity, the fix now in the design, and the run that covers it with its
+result. Runs named ``review/...`` are design-review runs outside CI, recorded
+in ``review/results``. Sign-off rows run in CI at every landing. Every figure
+comes from the schematic with estimated wire loads.
+
+1. Findings
+-----------
+
+The findings, their fixes and the covering runs are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - One starving device shared by a line: a later stage lifts the common
+       node, the earlier stage switches back and the line oscillates, so no
+       decision is ever made.
+     - Serious
+     - Every ``vcdl_stage`` has its own 2/2 input NMOS in series with its
+       pull-down.
+     - ``review/r1_line`` at tt and ss_cold: exactly one edge per stage output
+       per evaluation (minimum and maximum 1). Line delay 13.2 ns against
+       N C dV / I = 13.3 ns at tt (ratio 1.00) and 16.6 ns against 15.5 ns at
+       ss_cold (ratio 1.07), within 20 %.
+   * - R2
+     - Standard-Vt transmission gates stop conducting near 0.9 V at ss_cold,
+       and the tracking budget was set on the nominal array.
+     - Serious
+     - Low-Vt pairs on the mux, input, bottom-plate and top-plate switches,
+       sized at ss_cold; tracking budget 29 kOhm into 1.82 pF.
+     - ``review/r2_ron``: peak on-resistance at ss_cold mux 5.81, input TG
+       4.63, top-plate switch 2.95 at 0.9 V (3.08 peak), bottom-plate TG 4.63
+       kOhm; at ss, 1.62 V, 85 C 3.00, 2.80, 1.89 and 2.80 kOhm. All within
+       budget, so the top-plate switch needs no bootstrap. Sign-off row
+       ``column_change`` (bench ``tracking``, ss_cold): TRACKING_RESULT.
+   * - R3
+     - Kickback of one large input device per line onto the floating top
+       plate moves codes by up to 10 LSB and clips the 0.3 V level at ff_hot.
+     - Serious
+     - Per-stage input devices; a kickback-compensation device on each line
+       input; over-range of 16 codes from 32r.
+     - ``review/r3_kickback`` at tt, ss_cold and ff_hot: R3_RESULT. Staircase
+       at ff_hot and ``staircase_mismatch`` in CI.
+   * - R4
+     - Model agreement judged on whole codes fails a good model whenever a
+       level lies near a code edge.
+     - Serious
+     - ``model_err_lsb`` is to be the distance from the model's noiseless,
+       unquantized code to the transistor code's bin.
+     - Open. The real-number model is not built yet; its measurement and
+       tests come with it.
+   * - R5
+     - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
+       code 0 and there is no over-range.
+     - Serious
+     - ``dac_redundant`` has no path to the input rail; one half holds vrefp
+       and one vrefn while tracking. The termination has its own driver with
+       its bit tied low.
+     - Staircase at tt in CI: R5_RESULT.
+   * - R6
+     - The weight solve cannot find the redundant weight, and without a
+       column of ones every weight is 1.37 LSB off.
+     - Serious
+     - Forced conversions in test mode (built in the logic); column of ones
+       and dropped saturated conversions in the tester procedure.
+     - Open for the tester procedure, which is not built yet. The logic's
+       forcing pattern is checked by the logic testbench.
+   * - R7
+     - Offset, pedestal and level errors exceeded the over-range, and small
+       sense inverters add about 10 mV at 3 sigma.
+     - Serious
+     - Sense inverters 1/0.5 (n) and 2/0.5 (p); budget 5 mV offset, 2 mV
+       kickback, 2 mV pedestal, 1 mV level accuracy in 18.75 mV.
+     - Sign-off bench ``arbiter``, 30 samples at ss_cold: offset mean
+       0.22 mV, sigma 1.38 mV, 3 sigma 4.1 mV. ``staircase_mismatch`` in CI.
+   * - M1
+     - Decision 11 had no latch edge before the result was registered.
+     - Minor
+     - Decision 11 is latched at c0 and the code registered at c1.
+     - ``make logic-check``: 1614 conversions, 799 with the last decision 0
+       and 815 with it 1, no failure.
+   * - M2
+     - The noise formula had a stray N and counted only the input devices.
+     - Minor
+     - v^2 = 4kT(gamma)/(gm T_d); the estimate sums every device of the
+       discharge path, the sense inverters and the arbiter.
+     - Sign-off bench ``comparator_noise`` at every corner: NOISE_RESULT.
+   * - M3
+     - Quantization was missing from the staircase budget.
+     - Minor
+     - 1 LSB split as 0.5 quantization, 0.25 DAC, 0.1 settling, 0.1 leakage,
+       0.05 margin.
+     - Staircase rows in CI.
+   * - M4
+     - One held input cannot measure 0.15 LSB of noise.
+     - Minor
+     - Held inputs stepped across one code in 1/16 LSB steps.
+     - Open, with the tester procedure.
+   * - M5
+     - Capacitance counted at the nominal corner only; m or MF copies
+       misstate mismatch.
+     - Minor
+     - One cap_mim_m3_1 instance per unit, corner values stated.
+     - ``review/m5_dac_spread``, 5 samples at tt: M5_RESULT.
+   * - M6
+     - Mux leakage of 4 nA per off path gave 0.26 LSB.
+     - Minor
+     - pfet L = 0.8 um in the mux.
+     - ``review/m6_mux_leak`` at ff, 85 C, 1.62 V: M6_RESULT against 3 nA.
+   * - M7
+     - ``cmp`` is sampled on the edge at which ``cmp_clk`` falls.
+     - Minor
+     - The arbiter holds its output while the lines reset.
+     - Sign-off bench ``arbiter``: hold at least 12.4 ns over 30 samples at
+       ss_cold. The staircase exercises the same edge.
+   * - S1
+     - With the top plate floating while the bottom plates clear, the array
+       keeps the previous column's charge; a 0.3 V column after a 1.5 V one
+       leaves more than 1 LSB.
+     - Serious
+     - ``top_reset`` closes the top-plate switch from c0 to c1 while every
+       bottom plate is on vrefn.
+     - Own sign-off row ``column_change`` at ss_cold (see R2); the staircase
+       bench converts a 1.5 V column just before its 0.3 V level.
+   * - S2
+     - A fixed 0.3 mV input in the arbiter bench is hidden by each sample's
+       offset, so a hanging arbiter can pass.
+     - Serious
+     - The arbiter bench bisects each sample's own threshold, then applies
+       0.3 mV above and below it, requires the right polarity and reports the
+       slower time.
+     - Sign-off row ``arbiter_decision``: 17.14 to 17.53 ns over 30 samples
+       at ss_cold.
+   * - S3
+     - A least-squares fit on every ramp sample returns half the next weight
+       for the 1 LSB weight, whatever its true value.
+     - Serious
+     - D is the ramp value at each raw pattern's lower transition; a test
+       injects a 1 LSB weight of 0.8.
+     - Open. The rule stands in the tester procedure's description, which is
+       not built yet.

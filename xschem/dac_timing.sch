@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dac_timing.sch    Break-before-make phases for the bottom plates} -40 -200 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=trk}
+C {devices/opin.sym} -600 30 0 0 {name=p2 lab=tg_n}
+C {devices/opin.sym} -600 60 0 0 {name=p3 lab=tg_p}
+C {devices/opin.sym} -600 90 0 0 {name=p4 lab=ref_en}
+C {devices/opin.sym} -600 120 0 0 {name=p5 lab=ref_off}
+C {devices/iopin.sym} -600 150 0 0 {name=p6 lab=vdda}
+C {devices/iopin.sym} -600 180 0 0 {name=p7 lab=vssa}
+T {Track delay} -40 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdda}
+T {L=1 pair: about 1.4 ns at ss_cold, so every bottom plate leaves vs after the top-plate switch has opened} 80 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MND1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l6 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l7 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l9 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l10 sig_type=std_logic lab=trk_d}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l11 sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l12 sig_type=std_logic lab=vdda}
+T {L=1 pair: second half of the delay} 80 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MND2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=trk_d}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l14 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l15 sig_type=std_logic lab=trk_b}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l16 sig_type=std_logic lab=vssa}
+T {Track switch gates, shared by eleven drivers} -40 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPGP W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l17 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l18 sig_type=std_logic lab=tg_p}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l19 sig_type=std_logic lab=trk_d}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l20 sig_type=std_logic lab=vdda}
+T {6/3: eleven 5/0.35 pfet gates and the wire, about 200 fF, in 0.3 ns} 80 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNGP W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l21 sig_type=std_logic lab=tg_p}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l22 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l23 sig_type=std_logic lab=trk_d}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l24 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPGN W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l25 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l26 sig_type=std_logic lab=tg_n}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l27 sig_type=std_logic lab=tg_p}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l28 sig_type=std_logic lab=vdda}
+T {3/1.5: eleven 3/0.15 nfet gates and the wire, about 90 fF; follows tg_p, so the nfets open last} 80 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNGN W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l29 sig_type=std_logic lab=tg_n}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l30 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l31 sig_type=std_logic lab=tg_p}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l32 sig_type=std_logic lab=vssa}
+T {Reference enable, NOR of trk and tg_n} -40 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPE1 W=3.36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l33 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l34 sig_type=std_logic lab=en_m}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l35 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l36 sig_type=std_logic lab=vdda}
+T {series pfets, 3.36 um: twelve gate pairs and the wire} 80 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPE2 W=3.36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l37 sig_type=std_logic lab=en_m}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l38 sig_type=std_logic lab=ref_en}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l39 sig_type=std_logic lab=tg_n}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l40 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNE1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l41 sig_type=std_logic lab=ref_en}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l42 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l43 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l44 sig_type=std_logic lab=vssa}
+T {trk turns the references off at once when tracking starts} 80 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNE2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l45 sig_type=std_logic lab=ref_en}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l46 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l47 sig_type=std_logic lab=tg_n}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l48 sig_type=std_logic lab=vssa}
+T {Inverted enable} -40 1140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPO W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l49 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l50 sig_type=std_logic lab=ref_off}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l51 sig_type=std_logic lab=ref_en}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l52 sig_type=std_logic lab=vdda}
+T {1.68/0.84: twelve NOR inputs and the wire} 80 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MNO W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l53 sig_type=std_logic lab=ref_off}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l54 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l55 sig_type=std_logic lab=ref_en}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l56 sig_type=std_logic lab=vssa}

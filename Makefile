@@ -40,13 +40,14 @@ build/saflo_sar.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 
 staircase: netlist logic
-	signoff sim signoff/saflo.toml staircase --corner tt
+	signoff sim signoff/saflo.toml staircase --corner tt --samples 0 --out build/signoff/main
+	@sed -n '/^Staircase at/,$$p' build/signoff/main/spec/staircase/tt/command.log
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest logic-check signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -165,16 +166,18 @@ def main():
         sys.exit(f"staircase: {error}")
 
     deck = write_deck(folder, header, netlist, vdd, vpix, gates)
+    start = time.monotonic()
     output = run_ngspice(deck, folder / "staircase_run.log")
+    elapsed = time.monotonic() - start
 
     try:
         samples, currents = sc.read_log(output, supplies=SUPPLIES)
     except sc.MeasurementError as error:
         sys.exit(f"staircase: {error}")
 
-    for number, (time, _, _) in enumerate(samples, start=1):
-        if abs(time - sample_time(number)) > 2 * TCLK:
-            sys.exit(f"staircase: conversion {number} sampled at {time * 1e9:.1f} ns, "
+    for number, (instant, _, _) in enumerate(samples, start=1):
+        if abs(instant - sample_time(number)) > 2 * TCLK:
+            sys.exit(f"staircase: conversion {number} sampled at {instant * 1e9:.1f} ns, "
                      f"expected near {sample_time(number) * 1e9:.1f} ns")
 
     volts = np.array([s[1] for s in samples])
@@ -189,6 +192,7 @@ def main():
         print(f"{number:5d}   {gate:.4f}   {volt:.6f}   {1e3 * (volt - target):+15.3f}"
               f"   {code:4d}   {error:+13.3f}")
     print(f"gain error {100 * sc.gain_error(volts, codes):+.3f} %")
+    print(f"transient took {elapsed / 60:.1f} min on one core")
 
     power = sc.power_uw({name: currents[name] for name in SUPPLIES})
     print(f"inl_lsb = {sc.inl_lsb(volts, codes):.4f}")

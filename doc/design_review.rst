@@ -50,14 +50,18 @@ table.
        4.63, top-plate switch 2.95 at 0.9 V (3.08 peak), bottom-plate TG 4.63
        kOhm; at ss, 1.62 V, 85 C 3.00, 2.80, 1.89 and 2.80 kOhm. All within
        budget, so the top-plate switch needs no bootstrap. Sign-off row
-       ``column_change`` (bench ``tracking``, ss_cold): TRACKING_RESULT.
+       ``column_change`` (bench ``tracking``, ss_cold): 0.005 LSB against 0.25 LSB.
    * - R3
      - Kickback of one large input device per line onto the floating top
        plate moves codes by up to 10 LSB and clips the 0.3 V level at ff_hot.
      - Serious
      - Per-stage input devices; a kickback-compensation device on each line
        input; over-range of 16 codes from 32r.
-     - ``review/r3_kickback`` at tt, ss_cold and ff_hot: R3_RESULT. Staircase
+     - ``review/r3_kickback`` at tt, ss_cold and ff_hot: trip point -1.1, -1.3 and 0.0 mV from the ideal
+       MSB level; mean top-plate deviation over the race -0.17, -0.53 and
+       +0.40 mV against 2 mV. The top plate swings by up to 5.3 mV within the
+       race and is left 2.8 to 5.7 mV low once both lines have finished; that
+       charge returns when the lines reset, before the next trial. Staircase
        at ff_hot and ``staircase_mismatch`` in CI.
    * - R4
      - Model agreement judged on whole codes fails a good model whenever a
@@ -74,7 +78,7 @@ table.
      - ``dac_redundant`` has no path to the input rail; one half holds vrefp
        and one vrefn while tracking. The termination has its own driver with
        its bit tied low.
-     - Staircase at tt in CI: R5_RESULT.
+     - Staircase at tt in CI: 0.3 V reads code 14 and 1.5 V code 1039, within the offset of -2.0 mV.
    * - R6
      - The weight solve cannot find the redundant weight, and without a
        column of ones every weight is 1.37 LSB off.
@@ -102,7 +106,7 @@ table.
      - Minor
      - v^2 = 4kT(gamma)/(gm T_d); the estimate sums every device of the
        discharge path, the sense inverters and the arbiter.
-     - Sign-off bench ``comparator_noise`` at every corner: NOISE_RESULT.
+     - Sign-off bench ``comparator_noise`` at every corner: 235, 198 and 279 uV at tt, ss_cold and ff_hot against 500 uV.
    * - M3
      - Quantization was missing from the staircase budget.
      - Minor
@@ -119,12 +123,12 @@ table.
        misstate mismatch.
      - Minor
      - One cap_mim_m3_1 instance per unit, corner values stated.
-     - ``review/m5_dac_spread``, 5 samples at tt: M5_RESULT.
+     - ``review/m5_dac_spread``, 5 samples at tt: 512 LSB bank 676.8 to 677.3 fF (sigma 0.21 fF, 0.16 LSB), unit 2.62 to 2.66 fF, array 1.397 pF.
    * - M6
      - Mux leakage of 4 nA per off path gave 0.26 LSB.
      - Minor
      - pfet L = 0.8 um in the mux.
-     - ``review/m6_mux_leak`` at ff, 85 C, 1.62 V: M6_RESULT against 3 nA.
+     - ``review/m6_mux_leak`` at ff, 85 C, 1.62 V: 0.80 nA against 3 nA.
    * - M7
      - ``cmp`` is sampled on the edge at which ``cmp_clk`` falls.
      - Minor

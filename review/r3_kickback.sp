@@ -16,6 +16,7 @@ SAFLO core: kickback on the floating top plate and trip point
 
 .param tclk=97.66n
 .param vin=0.88125
+.csparam vdd_c={vdd}
 
 * supplies, references and common mode
 vvdda vdda 0 {vdd}
@@ -104,17 +105,28 @@ end
 let trip = ($low + $high)/2
 set trip = "$&trip"
 
-* top-plate step during evaluation, with the input at the trip point
+* top plate during evaluation, with the input at the trip point: the mean
+* over the race (cmp_clk rising to rdy) is what moves the decision, the peak
+* and the step left when both lines have finished are printed beside it
 alterparam vin = $trip
 reset
 tran 0.1n 590n 0 0.5n
 let before = (time gt 532n) and (time lt 537n)
 let top_before = mean(before * v(xcore.top)) / mean(before)
-let during = (time gt 538n) and (time lt 585n)
-let excursion = during * abs(v(xcore.top) - top_before)
-let kick_mv = vecmax(excursion) * 1e3
+let decided = (time gt 538n) and (v(rdy) gt 0.5 * vdd_c)
+let t_rdy = vecmin(decided * time + (1 - decided) * 590n)
+let race = (time gt 537.2n) and (time lt t_rdy)
+let deviation = v(xcore.top) - top_before
+let kick_mean_mv = mean(race * deviation) / mean(race) * 1e3
+let kick_peak_mv = vecmax(race * abs(deviation)) * 1e3
+let after = (time gt 575n) and (time lt 585n)
+let kick_end_mv = mean(after * deviation) / mean(after) * 1e3
+let race_ns = (t_rdy - 537.2n) * 1e9
 let trip_mv = ($trip - 0.88125) * 1e3
 echo "trip_mv = $&trip_mv"
-echo "kick_mv = $&kick_mv"
+echo "kick_mean_mv = $&kick_mean_mv"
+echo "kick_peak_mv = $&kick_peak_mv"
+echo "kick_end_mv = $&kick_end_mv"
+echo "race_ns = $&race_ns"
 .endc
 .end

@@ -34,7 +34,30 @@ The table below gives every row of the specification with its latest figure.
 Figures come from the schematic (transistors, with estimated wire loads) unless
 the column says otherwise; each names the run that made it.
 
-RESULTS_TABLE
+| Row | Limit | Result | Status | From |
+|---|---|---|---|---|
+| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.40 LSB | met | schematic, staircase at tt |
+| staircase: best-fit error at every corner | 1 LSB | 0.40, 0.49, 0.55 LSB (tt, ss_cold, ff_hot) | met | schematic, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples | 1 LSB | MISMATCH_RESULT | MISMATCH_STATUS | schematic, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -2.04, -0.39, -3.32 mV (tt, ss_cold, ff_hot) | printed | schematic, staircase at each corner |
+| power at tt, column sink included, logic excluded | 100 uW | 58.7 uW | met | schematic, staircase at tt |
+| comparator_noise: estimate from .noise | 500 uV | 235, 198, 279 uV (tt, ss_cold, ff_hot) | met on the schematic; the row asks for the extracted layout | schematic, comparator_noise at each corner |
+| arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 17.1 to 17.5 ns over 30 samples | met on the schematic; the row asks for the extracted layout | schematic, arbiter at ss_cold, 30 samples |
+| model_agreement | 0.5 LSB | not built | pending | model |
+| calibrated_dnl_yield | 95 % | not built | pending | model |
+| weight_match | 0.1 LSB | not built | pending | model |
+| raw_dnl_yield (stretch) | 90 % | not built | pending | model |
+| logic_bench: bench around the model | 0 failures | not built | pending | model |
+| logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | layout |
+| column_change (own row): tracking after a 1.5 V to 0.3 V column change | 0.25 LSB | 0.005 LSB | met | schematic, tracking at ss_cold |
+
+Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on the
+schematics of this revision, and CI repeats every one of them in `signoff run`.
+The staircase transient takes 7.3 to 7.6 minutes on one core at each corner.
+The comparator's own figures at ss_cold are a line delay of 16.8 ns, a reset of
+13.2 ns, a hold of `cmp` of at least 12.4 ns after `cmp_clk` falls, and an offset
+of 1.38 mV sigma (4.1 mV at 3 sigma) over 30 samples.
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
@@ -98,7 +121,7 @@ machines. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, compiles the logic and runs the staircase at the typical corner |
-| `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, the logic testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make review` | Design-review runs, recorded in `review/results/` |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |

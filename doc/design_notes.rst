@@ -130,3 +130,16 @@ and its fix, in the order in which it was found.
    uses a 5 ns maximum step and lets the edges set the step, and device
    bypass skips transistors whose terminals have not moved, for the same
    codes about 20 % faster.
+
+5. Open
+-------
+
+5.1 DAC mismatch above its share of the staircase budget
+   The plan gives DAC mismatch 0.25 LSB at 3 sigma of the 1 LSB staircase
+   row. The kit's MIM mismatch on a 1 x 1 um unit gives 0.59 % per unit, so
+   the 512 LSB bank has a sigma of 0.21 fF, 0.16 LSB (``review/m5_dac_spread``),
+   and about 0.46 LSB at 3 sigma on its own. One of the five fixed-seed
+   samples of the staircase reads 1.0006 LSB from its best-fit line, with its
+   largest error at the 0.3 V level. The array cannot grow, because it is
+   already 1.82 pF at cap high against 2 pF. The row stays pending until the
+   corners and mismatch are closed.

@@ -38,8 +38,8 @@ the column says otherwise; each names the run that made it.
 |---|---|---|---|---|
 | convert_tt: staircase, best-fit error at tt | 1 LSB | 0.40 LSB | met | schematic, staircase at tt |
 | staircase: best-fit error at every corner | 1 LSB | 0.40, 0.49, 0.55 LSB (tt, ss_cold, ff_hot) | met | schematic, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples | 1 LSB | MISMATCH_RESULT | MISMATCH_STATUS | schematic, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -2.04, -0.39, -3.32 mV (tt, ss_cold, ff_hot) | printed | schematic, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples | 1 LSB | 0.55 to 1.0006 LSB, sample 5 misses | pending | schematic, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -2.04, -0.39, -3.32 mV (tt, ss_cold, ff_hot); -4.68 to +0.51 mV over 5 samples | printed | schematic, staircase at each corner |
 | power at tt, column sink included, logic excluded | 100 uW | 58.7 uW | met | schematic, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 235, 198, 279 uV (tt, ss_cold, ff_hot) | met on the schematic; the row asks for the extracted layout | schematic, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 17.1 to 17.5 ns over 30 samples | met on the schematic; the row asks for the extracted layout | schematic, arbiter at ss_cold, 30 samples |
@@ -54,7 +54,7 @@ the column says otherwise; each names the run that made it.
 
 Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on the
 schematics of this revision, and CI repeats every one of them in `signoff run`.
-The staircase transient takes 7.3 to 7.6 minutes on one core at each corner.
+The staircase transient takes 7.3 to 7.6 minutes on one core at each corner, and about 9 minutes when eight run at once on eight cores.
 The comparator's own figures at ss_cold are a line delay of 16.8 ns, a reset of
 13.2 ns, a hold of `cmp` of at least 12.4 ns after `cmp_clk` falls, and an offset
 of 1.38 mV sigma (4.1 mV at 3 sigma) over 30 samples.

@@ -93,8 +93,9 @@ table.
      - Serious
      - Sense inverters 1/0.5 (n) and 2/0.5 (p); budget 5 mV offset, 2 mV
        kickback, 2 mV pedestal, 1 mV level accuracy in 18.75 mV.
-     - Sign-off bench ``arbiter``, 30 samples at ss_cold: offset mean
-       0.22 mV, sigma 1.38 mV, 3 sigma 4.1 mV. ``staircase_mismatch`` in CI.
+     - ``review/arbiter`` (the sign-off bench), 30 samples: offset sigma
+       1.38 mV at ss_cold (3 sigma 4.1 mV, range -2.59 to +3.13 mV) and
+       1.36 mV at tt, against 5 mV at 3 sigma. ``staircase_mismatch`` in CI.
    * - M1
      - Decision 11 had no latch edge before the result was registered.
      - Minor

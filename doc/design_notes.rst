@@ -143,3 +143,12 @@ and its fix, in the order in which it was found.
    largest error at the 0.3 V level. The array cannot grow, because it is
    already 1.82 pF at cap high against 2 pF. The row stays pending until the
    corners and mismatch are closed.
+
+5.2 Staircase run time at the edge of its budget
+   The plan allows up to 8 minutes for one staircase transient on one core.
+   After the drivers were slimmed and device bypass was turned on, the
+   transient took 6.7 to 8.8 minutes on one core in the runs of this
+   revision, so the budget is not held in every run. About 250 time points
+   are spent on each decision, most of them on the 32 sequential stage
+   edges of the race and the reset, and each point costs about 4 ms for the
+   core's 380 transistors.

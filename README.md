@@ -54,7 +54,7 @@ the column says otherwise; each names the run that made it.
 
 Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on the
 schematics of this revision, and CI repeats every one of them in `signoff run`.
-The staircase transient takes 7.3 to 7.6 minutes on one core at each corner, and about 9 minutes when eight run at once on eight cores.
+The staircase transient took 6.7 to 8.8 minutes on one core in the runs of this revision (8.8 minutes in the main job of the last CI run), and about 9 minutes when eight run at once on eight cores.
 The comparator's own figures at ss_cold are a line delay of 16.8 ns, a reset of
 13.2 ns, a hold of `cmp` of at least 12.4 ns after `cmp_clk` falls, and an offset
 of 1.38 mV sigma (4.1 mV at 3 sigma) over 30 samples.

@@ -100,8 +100,8 @@ table.
      - Decision 11 had no latch edge before the result was registered.
      - Minor
      - Decision 11 is latched at c0 and the code registered at c1.
-     - ``make logic-check``: 1614 conversions, 799 with the last decision 0
-       and 815 with it 1, no failure.
+     - ``make logic-check``: 1614 conversions, 823 with the last decision 0
+       and 791 with it 1, no failure.
    * - M2
      - The noise formula had a stray N and counted only the input devices.
      - Minor

@@ -43,13 +43,13 @@ the column says otherwise; each names the run that made it.
 | power at tt, column sink included, logic excluded | 100 uW | 58.7 uW | met | schematic, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 235, 198, 279 uV (tt, ss_cold, ff_hot) | met on the schematic; the row asks for the extracted layout | schematic, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 17.1 to 17.5 ns over 30 samples | met on the schematic; the row asks for the extracted layout | schematic, arbiter at ss_cold, 30 samples |
-| model_agreement | 0.5 LSB | not built | pending | model |
-| calibrated_dnl_yield | 95 % | not built | pending | model |
-| weight_match | 0.1 LSB | not built | pending | model |
-| raw_dnl_yield (stretch) | 90 % | not built | pending | model |
-| logic_bench: bench around the model | 0 failures | not built | pending | model |
+| model_agreement | 0.5 LSB | not built | pending | no run yet (model) |
+| calibrated_dnl_yield | 95 % | not built | pending | no run yet (model) |
+| weight_match | 0.1 LSB | not built | pending | no run yet (model) |
+| raw_dnl_yield (stretch) | 90 % | not built | pending | no run yet (model) |
+| logic_bench: bench around the model | 0 failures | not built | pending | no run yet (model) |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | layout |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | no run yet (layout) |
 | column_change (own row): tracking after a 1.5 V to 0.3 V column change | 0.25 LSB | 0.005 LSB | met | schematic, tracking at ss_cold |
 
 Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on the

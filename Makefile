@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist logic staircase test pytest signoff pending review logic-check cosim-smoke clean
 
-all: netlist logic staircase
+all: netlist logic
 
 # ----------------------------------------------------------------------------
 # Build
@@ -36,11 +36,11 @@ build/saflo_sar.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # ----------------------------------------------------------------------------
-# Main job: staircase at the typical corner
+# Staircase at the typical corner, while working
 # ----------------------------------------------------------------------------
 
 # signoff sim exits non-zero while a row of the bench is still pending (the
-# model's agreement), so the job fails only when the staircase printed no figures
+# model's agreement), so the target fails only when the staircase printed no figures
 staircase: netlist logic
 	-signoff sim signoff/saflo.toml staircase --corner tt --samples 0 --out build/signoff/main
 	@log=build/signoff/main/spec/staircase/tt/command.log; \

@@ -3,6 +3,7 @@
 # staircase.py    Staircase bench: pixel levels, whole-converter run, figures
 # ============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -20,9 +21,12 @@ from saflo import staircase as sc  # noqa: E402
 
 TCLK = 1 / 10.24e6
 CYCLES = 16
-LIVE_COLUMN = 6
+COLUMNS = 16
 TRESET = 300e-9
-SUPPLIES = ("vdda", "vpix", "vrefp", "vrefn", "vcm")
+SUPPLIES = ("vdda", "vrefp", "vrefn", "vcm")
+
+# chosen by the convergence table in the design notes
+OPTIONS = "reltol=3e-4 bypass=0"
 
 
 def environment(name):
@@ -73,7 +77,7 @@ wrdata {sweep} v(col)
         sys.exit(f"staircase: cannot read the pixel sweep: {error}")
     if data.ndim != 2 or data.shape[1] < 2:
         sys.exit("staircase: the pixel sweep has no column data")
-    return sc.solve_gate_levels(data[:, 0], data[:, 1], sc.target_levels())
+    return sc.solve_gate_levels(data[:, 0], data[:, 1], column_levels())
 
 
 # ----------------------------------------------------------------------------
@@ -88,35 +92,30 @@ def sample_time(conversion):
     return TCLK / 2 + (first_edge + 5 + conversion * CYCLES) * TCLK
 
 
-def gate_pwl(levels):
-    # each level is applied at c9 of the conversion before its own, which
-    # leaves the column more than 0.6 us to settle before it is sampled
-    points = [(0.0, levels[0])]
-    for number, level in enumerate(levels, start=1):
-        step = sample_time(number) - 12 * TCLK
-        points.append((step, points[-1][1]))
-        points.append((step + 1e-9, level))
-    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+def column_levels():
+    # Scan mode converts column 0 first: at 1.5 V it is the warm-up, so the
+    # 0.3 V level on column 1 follows a full-scale fall of the array. Columns
+    # 9 to 15 are not converted and load the mux at both ends of the span.
+    levels = [sc.VREFP] + sc.target_levels()
+    levels += [sc.VREFN if column % 2 else sc.VREFP for column in range(len(levels), COLUMNS)]
+    return levels
 
 
-def other_columns():
+def pixels(gates):
     lines = []
-    for column in range(16):
-        if column == LIVE_COLUMN:
-            continue
-        # column 0 at 1.5 V: the warm-up after reset converts it, so the first
-        # live conversion at 0.3 V follows a full-scale fall of the array
-        level = 1.5 if column % 2 == 0 else 0.3
-        lines.append(f"vcol{column} colsrc{column} 0 {level}")
-        lines.append(f"rcol{column} colsrc{column} col{column} 5k")
+    for column, gate in enumerate(gates):
+        lines.append(f"vvpix{column} vpix{column} 0 {{vpix}}")
+        lines.append(f"vgate{column} gate_src{column} 0 {gate:.6f}")
+        lines.append(f"rgate{column} gate_src{column} gate{column} 1k")
+        lines.append(f"xpixel{column} gate{column} col{column} vpix{column} nbias 0 pixel_bench")
     return "\n".join(lines)
 
 
-def write_deck(folder, header, netlist, vdd, vpix, gates):
+def write_deck(folder, header, netlist, vdd, vpix, gates, options, source_ohms):
     template = (ROOT / "benches" / "staircase.sp").read_text()
     conversions = sc.LEVELS
-    stop = sample_time(conversions + 1) + 2 * TCLK
-    address = [(LIVE_COLUMN >> bit) & 1 for bit in range(4)]
+    # the last code is strobed at c1 of the next conversion, 12 cycles after its sampling
+    stop = sample_time(conversions) + 13 * TCLK
     vvp = ROOT / "build" / "saflo_sar.vvp"
     if not vvp.is_file():
         sys.exit(f"staircase: {vvp} is missing; run make first")
@@ -125,19 +124,17 @@ def write_deck(folder, header, netlist, vdd, vpix, gates):
         "NETLIST": netlist,
         "ROOT": str(ROOT),
         "VVP": str(vvp),
+        "OPTIONS": options,
+        "RSOURCE": f"{source_ohms:g}",
         "TCLK": f"{TCLK:.9e}",
         "TRST": f"{TRESET:.6e}",
         "TSTOP": f"{stop:.6e}",
-        "GATE_PWL": gate_pwl(gates),
-        "OTHER_COLUMNS": other_columns(),
-        "LIVE": str(LIVE_COLUMN),
+        "PIXELS": pixels(gates),
+        "COLUMNS": " ".join(f"v(col{column})" for column in range(1, conversions + 1)),
+        "PIXEL_SUPPLIES": " ".join(f"i(vvpix{column})" for column in range(1, conversions + 1)),
         "CONVERSIONS": str(conversions),
         "VDD": f"{vdd}",
         "VPIX": f"{vpix}",
-        "ADDR3": f"{address[3] * vdd}",
-        "ADDR2": f"{address[2] * vdd}",
-        "ADDR1": f"{address[1] * vdd}",
-        "ADDR0": f"{address[0] * vdd}",
     }
     for key, value in tokens.items():
         template = template.replace(f"@{key}@", value)
@@ -154,6 +151,13 @@ def write_deck(folder, header, netlist, vdd, vpix, gates):
 # ----------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="SAFLO staircase bench")
+    parser.add_argument("--options", default=OPTIONS,
+                        help="transient options, for convergence runs outside sign-off")
+    parser.add_argument("--source-ohms", type=float, default=100.0,
+                        help="source resistance of vrefp, vrefn and vcm")
+    arguments = parser.parse_args()
+
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -165,13 +169,16 @@ def main():
     except sc.MeasurementError as error:
         sys.exit(f"staircase: {error}")
 
-    deck = write_deck(folder, header, netlist, vdd, vpix, gates)
+    deck = write_deck(folder, header, netlist, vdd, vpix, gates, arguments.options,
+                      arguments.source_ohms)
     start = time.monotonic()
     output = run_ngspice(deck, folder / "staircase_run.log")
     elapsed = time.monotonic() - start
 
     try:
         samples, currents = sc.read_log(output, supplies=SUPPLIES)
+        currents["vpix"] = sc.live_pixel_supply(output)
+        residues = [sc.continuous_code(trials, top) for trials, top in sc.read_residues(output)]
     except sc.MeasurementError as error:
         sys.exit(f"staircase: {error}")
 
@@ -184,17 +191,28 @@ def main():
     codes = np.array([s[2] for s in samples])
     targets = np.array(sc.target_levels())
     slope, intercept = sc.best_fit(volts, codes)
+    continuous = np.array([code for code, _ in residues])
+    continuous_slope, continuous_intercept = sc.best_fit(volts, continuous)
 
-    print(f"Staircase at {os.environ.get('SIGNOFF_CORNER', '?')}, live column {LIVE_COLUMN}")
-    print("level   gate V     column V   target error mV   code   fit error LSB")
-    for number, (gate, volt, code, target) in enumerate(zip(gates, volts, codes, targets), 1):
+    print(f"Staircase at {os.environ.get('SIGNOFF_CORNER', '?')}, scan mode, options {arguments.options}, "
+          f"references and vcm through {arguments.source_ohms:g} Ohm")
+    print("level   column   gate V     column V   target error mV   code   fit error LSB"
+          "   continuous code   top per LSB mV")
+    for number, (volt, code, target, (value, step)) in enumerate(
+            zip(volts, codes, targets, residues), 1):
         error = code - (intercept + slope * volt)
-        print(f"{number:5d}   {gate:.4f}   {volt:.6f}   {1e3 * (volt - target):+15.3f}"
-              f"   {code:4d}   {error:+13.3f}")
+        print(f"{number:5d}   {number:6d}   {gates[number]:.4f}   {volt:.6f}"
+              f"   {1e3 * (volt - target):+15.3f}   {code:4d}   {error:+13.3f}"
+              f"   {value:15.3f}   {1e3 * step:14.4f}")
     print(f"gain error {100 * sc.gain_error(volts, codes):+.3f} %")
+    print(f"continuous code: gain error {100 * sc.gain_error(volts, continuous):+.4f} %, "
+          f"offset {sc.offset_mv(volts, continuous - 0.5) / (1e3 * sc.LSB_V):+.3f} LSB")
+    for name in ("vrefp", "vrefn", "vcm"):
+        charge = currents[name][1] * CYCLES * TCLK
+        print(f"{name} delivers {1e12 * -charge:+.3f} pC per conversion")
     print(f"transient took {elapsed / 60:.1f} min on one core")
 
-    power = sc.power_uw({name: currents[name] for name in SUPPLIES})
+    power = sc.power_uw({name: currents[name] for name in SUPPLIES + ("vpix",)})
     print(f"inl_lsb = {sc.inl_lsb(volts, codes):.4f}")
     print(f"offset_mv = {sc.offset_mv(volts, codes):.4f}")
     print(f"power_uw = {power:.3f}")

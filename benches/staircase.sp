@@ -12,8 +12,9 @@ SAFLO staircase: whole converter with the SAR logic in d_cosim
 
 * series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters
 .option rshunt=1e12
-* bypass skips transistors whose terminals have not moved: 20 % faster, same codes
-.option method=trap bypass=1
+* The answer is the charge on the floating top plate, so the tolerances and
+* bypass come from the convergence table of the design notes.
+.option @OPTIONS@
 
 .param tclk=@TCLK@
 .param trst=@TRST@
@@ -23,28 +24,19 @@ SAFLO staircase: whole converter with the SAR logic in d_cosim
 * ----------------------------------------------------------------------------
 
 vvdda vdda 0 {vdd}
-vvpix vpix 0 {vpix}
 vvrefp refp_src 0 1.5
-rrefp refp_src vrefp 100
+rrefp refp_src vrefp @RSOURCE@
 vvrefn refn_src 0 0.3
-rrefn refn_src vrefn 100
+rrefn refn_src vrefn @RSOURCE@
 vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
+rvcm vcm_src vcm @RSOURCE@
 
 * ----------------------------------------------------------------------------
-* Live column: bench pixel with its sink and column line
+* Columns: one bench pixel each, gates solved for their levels
 * ----------------------------------------------------------------------------
 
 xbias nbias 0 pixel_bias
-vgate gate_src 0 pwl(@GATE_PWL@)
-rgate gate_src gate 1k
-xpixel gate col@LIVE@ vpix nbias 0 pixel_bench
-
-* ----------------------------------------------------------------------------
-* Other columns, alternately at 0.3 V and 1.5 V through 5 kOhm
-* ----------------------------------------------------------------------------
-
-@OTHER_COLUMNS@
+@PIXELS@
 
 * ----------------------------------------------------------------------------
 * Converter core
@@ -62,12 +54,13 @@ xcore col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 
 
 vclk clk 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+* scan mode: the address pins are not read
 vtest test_mode 0 0
-vhold col_hold 0 {vdd}
-vaddr3 addr3 0 @ADDR3@
-vaddr2 addr2 0 @ADDR2@
-vaddr1 addr1 0 @ADDR1@
-vaddr0 addr0 0 @ADDR0@
+vhold col_hold 0 0
+vaddr3 addr3 0 0
+vaddr2 addr2 0 0
+vaddr1 addr1 0 0
+vaddr0 addr0 0 0
 
 * ----------------------------------------------------------------------------
 * SAR logic in Icarus
@@ -100,41 +93,62 @@ acode [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 
 bcode code 0 v = 1024*v(code10) + 512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6)
 + + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
 
+* trial level on the DAC in nominal LSB, and the top plate against vcm
+btrial trial 0 v = (512*v(dac10) + 256*v(dac9) + 128*v(dac8) + 64*v(dac7) + 32*v(dac6)
++ + 32*v(dac5) + 16*v(dac4) + 8*v(dac3) + 4*v(dac2) + 2*v(dac1) + v(dac0)) / @VDD@
+bresidue residue 0 v = v(xcore.top) - v(vcm)
+
 * ----------------------------------------------------------------------------
 * Run and measurements
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
-save v(col@LIVE@) v(trk) v(valid) v(code) v(cmp_clk) v(rdy) v(xcore.top)
-+ i(vvdda) i(vvpix) i(vvrefp) i(vvrefn) i(vvcm)
+save @COLUMNS@ v(trk) v(valid) v(code) v(trial) v(residue)
++ i(vvdda) @PIXEL_SUPPLIES@ i(vvrefp) i(vvrefn) i(vvcm)
 tran 1n @TSTOP@ 0 5n
 
 let half = @VDD@/2
 let k = 1
 while k <= @CONVERSIONS@
   let edge = k + 1
-  unlet ts tv
+  unlet ts tv vc cv
   meas tran ts when v(trk)=$&half fall=$&edge
   meas tran tv when v(valid)=0.5 rise=1 td=$&ts
   let tcode = tv + 5e-9
-  meas tran vc find v(col@LIVE@) at=$&ts
+  meas tran vc find v(col$&k) at=$&ts
   meas tran cv find v(code) at=$&tcode
   echo "sample $&k t = $&ts vcol = $&vc code = $&cv"
+
+  * top plate 2 ns before each decision starts, with the DAC settled
+  let j = 1
+  while j <= 11
+    let tj = ts + (j - 0.5) * @TCLK@ - 2e-9
+    unlet level top
+    meas tran level find v(trial) at=$&tj
+    meas tran top find v(residue) at=$&tj
+    echo "trial $&k $&j level = $&level top = $&top"
+    let j = j + 1
+  end
+
+  * the live pixel's supply from c0 of its conversion to c0 of the next
+  let tstart = ts - 5 * @TCLK@
+  let tend = ts + 11 * @TCLK@
+  unlet ipixel
+  meas tran ipixel avg i(vvpix$&k) from=$&tstart to=$&tend
+  echo "pixel $&k v = @VPIX@ i = $&ipixel"
   if k = 1
-    let tfirst = ts
+    let tfirst = tstart
   end
   let k = k + 1
 end
 
-let tlast = tfirst + @CONVERSIONS@*16*@TCLK@
+let tlast = tend
 meas tran ivdda avg i(vvdda) from=$&tfirst to=$&tlast
-meas tran ivpix avg i(vvpix) from=$&tfirst to=$&tlast
 meas tran ivrefp avg i(vvrefp) from=$&tfirst to=$&tlast
 meas tran ivrefn avg i(vvrefn) from=$&tfirst to=$&tlast
 meas tran ivcm avg i(vvcm) from=$&tfirst to=$&tlast
 echo "supply vdda v = @VDD@ i = $&ivdda"
-echo "supply vpix v = @VPIX@ i = $&ivpix"
 echo "supply vrefp v = 1.5 i = $&ivrefp"
 echo "supply vrefn v = 0.3 i = $&ivrefn"
 echo "supply vcm v = 0.9 i = $&ivcm"

@@ -112,11 +112,95 @@ def power_uw(sources):
 
 
 # ----------------------------------------------------------------------------
+# Top-plate residue
+# ----------------------------------------------------------------------------
+
+DECISIONS = 11
+
+
+def continuous_code(trials, top):
+    """Input in code units, from the top plate at each trial level.
+
+    Before each decision the top plate sits at k LSB (trial - input) from
+    vcm, where k is the array's attenuation. A straight fit over the eleven
+    trials gives k, and the last trial, whose residue is the smallest, gives
+    the input. The result is the code that an ideal quantizer would floor.
+    """
+    trials = np.asarray(trials, dtype=float)
+    top = np.asarray(top, dtype=float)
+    if trials.size != DECISIONS or top.size != DECISIONS:
+        raise MeasurementError(f"a conversion needs {DECISIONS} trials, got {trials.size} and {top.size}")
+    if not (np.all(np.isfinite(trials)) and np.all(np.isfinite(top))):
+        raise MeasurementError("a trial level or top-plate voltage is not a number")
+    if np.ptp(trials) <= 0:
+        raise MeasurementError("the trial levels do not move")
+    slope, _ = np.polyfit(trials, top, 1)
+    if slope <= 0:
+        raise MeasurementError(f"the top plate does not follow the trial level (slope {slope:.3e} V/LSB)")
+    return float(trials[-1] - top[-1] / slope), float(slope)
+
+
+def read_residues(text, conversions=LEVELS):
+    """Per conversion, the trial levels and top-plate voltages against vcm."""
+    trials = {}
+    for line in text.splitlines():
+        match = _TRIAL.match(line.strip())
+        if not match:
+            continue
+        conversion, decision = int(match.group(1)), int(match.group(2))
+        key = (conversion, decision)
+        if key in trials:
+            raise MeasurementError(f"trial {decision} of conversion {conversion} printed twice")
+        level = float(match.group(3))
+        if abs(level - round(level)) > 0.05:
+            raise MeasurementError(f"trial {decision} of conversion {conversion} has no whole level")
+        trials[key] = (round(level), float(match.group(4)))
+
+    result = []
+    for conversion in range(1, conversions + 1):
+        missing = [d for d in range(1, DECISIONS + 1) if (conversion, d) not in trials]
+        if missing:
+            raise MeasurementError(f"conversion {conversion} printed no trial {missing}")
+        result.append(([trials[(conversion, d)][0] for d in range(1, DECISIONS + 1)],
+                       [trials[(conversion, d)][1] for d in range(1, DECISIONS + 1)]))
+    return result
+
+
+def live_pixel_supply(text, conversions=LEVELS):
+    """Voltage and mean current of the live pixel's supply over the conversions.
+
+    Each column's pixel has its own supply, and each is averaged over the one
+    conversion in which its column is live, so the figure holds one sink.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = _PIXEL.match(line.strip())
+        if not match:
+            continue
+        index = int(match.group(1))
+        if index in found:
+            raise MeasurementError(f"pixel {index} printed twice")
+        found[index] = (float(match.group(2)), float(match.group(3)))
+    missing = [k for k in range(1, conversions + 1) if k not in found]
+    if missing:
+        raise MeasurementError(f"the simulation printed no pixel supply for conversion {missing}")
+    volts = {found[k][0] for k in range(1, conversions + 1)}
+    if len(volts) != 1:
+        raise MeasurementError("the pixel supplies differ in voltage")
+    amps = [found[k][1] for k in range(1, conversions + 1)]
+    if not all(math.isfinite(a) for a in amps):
+        raise MeasurementError("a pixel supply current is not a number")
+    return volts.pop(), sum(amps) / len(amps)
+
+
+# ----------------------------------------------------------------------------
 # Simulation log
 # ----------------------------------------------------------------------------
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _SAMPLE = re.compile(rf"^sample\s+(\d+)\s+t\s*=\s*({_NUMBER})\s+vcol\s*=\s*({_NUMBER})\s+code\s*=\s*({_NUMBER})\s*$")
+_TRIAL = re.compile(rf"^trial\s+(\d+)\s+(\d+)\s+level\s*=\s*({_NUMBER})\s+top\s*=\s*({_NUMBER})\s*$")
+_PIXEL = re.compile(rf"^pixel\s+(\d+)\s+v\s*=\s*({_NUMBER})\s+i\s*=\s*({_NUMBER})\s*$")
 _SUPPLY = re.compile(rf"^supply\s+(\w+)\s+v\s*=\s*({_NUMBER})\s+i\s*=\s*({_NUMBER})\s*$")
 
 

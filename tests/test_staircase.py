@@ -156,3 +156,109 @@ def test_log_with_a_missing_supply_fails():
 def test_empty_log_fails():
     with pytest.raises(sc.MeasurementError):
         sc.read_log("")
+
+
+# ----------------------------------------------------------------------------
+# Top-plate residue
+# ----------------------------------------------------------------------------
+
+def sar_trials(code_in, step=1.0e-3, offset=0.0):
+    """Trial levels and top-plate voltages of an ideal redundant SAR."""
+    weights = [512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1]
+    kept = 0
+    trials, top = [], []
+    for weight in weights:
+        trial = kept + weight
+        trials.append(trial)
+        top.append(step * (trial - code_in) + offset)
+        if code_in > trial:
+            kept = trial
+    return trials, top
+
+
+def test_continuous_code_returns_the_input_and_the_step():
+    trials, top = sar_trials(300.3)
+    code, step = sc.continuous_code(trials, top)
+    assert code == pytest.approx(300.3, abs=1e-6)
+    assert step == pytest.approx(1.0e-3, rel=1e-6)
+
+
+def test_continuous_code_is_not_fooled_by_the_step_size():
+    # a top plate with half the attenuation must give the same input
+    trials, top = sar_trials(711.8, step=0.5e-3)
+    code, step = sc.continuous_code(trials, top)
+    assert code == pytest.approx(711.8, abs=1e-6)
+    assert step == pytest.approx(0.5e-3, rel=1e-6)
+
+
+def test_continuous_code_moves_with_the_top_plate_the_right_way():
+    trials, top = sar_trials(500.0)
+    low = sc.continuous_code(trials, [t + 0.2e-3 for t in top])[0]
+    high = sc.continuous_code(trials, [t - 0.2e-3 for t in top])[0]
+    # a top plate 0.2 LSB above vcm means an input 0.2 LSB below the trial
+    assert low == pytest.approx(499.8, abs=0.01)
+    assert high == pytest.approx(500.2, abs=0.01)
+
+
+def test_continuous_code_refuses_bad_trials():
+    trials, top = sar_trials(100.0)
+    with pytest.raises(sc.MeasurementError, match="11 trials"):
+        sc.continuous_code(trials[:-1], top[:-1])
+    with pytest.raises(sc.MeasurementError, match="not a number"):
+        sc.continuous_code(trials, top[:-1] + [float("nan")])
+    with pytest.raises(sc.MeasurementError, match="does not follow"):
+        sc.continuous_code(trials, [-t for t in top])
+
+
+def trial_lines(conversion, code_in):
+    trials, top = sar_trials(code_in)
+    return [f"trial {conversion} {number} level = {trial} top = {volts:.6e}"
+            for number, (trial, volts) in enumerate(zip(trials, top), 1)]
+
+
+def test_residues_are_read_per_conversion():
+    lines = []
+    for conversion in range(1, 9):
+        lines += trial_lines(conversion, 100.0 * conversion + 0.25)
+    residues = sc.read_residues("\n".join(lines))
+    assert len(residues) == 8
+    assert sc.continuous_code(*residues[2])[0] == pytest.approx(300.25, abs=1e-3)
+
+
+def test_residues_with_a_missing_trial_fail():
+    lines = []
+    for conversion in range(1, 9):
+        lines += trial_lines(conversion, 100.0 * conversion)
+    lines = [line for line in lines if not line.startswith("trial 4 7 ")]
+    with pytest.raises(sc.MeasurementError, match="conversion 4"):
+        sc.read_residues("\n".join(lines))
+
+
+def test_residues_with_a_failed_measure_fail():
+    lines = []
+    for conversion in range(1, 9):
+        lines += trial_lines(conversion, 100.0 * conversion)
+    lines[5] = lines[5].split(" top = ")[0] + " top = "
+    with pytest.raises(sc.MeasurementError):
+        sc.read_residues("\n".join(lines))
+
+
+# ----------------------------------------------------------------------------
+# Live pixel supply
+# ----------------------------------------------------------------------------
+
+def pixel_lines(amps):
+    return "\n".join(f"pixel {k} v = 3.3 i = {a:.4e}" for k, a in enumerate(amps, 1))
+
+
+def test_live_pixel_supply_is_the_mean_over_conversions():
+    amps = [-10e-6, -11e-6, -10e-6, -11e-6, -10e-6, -11e-6, -10e-6, -13e-6]
+    volts, mean = sc.live_pixel_supply(pixel_lines(amps))
+    assert volts == 3.3
+    assert mean == pytest.approx(-10.75e-6, rel=1e-6)
+
+
+def test_live_pixel_supply_with_a_missing_conversion_fails():
+    text = pixel_lines([-10e-6] * 7)
+    with pytest.raises(sc.MeasurementError, match="conversion \\[8\\]"):
+        sc.live_pixel_supply(text)

@@ -5,15 +5,16 @@
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL      := rtl/saflo_sar_cosim.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist logic staircase test pytest signoff pending review logic-check cosim-smoke clean
+.PHONY: all netlist logic layout staircase test pytest signoff pending review logic-check cosim-smoke clean
 
-all: netlist logic staircase
+all: netlist logic layout staircase
 
 # ----------------------------------------------------------------------------
 # Build
@@ -22,14 +23,31 @@ all: netlist logic staircase
 netlist: $(NETLISTS)
 
 # xschem needs its own folder in HOME, and every run keeps its undo buffer in
-# memory so that runs started in the same second do not collide
+# memory so that runs started in the same second do not collide. xschem keeps
+# only the last --tcl option, so the settings go in one.
+XSCHEMTCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-	    --tcl 'set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEMTCL)' \
+	    -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem missed a symbol in $*"; rm -f $@; exit 1; }
+
+build/xschem/comparator.spice: xschem/vcdl_stage.sch xschem/vcdl_stage.sym \
+    xschem/arbiter.sch xschem/arbiter.sym
 
 logic: build/saflo_sar.vvp
+
+# Magic stops a script at its first error, before the GDS is written
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
+	    < /dev/null > build/gds/comparator.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout, see build/gds/comparator.log"; exit 1; }
 
 build/saflo_sar.vvp: $(RTL)
 	@mkdir -p build
@@ -56,7 +74,7 @@ test: pytest logic-check signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
 

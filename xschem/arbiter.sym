@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=endp dir=in}
+L 4 -100 -40 -80 -40 {}
+T {endp} -75 -44 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=endn dir=in}
+L 4 -100 -20 -80 -20 {}
+T {endn} -75 -24 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=cmp dir=out}
+L 4 80 -40 100 -40 {}
+T {cmp} 75 -44 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=rdy dir=out}
+L 4 80 -20 100 -20 {}
+T {rdy} 75 -24 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vdda dir=inout}
+L 4 80 20 100 20 {}
+T {vdda} 75 16 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vssa dir=inout}
+L 4 80 40 100 40 {}
+T {vssa} 75 36 0 1 0.2 0.2 {}
+T {@symname} -45 -80 0 0 0.25 0.25 {}
+T {@name} -45 65 0 0 0.25 0.25 {}

@@ -3,8 +3,6 @@ SAFLO arbiter bench
 * arbiter.sp    Comparator decision time at 0.3 mV about its trip
 * ============================================================================
 
-.include $ROOT/spice/comparator.spice
-
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------

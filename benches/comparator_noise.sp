@@ -7,7 +7,10 @@ SAFLO comparator noise bench
 * from .noise at frozen operating points, the line timing from .tran, and
 * saflo.noise integrates and sums what this deck writes.
 
-.include $ROOT/spice/comparator.spice
+* The comparator comes flat from its extracted layout; the stand-alone stage
+* and arbiter for the spectra below take the leaf cells' schematics.
+.include $ROOT/build/xschem/vcdl_stage.spice
+.include $ROOT/build/xschem/arbiter.spice
 
 * KLU breaks .noise
 .option sparse

@@ -6,7 +6,6 @@ SAFLO staircase: whole converter with the SAR logic in d_cosim
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/comparator.spice
 .include @ROOT@/spice/saflo_core.spice
 .include @ROOT@/benches/lib/pixel.spice
 

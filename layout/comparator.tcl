@@ -133,7 +133,7 @@ proc strips {l} {
 }
 
 # Inverter-type slice at x: sources to the rails, drains out to the right,
-# gate on an m2 pin at x. Returns the y of the two drain vias.
+# gate on an m1 via at (x, 6.82) for its pin.
 proc gate_pair {prefix x ntype nw nl ptype pw pl} {
     global nmos_top pmos_bot rail_vss rail_vdd
     set ny [expr {$nmos_top - $nw / 2.0}]
@@ -156,7 +156,6 @@ proc gate_pair {prefix x ntype nw nl ptype pw pl} {
     rect m1 [expr {$x + $pi}] [expr {$py - 0.2}] [expr {$x + 0.9}] [expr {$py + 0.2}]
     via via1 [expr {$x + 0.75}] $ny
     via via1 [expr {$x + 0.75}] $py
-    return [list $ny $py]
 }
 
 # vertical m2 pin from y1 to y2 at x
@@ -276,12 +275,12 @@ set latn [nand latn 6.0]
 # cmp buffer
 gate_pair cmp0 9.5  nfet_01v8 0.5 0.15 pfet_01v8 1 0.15
 gate_pair cmp1 11.5 nfet_01v8 0.5 0.15 pfet_01v8 1 0.15
-set cmp_y [gate_pair cmp2 13.5 nfet_01v8 1 0.15 pfet_01v8 2 0.15]
+gate_pair cmp2 13.5 nfet_01v8 1 0.15 pfet_01v8 2 0.15
 
 # ready: NAND of both latch sides
 set held [nand held 15.5]
 gate_pair rdy1 19.0 nfet_01v8 0.5 0.15 pfet_01v8 1 0.15
-set rdy_y [gate_pair rdy2 21.0 nfet_01v8 1 0.15 pfet_01v8 2 0.15]
+gate_pair rdy2 21.0 nfet_01v8 1 0.15 pfet_01v8 2 0.15
 
 # pins: inputs at the gate vias (y 6.82), outputs at their drain vias
 pin 0.0 6.82 $track_p
@@ -358,10 +357,15 @@ for {set i 0} {$i < 14} {incr i} {
     track $y [expr {[column $i] + 0.75}] [expr {[column [expr {$i + 2}]] - 0.85}]
 }
 
-# line ends to the arbiter over equal lengths
+# line ends to the arbiter over equal lengths, labelled so that benches can
+# probe them on a layout that fails LVS
 place arbiter xarb $arb_x
 track $track_p [expr {[column 14] + 0.75}] $arb_x
 track $track_n [expr {[column 15] + 0.75}] [expr {$arb_x + 6.0}]
+foreach net {endp endn} y [list $track_p $track_n] {
+    box [coord [expr {$arb_x - 2.0}]] [coord [expr {$y - 0.1}]] [coord [expr {$arb_x - 1.8}]] [coord [expr {$y + 0.1}]]
+    label $net c m3
+}
 
 # dummies at both ends of the input row and the load row, tied to vssa
 foreach i {-1 16} {

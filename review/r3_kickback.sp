@@ -7,7 +7,6 @@ SAFLO core: kickback on the floating top plate and trip point
 * is bisected on the input, and the top-plate step during evaluation is
 * measured with the input at the trip point.
 
-.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/saflo_core.spice
 
 * series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters

@@ -8,11 +8,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand, and every
 finding below gives the failing case they showed. A second reading of the plan
-later added three cases (S1 to S3). The table gives each finding with its
-severity, the fix now in the design, and the run that covers it with its
-result. Runs named ``review/...`` are design-review runs outside CI, recorded
-in ``review/results``. Sign-off rows run in CI at every landing. Every figure
-comes from the schematic with estimated wire loads.
+later added three cases (S1 to S3), and a review of the first landing added
+L1 to L4. The table gives each finding with its severity, the fix now in the
+design, and the run that covers it with its result. Runs named ``review/...``
+are design-review runs outside CI, recorded in ``review/results``. Sign-off
+rows run in CI at every landing. Figures come from the schematic with
+estimated wire loads unless the row names the extracted comparator.
 
 1. Findings
 -----------
@@ -93,9 +94,12 @@ table.
      - Serious
      - Sense inverters 1/0.5 (n) and 2/0.5 (p); budget 5 mV offset, 2 mV
        kickback, 2 mV pedestal, 1 mV level accuracy in 18.75 mV.
-     - ``review/arbiter`` (the sign-off bench), 30 samples: offset sigma
-       1.38 mV at ss_cold (3 sigma 4.1 mV, range -2.59 to +3.13 mV) and
-       1.36 mV at tt, against 5 mV at 3 sigma. ``staircase_mismatch`` in CI.
+     - ``review/arbiter`` (the sign-off bench), 30 samples on the schematic:
+       offset sigma 1.38 mV at ss_cold (3 sigma 4.1 mV, range -2.59 to
+       +3.13 mV) and 1.36 mV at tt. Sign-off bench ``arbiter`` on the
+       extracted comparator, 30 samples at ss_cold: offset mean 0.59 mV,
+       sigma 1.25 mV (3 sigma 3.8 mV) against 5 mV. ``staircase_mismatch``
+       in CI.
    * - M1
      - Decision 11 had no latch edge before the result was registered.
      - Minor
@@ -107,7 +111,9 @@ table.
      - Minor
      - v^2 = 4kT(gamma)/(gm T_d); the estimate sums every device of the
        discharge path, the sense inverters and the arbiter.
-     - Sign-off bench ``comparator_noise`` at every corner: 235, 198 and 279 uV at tt, ss_cold and ff_hot against 500 uV.
+     - Sign-off bench ``comparator_noise`` at every corner on the extracted
+       comparator: 217, 184 and 256 uV at tt, ss_cold and ff_hot against
+       500 uV (235, 198 and 279 uV on the schematic).
    * - M3
      - Quantization was missing from the staircase budget.
      - Minor
@@ -134,8 +140,9 @@ table.
      - ``cmp`` is sampled on the edge at which ``cmp_clk`` falls.
      - Minor
      - The arbiter holds its output while the lines reset.
-     - Sign-off bench ``arbiter``: hold at least 12.4 ns over 30 samples at
-       ss_cold. The staircase exercises the same edge.
+     - Sign-off bench ``arbiter`` on the extracted comparator: hold at
+       least 15.0 ns over 30 samples at ss_cold. The staircase exercises the
+       same edge.
    * - S1
      - With the top plate floating while the bottom plates clear, the array
        keeps the previous column's charge; a 0.3 V column after a 1.5 V one
@@ -152,8 +159,9 @@ table.
      - The arbiter bench bisects each sample's own threshold, then applies
        0.3 mV above and below it, requires the right polarity and reports the
        slower time.
-     - Sign-off row ``arbiter_decision``: 17.14 to 17.53 ns over 30 samples
-       at ss_cold.
+     - Sign-off row ``arbiter_decision`` on the extracted comparator: 21.83
+       to 22.30 ns over 30 samples at ss_cold (17.14 to 17.53 ns on the
+       schematic).
    * - S3
      - A least-squares fit on every ramp sample returns half the next weight
        for the 1 LSB weight, whatever its true value.
@@ -162,3 +170,46 @@ table.
        injects a 1 LSB weight of 0.8.
      - Open. The rule stands in the tester procedure's description, which is
        not built yet.
+   * - L1
+     - The staircase transient ran at reltol 1e-3 with device bypass on,
+       although its answer is the charge on the floating top plate: codes
+       moved by up to one LSB and the offset by 1.1 LSB against a tighter
+       run, and the one mismatch miss was numerical.
+     - Serious
+     - Every transient whose figure rests on a floating node runs at a
+       setting shown converged against reltol ten times tighter with bypass
+       off. The staircase runs at reltol 3e-4 with bypass off.
+     - Convergence table in the design notes (section 5.1): the chosen
+       setting moves levels by 0.009 LSB and the offset by 0.007 LSB at tt,
+       @L1_CONFIRM@ The tracking bench has its own table in
+       ``review/results``. Every staircase row in CI runs on the chosen
+       setting.
+   * - L2
+     - No bench converted in scan mode, the product's way of working.
+     - Minor
+     - The staircase converts in scan mode with one bench pixel per column,
+       column 0 at 1.5 V as the warm-up just before the 0.3 V level on
+       column 1, so the mux switches and the array clears a full-scale
+       change at every conversion.
+     - Staircase rows at every corner and in mismatch (CI).
+   * - L3
+     - The documents did not say that the IP holds no feedback amplifier or
+       self-biased block, nor what the references and vcm must supply.
+     - Minor
+     - The README says both, with the charge per conversion and the highest
+       source impedance tried, from staircase runs.
+     - ``review/convergence.toml`` benches ``stair_source_1k`` and
+       ``stair_source_3k`` at tt: the staircase holds 0.39 and 0.41 LSB with
+       the references and vcm each through 1 and 3 kOhm.
+   * - L4
+     - Convergence judged on whole codes fails a converged setting or passes
+       a poor one, because one of eight levels always lies near a code edge.
+     - Serious
+     - Convergence is judged on the input in code units taken from the top
+       plate's residue at the last trial, on the offset and on the span, each
+       within 0.05 LSB. A code may differ only where the residue lies close
+       to a transition.
+     - ``saflo.convergence`` with its tests (a level moved by 0.1 LSB fails,
+       an offset of 0.03 LSB keeps its sign in both orders, a missing log
+       fails), and the table in the design notes.
+

@@ -30,34 +30,25 @@ weights by least squares.
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure.
-Figures come from the schematic (transistors, with estimated wire loads) unless
-the column says otherwise; each names the run that made it.
+The table below gives every row of the specification with its latest figure
+and the run that made it. The comparator is simulated from its extracted
+layout (capacitance only) in every bench, and the other blocks from their
+schematics with estimated wire loads. Every staircase figure comes from the
+transient setting shown converged in the design notes (reltol 3e-4, device
+bypass off).
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
-| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.40 LSB | met | schematic, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.40, 0.49, 0.55 LSB (tt, ss_cold, ff_hot) | met | schematic, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples | 1 LSB | 0.55 to 1.0006 LSB, sample 5 misses | pending | schematic, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -2.04, -0.39, -3.32 mV (tt, ss_cold, ff_hot); -4.68 to +0.51 mV over 5 samples | printed | schematic, staircase at each corner |
-| power at tt, column sink included, logic excluded | 100 uW | 58.7 uW | met | schematic, staircase at tt |
-| comparator_noise: estimate from .noise | 500 uV | 235, 198, 279 uV (tt, ss_cold, ff_hot) | met on the schematic; the row asks for the extracted layout | schematic, comparator_noise at each corner |
-| arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 17.1 to 17.5 ns over 30 samples | met on the schematic; the row asks for the extracted layout | schematic, arbiter at ss_cold, 30 samples |
-| model_agreement | 0.5 LSB | not built | pending | no run yet (model) |
-| calibrated_dnl_yield | 95 % | not built | pending | no run yet (model) |
-| weight_match | 0.1 LSB | not built | pending | no run yet (model) |
-| raw_dnl_yield (stretch) | 90 % | not built | pending | no run yet (model) |
-| logic_bench: bench around the model | 0 failures | not built | pending | no run yet (model) |
-| logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | no run yet (layout) |
-| column_change (own row): tracking after a 1.5 V to 0.3 V column change | 0.25 LSB | 0.005 LSB | met | schematic, tracking at ss_cold |
+@RESULTS@
 
-Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on the
-schematics of this revision, and CI repeats every one of them in `signoff run`.
-The staircase transient took 6.7 to 8.8 minutes on one core in the runs of this revision (8.8 minutes in the main job of the last CI run), and about 9 minutes when eight run at once on eight cores.
-The comparator's own figures at ss_cold are a line delay of 16.8 ns, a reset of
-13.2 ns, a hold of `cmp` of at least 12.4 ns after `cmp_clk` falls, and an offset
-of 1.38 mV sigma (4.1 mV at 3 sigma) over 30 samples.
+Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on this
+revision, and CI repeats every one of them in `signoff run`. @TIMES@
+The comparator's own figures at ss_cold, from its extracted layout, are a line
+delay of 21.2 ns, a hold of `cmp` of at least 15.0 ns after `cmp_clk` falls,
+and an offset of 1.25 mV sigma (3.8 mV at 3 sigma) over 30 samples. Its
+layout is drawn by `layout/comparator.tcl` and shown in
+`doc/plots/comparator_layout.png`; its decision time against input at the
+three corners is in `doc/plots/comparator_decision.png`.
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
@@ -97,33 +88,57 @@ A conversion is 16 cycles of 97.66 ns, as in the following table.
 | c5 | `trk` falls (sampling instant), bit 10 tested | `cmp_clk` rises: decision 1 |
 | c6 to c15 | decision latched, `cmp_clk` falls, next bit tested | `cmp_clk` rises: decisions 2 to 11 |
 
-## 4. Repository
+## 4. References, stability and start-up
+
+The IP holds no feedback amplifier and no self-biased block. The delay lines,
+the arbiter, the switches and the DAC drivers are all switched CMOS, and vrefp,
+vrefn and vcm come from the chip around the converter, so no stability or
+start-up row applies to the IP. The references and vcm must supply the charge
+in the following table, from the staircase at each corner (eight conversions,
+one per level).
+
+| Pin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vrefp, charge delivered per conversion | @QP@ |
+| vrefn, charge taken back per conversion | @QN@ |
+| vcm, charge per conversion | below 0.01 pC at every corner | | |
+
+The staircase stays within its row with vrefp, vrefn and vcm each fed through
+@SOURCE@ and no decoupling on the pins (`review/convergence.toml`, benches
+`stair_source_1k`, `stair_source_3k` and `stair_source_10k` at tt). On the
+chip each pin should therefore see at most @SOURCE_MAX@.
+
+## 5. Repository
 
 | Path | Content |
 |---|---|
-| `xschem/` | Leaf cells: colmux, sample_switch, dac_switch, dac_redundant, cdac_array, vcdl_stage, arbiter |
-| `spice/` | comparator and saflo_core, hand-written SPICE above the leaf cells |
+| `xschem/` | Leaf cells: colmux, sample_switch, dac_timing, dac_switch, dac_redundant, cdac_array, and the comparator with its vcdl_stage and arbiter |
+| `layout/` | Magic script that draws the comparator |
+| `spice/` | saflo_core, hand-written SPICE above the cells |
 | `rtl/` | saflo_sar and its d_cosim wrapper |
-| `benches/` | Sign-off benches: staircase, comparator_noise, arbiter, logic_reset, and the bench pixel |
-| `review/` | Design-review runs outside CI, with their recorded results |
-| `saflo/` | Measurements in Python (best-fit error, power, noise integration) |
-| `tests/` | pytest tests of the measurements, logic testbenches, test inputs |
-| `signoff/` | Sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | Design review table, design notes, tester procedure |
+| `benches/` | Sign-off benches: staircase, tracking, comparator_noise, arbiter, comparator_line, logic_reset, and the bench pixel |
+| `review/` | Design-review runs outside CI, convergence and crossing runs, with their recorded results |
+| `saflo/` | Measurements in Python (best-fit error, top-plate residue, power, noise integration, convergence comparison) |
+| `tests/` | pytest tests of the measurements, logic testbenches, test inputs, planted faults |
+| `signoff/` | Sign-off configurations (converter and comparator), the copy of the locked limits, the pending list |
+| `doc/` | Design review table, design notes, tester procedure, plots with the scripts that draw them |
 
-## 5. Building and testing
+## 6. Building and testing
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and
-d_cosim, xschem, Icarus Verilog, Yosys with `read_slang`, Verilator, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command installed on the design
-machines. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with `read_slang`,
+Verilator, Python 3 with numpy and pytest, and `signoff`, the sign-off command
+installed on the design machines. Only a `signoff run` whose last line reads
+SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, compiles the logic and runs the staircase at the typical corner |
+| `make` | Netlists the xschem cells, compiles the logic and draws the comparator |
+| `make staircase` | The staircase at the typical corner, while working |
 | `make test` | pytest, the logic testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make review` | Design-review runs, recorded in `review/results/` |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 
-CI runs `.ci/run`, which installs what it needs and runs `make` and `make test`.
+CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
+the test command, `make test`.

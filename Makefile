@@ -11,7 +11,8 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL      := rtl/saflo_sar_cosim.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist logic staircase test pytest signoff pending review logic-check cosim-smoke clean
+.PHONY: all netlist logic staircase test pytest signoff pending review review-crossings \
+        review-convergence logic-check cosim-smoke clean
 
 all: netlist logic staircase
 
@@ -78,6 +79,53 @@ review: netlist logic
 	    if signoff sim review/review.toml $$bench --corner $$corner $$extra > $$out 2>&1; \
 	    then echo "   ran, see $$out"; else echo "   FAILED, see $$out"; fi; \
 	    done < review/runs.txt
+
+# Crossings of the specification's ranges, one run each, on two cores
+review-crossings: netlist logic
+	@mkdir -p review/results/crossings
+	@while read -r bench corner extra; do \
+	    case "$$bench" in ''|\#*) continue;; esac; \
+	    tag=$$(echo "$$extra" | sed 's/--at //; s/--//; s/[ =]//g'); \
+	    out=review/results/crossings/$$bench.$$corner$${tag:+.$$tag}.txt; \
+	    echo "== $$bench at $$corner $$extra"; \
+	    if signoff sim review/review.toml $$bench --corner $$corner $$extra -j 2 \
+	        --out build/signoff/crossings.$$bench.$$corner$${tag:+.$$tag} > $$out 2>&1; \
+	    then echo "   ran, see $$out"; else echo "   FAILED, see $$out"; fi; \
+	    done < review/crossings.txt
+
+# Convergence of the tracking bench. Every setting gets its own copy of the
+# bench with the method line and the maximum step replaced, run one at a time
+# so that the CPU time is that of one core.
+CONVERGENCE := build/review/convergence
+
+review-convergence: netlist
+	@rm -rf $(CONVERGENCE); mkdir -p $(CONVERGENCE) review/results/convergence
+	@config=$(CONVERGENCE)/convergence.toml; \
+	    printf 'include = "review/review.toml"\n' > $$config; \
+	    while read -r setting corner tmax options; do \
+	    case "$$setting" in ''|\#*) continue;; esac; \
+	    deck=$(CONVERGENCE)/tracking_$$setting.sp; \
+	    if [ ! -f $$deck ]; then \
+	        sed -e "s/^\.option method=.*/.option $$options/" \
+	            -e "s/^tran 1n 3\.635u .*/tran 1n 3.635u 0 $$tmax/" \
+	            -e "s/^print track_err_lsb$$/&\nrusage time tranpoints traniter/" benches/tracking.sp > $$deck; \
+	        printf '\n[[bench]]\nname = "tracking_%s"\ndeck = "%s"\n' $$setting $$deck >> $$config; \
+	    fi; \
+	    grep -qx ".option $$options" $$deck && grep -qx "tran 1n 3.635u 0 $$tmax" $$deck || \
+	        { echo "$$setting: no method line or transient replaced, or the name reused"; exit 1; }; \
+	    done < review/convergence.txt
+	@while read -r setting corner tmax options; do \
+	    case "$$setting" in ''|\#*) continue;; esac; \
+	    out=review/results/convergence/tracking.$$corner.$$setting.txt; \
+	    echo "== $$setting at $$corner: tmax $$tmax, $$options"; \
+	    echo "setting: tmax $$tmax, $$options" > $$out; \
+	    if /usr/bin/time -a -o $$out -f 'run time: %U s CPU, %e s wall' \
+	        signoff sim $(CONVERGENCE)/convergence.toml tracking_$$setting --corner $$corner -j 2 \
+	        --out build/signoff/convergence.$$setting.$$corner >> $$out 2>&1; \
+	    then echo "   ran, see $$out"; else echo "   FAILED, see $$out"; fi; \
+	    grep -h "^Total analysis time\|^Transient timepoints" \
+	        build/signoff/convergence.$$setting.$$corner/spec/tracking_$$setting/$$corner/run.log >> $$out; \
+	    done < review/convergence.txt
 
 logic-check: logic
 	$(MAKE) -C tests/logic

@@ -12,7 +12,12 @@ SAFLO tracking of pixel, mux, switches and array
 * The series midpoints of the 1 LSB weight and the termination, and the vs
 * rail in conversion, have no DC path: rshunt (1e12 Ohm) gives them one.
 .option rshunt=1e12
-.option reltol=1e-5
+
+* Gear integration with a 20 ns maximum step holds every figure within
+* 1e-5 LSB of runs at reltol 1e-4 with bypass off and at reltol 1e-7 with a
+* 0.1 ns step. Trapezoidal integration rings on the floating plates once
+* the step grows to 10 ns, and gear breaks down at 72 ns.
+.option method=gear
 .include $ROOT/benches/lib/pixel.spice
 
 * ----------------------------------------------------------------------------
@@ -125,55 +130,39 @@ meas dc vg_low when v(col1)=0.3
 set gate_low = "$&vg_low"
 alter vg0 dc=$gate_high
 alter vg1 dc=$gate_low
-op
-let settled_high = v(col0)
-let settled_low = v(col1)
-set high = "$&settled_high"
-set low = "$&settled_low"
-print settled_high settled_low
 
-save v(col0) v(col1) v(bus) v(vs) v(top) v(vcm) v(trk)
+save v(col0) v(col1) v(top) v(vcm)
 + v(b512) v(b256) v(b128) v(b64) v(b32) v(b16) v(b8) v(b4) v(b2) v(b1) v(bt)
-tran 1n 3.635u
+tran 1n 3.635u 0 20n
 
-* Bottom plates are weighted by their sampled units (512 in all); the top
-* error counts against the sampled share of the whole top-plate capacitance.
+* Targets are the idle column levels at t = 0, where no column carries a DC
+* load. Bottom plates are weighted by their sampled units (512 in all), and
+* the top error counts against the sampled share of the whole top-plate
+* capacitance. Differences are formed before meas, which keeps only seven
+* digits and would resolve 1 uV (0.001 LSB) at best on a plate voltage.
+let settled_high = v(col0)[0]
+let settled_low = v(col1)[0]
+let bottom_average = (256*v(b512) + 128*v(b256) + 64*v(b128) + 32*v(b64) + 16*v(b32)
++ + 8*v(b16) + 4*v(b8) + 2*v(b4) + v(b2) + 0.5*v(b1) + 0.5*v(bt)) / 512
+let bottom_high = bottom_average - settled_high
+let bottom_low = bottom_average - settled_low
+let top_offset = v(top) - v(vcm)
+
+* sampling instants, trk falling at c5 of conversions 2 and 3
+meas tran bottom_at_high find bottom_high at=2.05086u
+meas tran top_at_high find top_offset at=2.05086u
+meas tran bottom_at_low find bottom_low at=3.61342u
+meas tran top_at_low find top_offset at=3.61342u
+
+let bottom_err_high_lsb = bottom_at_high / 1.171875e-3
+let top_err_high_lsb = top_at_high * 1.06 / 1.171875e-3
+let bottom_err_low_lsb = bottom_at_low / 1.171875e-3
+let top_err_low_lsb = top_at_low * 1.06 / 1.171875e-3
 let err = vector(2)
-let bottom = vector(2)
-let topside = vector(2)
-let instants = vector(2)
-let instants[0] = 21 * 97.66e-9
-let instants[1] = 37 * 97.66e-9
-let targets = vector(2)
-let targets[0] = $high
-let targets[1] = $low
-let n = 0
-while n < 2
-  let at = instants[n]
-  meas tran s512 find v(b512) at=$&at
-  meas tran s256 find v(b256) at=$&at
-  meas tran s128 find v(b128) at=$&at
-  meas tran s64 find v(b64) at=$&at
-  meas tran s32 find v(b32) at=$&at
-  meas tran s16 find v(b16) at=$&at
-  meas tran s8 find v(b8) at=$&at
-  meas tran s4 find v(b4) at=$&at
-  meas tran s2 find v(b2) at=$&at
-  meas tran s1 find v(b1) at=$&at
-  meas tran sterm find v(bt) at=$&at
-  meas tran stop find v(top) at=$&at
-  meas tran svcm find v(vcm) at=$&at
-  let average = (256*s512 + 128*s256 + 64*s128 + 32*s64 + 16*s32 + 8*s16 + 4*s8 + 2*s4 + s2 + 0.5*s1 + 0.5*sterm) / 512
-  let bottom[n] = (average - targets[n]) / 1.171875e-3
-  let topside[n] = (stop - svcm) * 1.06 / 1.171875e-3
-  let err[n] = abs(bottom[n]) + abs(topside[n])
-  let n = n + 1
-end
-let bottom_err_high_lsb = bottom[0]
-let top_err_high_lsb = topside[0]
-let bottom_err_low_lsb = bottom[1]
-let top_err_low_lsb = topside[1]
+let err[0] = abs(bottom_err_high_lsb) + abs(top_err_high_lsb)
+let err[1] = abs(bottom_err_low_lsb) + abs(top_err_low_lsb)
 let track_err_lsb = vecmax(err)
+print settled_high settled_low
 print bottom_err_high_lsb top_err_high_lsb bottom_err_low_lsb top_err_low_lsb
 print track_err_lsb
 .endc

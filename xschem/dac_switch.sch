@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 20 130 0 0 {name=l6 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l7 sig_type=std_logic lab=tg_p}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {5/0.35 lvt: carries 0.85 to 1.5 V, same pair as the input TG} 80 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPR W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPR W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l9 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l10 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {2.5/0.15: 2.3 kOhm to vrefp at ss_cold, the 512 LSB bank settles with 2.2 ns} 80 190 0 0 0.2 0.2 {}
+T {3/0.15 hvt: off with its gate 0.12 V above vrefp at 1.62 V; 2.2 kOhm at ss_cold} 80 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNR W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l14 sig_type=std_logic lab=vrefn}

@@ -3,6 +3,10 @@ SAFLO delay line edges and delay
 * r1_line.sp    One delay line: edges per stage, delay against NCdV/I
 * ============================================================================
 
+* the comparator is a drawn cell, so its stage and arbiter come from their schematics
+.include $ROOT/build/xschem/vcdl_stage.spice
+.include $ROOT/build/xschem/arbiter.spice
+
 * ----------------------------------------------------------------------------
 * Supplies, clock and input
 * ----------------------------------------------------------------------------

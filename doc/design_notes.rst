@@ -51,8 +51,9 @@ and its fix, in the order in which it was found.
    The tracking bench first read the bottom plates at the 50 % point of a
    1 ns ``trk`` edge, interpolated across the conversion step, and showed
    2 mV of false error. It now reads at the start of the edge, which is a
-   simulated time point, and runs with reltol = 1e-5 because the default
-   left 0.04 to 0.07 LSB of numerical error.
+   simulated time point. It runs with gear integration and a 20 ns maximum
+   step, chosen by the convergence table in
+   ``review/results/tracking_convergence.rst`` (see 2.9).
 
 2.4 Redundant halves moved before the sampling instant
    The first ``dac_redundant`` switched its halves from ``trk`` through one
@@ -81,9 +82,41 @@ and its fix, in the order in which it was found.
    one then starts from a top plate near -0.3 V, the pixel follower cuts
    off and the 10 uA sink must slew the array. The logic now asserts
    ``top_reset`` from c0 to c1, which closes the top-plate switch while
-   every bottom plate is on vrefn. The tracking bench checks this change of
-   column at ss_cold to 0.005 LSB, and the staircase converts column 0 at
-   1.5 V just before its 0.3 V level.
+   every bottom plate is on vrefn. The staircase converts column 0 at 1.5 V
+   just before its 0.3 V level on column 1. Without ``top_reset`` the top
+   plate falls to -0.22 V at c0, the column is pushed to 0.81 V when the
+   top-plate switch closes, and the sink recovers it within 3 of the 4.5
+   tracking cycles at ss_cold. ``top_reset`` is therefore worth about one
+   cycle of margin, and the tracking bench does not catch its loss.
+
+2.7 Leakage of the vrefp switch at low supply
+   At 1.62 V the gate of an off vrefp switch sits only 0.12 V above vrefp.
+   At ff and 85 C the standard-Vt pfet leaked about 2.9 nA per device into
+   the tracking column through vs and the input switch, which moved the
+   0.3 V level by 0.24 mV (0.203 LSB), twice the 0.1 LSB share of leakage in
+   the staircase budget. The switch is now a high-Vt pfet of 3/0.15, with
+   2.6 pA of leakage and 2.19 kOhm at ss_cold (2.13 kOhm before), and the
+   tracking error at that crossing is 0.040 LSB. The rest is mux leakage at
+   the 1.5 V level, which high-Vt mux pfets would cut to 0.003 LSB (one run
+   outside the review); the mux is unchanged. The case is the own row
+   column_change_low_supply.
+
+2.8 Tracking figure limited by rounding
+   The tracking bench compared the plates with targets that passed through
+   six-digit strings, and ``meas`` rounds to seven digits, so the figure
+   could not resolve better than about 0.001 LSB. The 0.005 LSB recorded
+   earlier was mostly rounding, and the figure is 0.0015 LSB. The targets
+   are now the idle column levels at the start of the transient, and the
+   differences are formed before ``meas``.
+
+2.9 Trapezoidal ringing on the floating plates
+   At a 1 ns step, trapezoidal integration moved the tracking figures by up
+   to 0.0006 LSB against a reference at reltol 1e-7, and by 0.004 LSB at a
+   10 ns step. Gear integration with a 20 ns maximum step holds within
+   0.003 LSB of the reference in half the time of the earlier setting. At a
+   72 ns step gear misses the reference by 0.042 LSB while its own twin at
+   tighter tolerances misses it by only 0.005 LSB, so a twin alone would not
+   expose a step that is too long.
 
 3. Comparator
 -------------
@@ -175,6 +208,20 @@ and its fix, in the order in which it was found.
    metal3 pads of stacked vias below the minimum area. Stubs and pads now
    have matched widths, the via moved, and the via3 pad on metal3 grew.
 
+4.8 Bench pixels off their levels in mismatch samples
+   The gates of the bench pixels are solved on one pixel without the
+   sample's mismatch draw. With a 4/0.5 follower and a 4/2 sink, the columns
+   of the first scan-mode mismatch samples sat up to 17 mV from their levels
+   (sample 2 read 0.488 V for 0.471 V), and the 0.3 V level of sample 5 sat
+   at 0.294 V, 5 LSB further toward the end of the over-range. The best-fit
+   error was not affected, because codes are judged against the column
+   voltage sampled in the run. A trim of every gate by operating points
+   inside the staircase run hung, because the co-simulated logic does not
+   survive a second analysis from time zero. The bench pixel now has an
+   80/4 follower and a 20/10 sink. Sixteen of them with one gate voltage
+   spread by 19 mV with the old sizes and by 1.4 mV with the new ones, in
+   the draw of mismatch sample 1 at tt.
+
 5. Simulation accuracy
 ----------------------
 
@@ -234,6 +281,16 @@ and its fix, in the order in which it was found.
    At the chosen setting one staircase transient took 11 to 14 minutes on
    one core in the runs of this revision, with four to seven runs sharing
    the machine, against 5.2 minutes for the setting as landed.
+
+5.3 Trip point of the kickback run
+   The core-level kickback run bisects the trip point of the MSB decision
+   on the floating top plate. At gear and reltol 3e-4, the staircase's
+   setting, its trip point lay 0.27 mV (ss_cold) and 0.22 mV (ff_hot) from a
+   run at reltol 3e-5, and its mean kick 0.21 mV (tt). The bisection resolves
+   the trip point far more finely than a code, so it needs the tighter
+   setting. The deck now runs at reltol 3e-5 with bypass off, which lies
+   within 0.035 mV of a run at 3e-6 at ss_cold
+   (``review/results/r3_kickback.tt,ss_cold,ff_hot.txt``).
 
 6. Open
 -------

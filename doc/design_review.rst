@@ -58,12 +58,17 @@ table.
      - Serious
      - Per-stage input devices; a kickback-compensation device on each line
        input; over-range of 16 codes from 32r.
-     - ``review/r3_kickback`` at tt, ss_cold and ff_hot: trip point -1.1, -1.3 and 0.0 mV from the ideal
-       MSB level; mean top-plate deviation over the race -0.17, -0.53 and
-       +0.40 mV against 2 mV. The top plate swings by up to 5.3 mV within the
-       race and is left 2.8 to 5.7 mV low once both lines have finished; that
-       charge returns when the lines reset, before the next trial. Staircase
-       at ff_hot and ``staircase_mismatch`` in CI.
+     - ``review/r3_kickback`` at tt, ss_cold and ff_hot on the extracted
+       comparator (gear, reltol 3e-5, bypass off): trip point -0.49, -1.08
+       and +0.65 mV
+       from the ideal MSB level; mean top-plate deviation over the race
+       -0.56, -0.81 and -0.37 mV against 2 mV. The top plate swings by up to 7.3 mV
+       within the race and is left 2.9 to 6.0 mV low once both lines have
+       finished; that charge returns when the lines reset, before the next
+       trial. At reltol 3e-4 the trip point moved by up to 0.27 mV, so the
+       deck runs at 3e-5, which lies within 0.035 mV of a run at 3e-6 at
+       ss_cold. Staircase at ff_hot and ``staircase_mismatch`` in CI: the
+       0.3 V level never clips.
    * - R4
      - Model agreement judged on whole codes fails a good model whenever a
        level lies near a code edge.
@@ -79,7 +84,8 @@ table.
      - ``dac_redundant`` has no path to the input rail; one half holds vrefp
        and one vrefn while tracking. The termination has its own driver with
        its bit tied low.
-     - Staircase at tt in CI: 0.3 V reads code 14 and 1.5 V code 1039, within the offset of -2.0 mV.
+     - Staircase at tt in CI: 0.3 V reads code 16 and 1.5 V code 1040, with
+       an offset of -0.28 mV.
    * - R6
      - The weight solve cannot find the redundant weight, and without a
        column of ones every weight is 1.37 LSB off.
@@ -179,11 +185,16 @@ table.
      - Every transient whose figure rests on a floating node runs at a
        setting shown converged against reltol ten times tighter with bypass
        off. The staircase runs at reltol 3e-4 with bypass off.
-     - Convergence table in the design notes (section 5.1): the chosen
-       setting moves levels by 0.009 LSB and the offset by 0.007 LSB at tt,
-       @L1_CONFIRM@ The tracking bench has its own table in
-       ``review/results``. Every staircase row in CI runs on the chosen
-       setting.
+     - Convergence table in the design notes (section 5.1), against reltol
+       3e-5 with bypass off: the chosen setting moves the levels by at most
+       0.015 LSB and the offset by 0.010 LSB at tt (schematic comparator),
+       and by 0.013 and 0.011 LSB at ss_cold (extracted comparator), with
+       every code unchanged. The tracking bench has its own table
+       (``review/results/tracking_convergence.rst``) and runs with gear and
+       a 20 ns maximum step. Every staircase row in CI runs on the chosen
+       setting: 0.39, 0.48 and 0.39 LSB at tt, ss_cold and ff_hot, and 0.36
+       to 0.59 LSB over the five mismatch samples, so staircase_mismatch is
+       met.
    * - L2
      - No bench converted in scan mode, the product's way of working.
      - Minor

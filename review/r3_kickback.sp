@@ -11,7 +11,7 @@ SAFLO core: kickback on the floating top plate and trip point
 
 * series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters
 .option rshunt=1e12
-.option method=gear reltol=3e-4 bypass=0
+.option method=gear reltol=3e-5 bypass=0
 
 .param tclk=97.66n
 .param vin=0.88125

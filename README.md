@@ -39,10 +39,32 @@ bypass off).
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
-@RESULTS@
+| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.39 LSB | met | schematic with extracted comparator, staircase at tt |
+| staircase: best-fit error at every corner | 1 LSB | 0.39, 0.48, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.36 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.28, +0.50, -1.45 mV (tt, ss_cold, ff_hot); -2.56 to +0.09 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
+| power at tt, live column sink included, logic excluded | 100 uW | 63.1 uW | met | schematic with extracted comparator, staircase at tt |
+| comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
+| arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
+| model_agreement | 0.5 LSB | not built | pending | no run yet (model) |
+| calibrated_dnl_yield | 95 % | not built | pending | no run yet (model) |
+| weight_match | 0.1 LSB | not built | pending | no run yet (model) |
+| raw_dnl_yield (stretch) | 90 % | not built | pending | no run yet (model) |
+| logic_bench: bench around the model | 0 failures | not built | pending | no run yet (model) |
+| logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | no run yet (layout) |
+| column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0015 LSB | met | schematic, tracking at ss_cold |
+| column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.040 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
+| line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 
 Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on this
-revision, and CI repeats every one of them in `signoff run`. @TIMES@
+revision, and CI repeats every one of them in `signoff run`. In the CI run of this revision in a
+fresh clone (25.7 minutes on eight cores, with three review runs sharing the
+machine) each staircase transient took 19 to 20.5 minutes on one core, and
+11 to 14 minutes when fewer runs share the machine. The staircase at the
+fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.39 LSB with an
+offset of -2.66 mV, and the comparator's noise estimate is highest there,
+269 uV (`review/results/crossings.rst`).
 The comparator's own figures at ss_cold, from its extracted layout, are a line
 delay of 21.2 ns, a hold of `cmp` of at least 15.0 ns after `cmp_clk` falls,
 and an offset of 1.25 mV sigma (3.8 mV at 3 sigma) over 30 samples. Its
@@ -99,14 +121,17 @@ one per level).
 
 | Pin | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vrefp, charge delivered per conversion | @QP@ |
-| vrefn, charge taken back per conversion | @QN@ |
+| vrefp, charge delivered per conversion | 1.27 pC | 1.62 pC | 0.98 pC |
+| vrefn, charge taken back per conversion | 2.15 pC | 2.75 pC | 1.66 pC |
 | vcm, charge per conversion | below 0.01 pC at every corner | | |
 
 The staircase stays within its row with vrefp, vrefn and vcm each fed through
-@SOURCE@ and no decoupling on the pins (`review/convergence.toml`, benches
+1, 3 or 10 kOhm and no decoupling on the pins (0.39, 0.41 and 0.49 LSB) (`review/convergence.toml`, benches
 `stair_source_1k`, `stair_source_3k` and `stair_source_10k` at tt). On the
-chip each pin should therefore see at most @SOURCE_MAX@.
+chip each pin should therefore see at most 10 kOhm, the highest source
+resistance tried. The 1 and 3 kOhm runs used the schematic comparator and
+the 10 kOhm run the extracted one, all before the vrefp switch became high-Vt
+(`review/results/staircase_sources.txt`).
 
 ## 5. Repository
 
@@ -137,6 +162,9 @@ SIGNOFF PASS is signed off.
 | `make staircase` | The staircase at the typical corner, while working |
 | `make test` | pytest, the logic testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make review` | Design-review runs, recorded in `review/results/` |
+| `make review-crossings` | Each block's shortest bench at the crossings of the specification's ranges |
+| `make review-convergence` | Convergence table of the tracking bench |
+| `make review-staircase-convergence` | Convergence table of the staircase (several CPU-hours) |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 

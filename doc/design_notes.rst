@@ -96,7 +96,8 @@ and its fix, in the order in which it was found.
    0.3 V level by 0.24 mV (0.203 LSB), twice the 0.1 LSB share of leakage in
    the staircase budget. The switch is now a high-Vt pfet of 3/0.15, with
    2.6 pA of leakage and 2.19 kOhm at ss_cold (2.13 kOhm before), and the
-   tracking error at that crossing is 0.040 LSB. The rest is mux leakage at
+   tracking error at that crossing is 0.040 LSB (0.035 LSB with the larger
+   bench pixel of 4.8). The rest is mux leakage at
    the 1.5 V level, which high-Vt mux pfets would cut to 0.003 LSB (one run
    outside the review); the mux is unchanged. The case is the own row
    column_change_low_supply.
@@ -105,7 +106,8 @@ and its fix, in the order in which it was found.
    The tracking bench compared the plates with targets that passed through
    six-digit strings, and ``meas`` rounds to seven digits, so the figure
    could not resolve better than about 0.001 LSB. The 0.005 LSB recorded
-   earlier was mostly rounding, and the figure is 0.0015 LSB. The targets
+   earlier was mostly rounding, and the figure is 0.0015 LSB (0.0013 LSB
+   with the larger bench pixel of 4.8). The targets
    are now the idle column levels at the start of the transient, and the
    differences are formed before ``meas``.
 
@@ -241,7 +243,8 @@ and its fix, in the order in which it was found.
    takes the input in code units from the last trial
    (``saflo.convergence``). A setting holds when every level, the offset
    and the full-scale span move by at most 0.05 LSB. Every run is the
-   staircase at tt, in scan mode, on the schematic comparator, and the times
+   staircase at tt, in scan mode, on the schematic comparator, before the
+   high-Vt vrefp switch (2.7) and the larger bench pixel (4.8), and the times
    are for one core with four to seven runs sharing the machine.
 
    The convergence runs at tt are listed in the following table, with the

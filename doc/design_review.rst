@@ -51,7 +51,7 @@ table.
        4.63, top-plate switch 2.95 at 0.9 V (3.08 peak), bottom-plate TG 4.63
        kOhm; at ss, 1.62 V, 85 C 3.00, 2.80, 1.89 and 2.80 kOhm. All within
        budget, so the top-plate switch needs no bootstrap. Sign-off row
-       ``column_change`` (bench ``tracking``, ss_cold): 0.005 LSB against 0.25 LSB.
+       ``column_change`` (bench ``tracking``, ss_cold): 0.0013 LSB against 0.25 LSB.
    * - R3
      - Kickback of one large input device per line onto the floating top
        plate moves codes by up to 10 LSB and clips the 0.3 V level at ff_hot.
@@ -192,7 +192,7 @@ table.
        every code unchanged. The tracking bench has its own table
        (``review/results/tracking_convergence.rst``) and runs with gear and
        a 20 ns maximum step. Every staircase row in CI runs on the chosen
-       setting: 0.39, 0.48 and 0.39 LSB at tt, ss_cold and ff_hot, and 0.36
+       setting: 0.39, 0.49 and 0.39 LSB at tt, ss_cold and ff_hot, and 0.42
        to 0.59 LSB over the five mismatch samples, so staircase_mismatch is
        met.
    * - L2

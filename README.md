@@ -40,9 +40,9 @@ bypass off).
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
 | convert_tt: staircase, best-fit error at tt | 1 LSB | 0.39 LSB | met | schematic with extracted comparator, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.39, 0.48, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.36 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -0.28, +0.50, -1.45 mV (tt, ss_cold, ff_hot); -2.56 to +0.09 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
+| staircase: best-fit error at every corner | 1 LSB | 0.39, 0.49, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.42 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.28, +0.49, -1.45 mV (tt, ss_cold, ff_hot); -2.65 to +0.18 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
 | power at tt, live column sink included, logic excluded | 100 uW | 63.1 uW | met | schematic with extracted comparator, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
@@ -53,15 +53,14 @@ bypass off).
 | logic_bench: bench around the model | 0 failures | not built | pending | no run yet (model) |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | no run yet (layout) |
-| column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0015 LSB | met | schematic, tracking at ss_cold |
-| column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.040 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
+| column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0013 LSB | met | schematic, tracking at ss_cold |
+| column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.035 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 
 Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on this
-revision, and CI repeats every one of them in `signoff run`. In the CI run of this revision in a
-fresh clone (25.7 minutes on eight cores, with three review runs sharing the
-machine) each staircase transient took 19 to 20.5 minutes on one core, and
-11 to 14 minutes when fewer runs share the machine. The staircase at the
+revision, and CI repeats every one of them in `signoff run`. The CI run of
+this revision in a fresh clone took 20.4 minutes on eight cores, in which
+each staircase transient took 14.3 to 16.6 minutes on one core. The staircase at the
 fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.39 LSB with an
 offset of -2.66 mV, and the comparator's noise estimate is highest there,
 269 uV (`review/results/crossings.rst`).
@@ -131,7 +130,7 @@ The staircase stays within its row with vrefp, vrefn and vcm each fed through
 chip each pin should therefore see at most 10 kOhm, the highest source
 resistance tried. The 1 and 3 kOhm runs used the schematic comparator and
 the 10 kOhm run the extracted one, all before the vrefp switch became high-Vt
-(`review/results/staircase_sources.txt`).
+and the bench pixel grew (`review/results/staircase_sources.txt`).
 
 ## 5. Repository
 

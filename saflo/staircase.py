@@ -140,21 +140,30 @@ def continuous_code(trials, top):
     return float(trials[-1] - top[-1] / slope), float(slope)
 
 
+def _unique_matches(text, pattern, key, what):
+    """Matches of a line pattern by key, each key printed once."""
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        name = key(match)
+        if name in found:
+            raise MeasurementError(f"{what(name)} printed twice")
+        found[name] = match
+    return found
+
+
 def read_residues(text, conversions=LEVELS):
     """Per conversion, the trial levels and top-plate voltages against vcm."""
     trials = {}
-    for line in text.splitlines():
-        match = _TRIAL.match(line.strip())
-        if not match:
-            continue
-        conversion, decision = int(match.group(1)), int(match.group(2))
-        key = (conversion, decision)
-        if key in trials:
-            raise MeasurementError(f"trial {decision} of conversion {conversion} printed twice")
+    matches = _unique_matches(text, _TRIAL, lambda m: (int(m.group(1)), int(m.group(2))),
+                              lambda k: f"trial {k[1]} of conversion {k[0]}")
+    for (conversion, decision), match in matches.items():
         level = float(match.group(3))
         if abs(level - round(level)) > 0.05:
             raise MeasurementError(f"trial {decision} of conversion {conversion} has no whole level")
-        trials[key] = (round(level), float(match.group(4)))
+        trials[(conversion, decision)] = (round(level), float(match.group(4)))
 
     result = []
     for conversion in range(1, conversions + 1):
@@ -172,15 +181,8 @@ def live_pixel_supply(text, conversions=LEVELS):
     Each column's pixel has its own supply, and each is averaged over the one
     conversion in which its column is live, so the figure holds one sink.
     """
-    found = {}
-    for line in text.splitlines():
-        match = _PIXEL.match(line.strip())
-        if not match:
-            continue
-        index = int(match.group(1))
-        if index in found:
-            raise MeasurementError(f"pixel {index} printed twice")
-        found[index] = (float(match.group(2)), float(match.group(3)))
+    matches = _unique_matches(text, _PIXEL, lambda m: int(m.group(1)), lambda k: f"pixel {k}")
+    found = {index: (float(m.group(2)), float(m.group(3))) for index, m in matches.items()}
     missing = [k for k in range(1, conversions + 1) if k not in found]
     if missing:
         raise MeasurementError(f"the simulation printed no pixel supply for conversion {missing}")

@@ -9,7 +9,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand, and every
 finding below gives the failing case they showed. A second reading of the plan
 later added three cases (S1 to S3), and a review of the first landing added
-L1 to L4. The table gives each finding with its severity, the fix now in the
+L1 to L7. The table gives each finding with its severity, the fix now in the
 design, and the run that covers it with its result. Runs named ``review/...``
 are design-review runs outside CI, recorded in ``review/results``. Sign-off
 rows run in CI at every landing. Figures come from the schematic with
@@ -223,4 +223,36 @@ table.
      - ``saflo.convergence`` with its tests (a level moved by 0.1 LSB fails,
        an offset of 0.03 LSB keeps its sign in both orders, a missing log
        fails), and the table in the design notes.
+   * - L5
+     - A model offset from a source-driven bisection misses the core's own
+       trip point (-1.1 to -1.3 mV on the schematic), so the model is off by
+       0.6 to 1.1 LSB on every level and model_agreement fails at ss_cold.
+     - Serious
+     - The model takes its offset from a core-level bisection with the
+       floating array, the top-plate switch and vcm through 100 Ohm, at a
+       converged setting, and from no run that it is compared with.
+     - Open. The model is not built; model_agreement and the part
+       ``real_number_model`` stand in ``signoff/pending``. The core-level
+       bisection it needs exists as ``review/r3_kickback`` (reltol 3e-5,
+       bypass off, within 0.035 mV of reltol 3e-6 at ss_cold).
+   * - L6
+     - 200 calibration samples with code-density DNL and per-sample
+       comparator runs can outgrow CI.
+     - Serious
+     - At most 40 CPU-minutes for the 200 samples, only the array's
+       small-signal run per sample, the model in Verilator where Icarus is
+       too slow, and the number of hits per code stated.
+     - Open. The calibration bench is not built; the part
+       ``calibration_bench`` and the rows calibrated_dnl_yield and
+       weight_match stand in ``signoff/pending``.
+   * - L7
+     - A circuit fault that calibration undoes (a 512 LSB bank short of one
+       unit) fails no binding row.
+     - Serious
+     - The model-facing planted fault is a slip that calibration or the
+       model cannot undo, such as a 16 LSB bank of 16 units or the
+       redundant halves on one reference.
+     - Open. The part ``fault_circuit_model`` stands in ``signoff/pending``.
+       The two planted faults built so far (``line_p_on_inn`` caught by LVS,
+       ``input_switch_gate`` caught by column_change) are caught in CI.
 

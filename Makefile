@@ -10,12 +10,13 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL      := rtl/saflo_sar_cosim.sv rtl/saflo_sar.sv
+MODEL    := model/saflo_model_tb.sv model/saflo_core_model.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist logic layout staircase test pytest signoff pending review review-crossings \
+.PHONY: all netlist logic layout model staircase test pytest signoff pending review review-crossings \
         review-convergence review-staircase-convergence logic-check cosim-smoke clean
 
-all: netlist logic layout
+all: netlist logic layout model
 
 # ----------------------------------------------------------------------------
 # Build
@@ -53,6 +54,22 @@ build/gds/comparator.gds: layout/comparator.tcl
 build/saflo_sar.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# The model's delays come from plusargs, which Verilator cannot see at
+# compile time (ZERODLY); the model checks that they are positive. The mux
+# bus of the model holds its charge when no column is selected (LATCH).
+model: build/model/saflo_model build/model/saflo_model.vvp
+
+build/model/saflo_model: $(MODEL)
+	@mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-ZERODLY -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+	    --top-module saflo_model_tb -Mdir build/model/obj -o saflo_model $(MODEL) \
+	    > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/saflo_model $@
+
+build/model/saflo_model.vvp: $(MODEL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL)
 
 # ----------------------------------------------------------------------------
 # Staircase at the typical corner, while working

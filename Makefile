@@ -62,7 +62,7 @@ model: build/model/saflo_model build/model/saflo_model.vvp
 
 build/model/saflo_model: $(MODEL)
 	@mkdir -p build/model
-	verilator --binary --timing -O2 -Wno-ZERODLY -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+	verilator --binary --timing -O3 --x-assign fast --x-initial fast -CFLAGS -O2 -Wno-ZERODLY -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
 	    --top-module saflo_model_tb -Mdir build/model/obj -o saflo_model $(MODEL) \
 	    > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/saflo_model $@

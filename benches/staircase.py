@@ -17,6 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from saflo import blocks  # noqa: E402
+from saflo import model  # noqa: E402
 from saflo import staircase as sc  # noqa: E402
 
 TCLK = 1 / 10.24e6
@@ -147,6 +149,36 @@ def write_deck(folder, header, netlist, vdd, vpix, gates, options, source_ohms):
 
 
 # ----------------------------------------------------------------------------
+# Model on the sampled levels
+# ----------------------------------------------------------------------------
+
+def start_block_runs(folder, header, netlist, vdd, nominal):
+    tokens = {"HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT), "VDD": vdd}
+    array = blocks.fill(ROOT / "benches" / "array_weights.sp", tokens, folder / "array_weights.sp")
+    runs = {"array": blocks.start(array, folder / "array_weights.log")}
+    if nominal:
+        offset = blocks.fill(ROOT / "benches" / "core_offset.sp", tokens, folder / "core_offset.sp")
+        runs["offset"] = blocks.start(offset, folder / "core_offset.log")
+    return runs
+
+
+def model_levels(folder, runs, volts, codes):
+    """The model's unquantized codes at the sampled levels, and its parameters."""
+    caps = blocks.array_capacitances(blocks.finish(runs["array"]))
+    trip_mv, race_ns, hold_ns = blocks.core_offset(blocks.finish(runs["offset"]))
+    parameters = dict(caps, offset_mv=trip_mv, noise_uv=0.0, temp_c=float(environment("SIGNOFF_TEMP")),
+                      decision_ns=race_ns, hold_ns=hold_ns)
+    start = time.monotonic()
+    output, _ = model.run(folder, "model_staircase", volts, parameters, seed=1, noiseless=True, trace=True)
+    elapsed = time.monotonic() - start
+    converted = model.conversions(output)
+    if len(converted) != len(volts):
+        raise model.ModelError(f"the model converted {len(converted)} of {len(volts)} levels")
+    unquantized = model.unquantized_codes(output, len(volts))
+    return parameters, unquantized, [code for _, code, _ in converted], elapsed
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -169,8 +201,15 @@ def main():
     except sc.MeasurementError as error:
         sys.exit(f"staircase: {error}")
 
+    # The model is judged against the transistors at the nominal corners
+    # only, so mismatch samples skip the core-level offset run and the model.
+    nominal = not os.environ.get("SIGNOFF_SEED")
     deck = write_deck(folder, header, netlist, vdd, vpix, gates, arguments.options,
                       arguments.source_ohms)
+    try:
+        runs = start_block_runs(folder, header, netlist, vdd, nominal)
+    except blocks.BlockError as error:
+        sys.exit(f"staircase: {error}")
     start = time.monotonic()
     output = run_ngspice(deck, folder / "staircase_run.log")
     elapsed = time.monotonic() - start
@@ -217,6 +256,33 @@ def main():
     print(f"offset_mv = {sc.offset_mv(volts, codes):.4f}")
     print(f"power_uw = {power:.3f}")
     print(f"level_error_mv = {1e3 * float(np.max(np.abs(volts - targets))):.4f}")
+
+    if not nominal:
+        try:
+            blocks.array_capacitances(blocks.finish(runs["array"]))
+        except blocks.BlockError as error:
+            sys.exit(f"staircase: {error}")
+        print("mismatch sample: the core-level offset run and the model are skipped, "
+              "because the model is judged at the nominal corners only")
+        return
+
+    try:
+        parameters, unquantized, model_codes, model_time = model_levels(folder, runs, volts, codes)
+    except (blocks.BlockError, model.ModelError) as error:
+        sys.exit(f"staircase: {error}")
+    print()
+    print("Model on the sampled levels, noiseless")
+    print(f"offset {parameters['offset_mv']:+.3f} mV and decision {parameters['decision_ns']:.2f} ns "
+          f"from the core-level run, hold {parameters['hold_ns']:.2f} ns, "
+          f"attenuation {blocks.attenuation(parameters):.4f} from the array run")
+    print("level   column V   transistor code   model code   model unquantized   distance LSB")
+    distances = [model.bin_distance(u, int(k)) for u, k in zip(unquantized, codes)]
+    for number, (volt, code, mcode, value, distance) in enumerate(
+            zip(volts, codes, model_codes, unquantized, distances), 1):
+        print(f"{number:5d}   {volt:.6f}   {code:15d}   {mcode:10d}   {value:17.3f}   {distance:12.3f}")
+    print(f"model took {1e3 * model_time / len(volts):.2f} ms per conversion, "
+          f"the transistors {elapsed / (len(volts) + 1):.1f} s")
+    print(f"model_err_lsb = {model.model_error_lsb(unquantized, [int(k) for k in codes]):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# ============================================================================
+# calibration.py    Calibration bench: array run, model ramp, tester solve
+# ============================================================================
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from saflo import blocks  # noqa: E402
+from saflo import model  # noqa: E402
+from saflo import tester  # noqa: E402
+
+LSB_V = 1.2 / 1024
+
+# Ramp from 8 LSB below code 0 to 8 LSB above code 1055, in four sweeps of
+# 1/32 LSB steps, each shifted by 1/128 LSB. Normal and forced conversions
+# alternate, so every code gets 64 normal hits, the raw density, and 128
+# hits of both kinds, the calibrated density.
+RAMP_LOW = -8.0
+RAMP_HIGH = 1064.0
+RAMP_STEP = 1 / 32
+SWEEPS = 4
+
+# Held inputs across code 528 in 1/16 LSB steps, 128 conversions each
+NOISE_CODE = 528
+NOISE_STEPS = 49
+NOISE_REPEATS = 128
+
+# No decision of the model depends on the hold once it is positive, because
+# the logic samples at the edge on which cmp_clk falls. 1 ns is the least
+# hold that the conversion timing asks of the arbiter.
+HOLD_NS = 1.0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"calibration: {name} is not set; run this bench through signoff")
+    return value
+
+
+def volts(code_units):
+    return 0.3 + (np.asarray(code_units, dtype=float) - 16) * LSB_V
+
+
+def ramp():
+    steps = np.arange(RAMP_LOW, RAMP_HIGH, RAMP_STEP)
+    return np.concatenate([steps + sweep * RAMP_STEP / SWEEPS for sweep in range(SWEEPS)])
+
+
+def held_inputs():
+    levels = NOISE_CODE - 1 + np.arange(NOISE_STEPS) / 16
+    return np.repeat(levels, NOISE_REPEATS)
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = environment("SIGNOFF_VDD")
+    temp = float(environment("SIGNOFF_TEMP"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    started = time.monotonic()
+
+    # Block runs: the array with this sample's mismatch, and the comparator
+    # noise as its discharge-path estimate, the cheapest that holds the full
+    # estimate (182.8 against 183.7 uV at ss_cold)
+    tokens = {"HEADER": header, "NETLIST": netlist, "ROOT": str(ROOT), "VDD": vdd,
+              "SPECTRUM": folder / "noise_path.txt"}
+    try:
+        deck = blocks.fill(ROOT / "benches" / "calibration_blocks.sp", tokens,
+                           folder / "calibration_blocks.sp")
+        output = blocks.run(deck, folder / "calibration_blocks.log")
+        caps = blocks.plate_capacitances(output)
+        noise_uv, line_delay_ns = blocks.path_noise_uv(output, folder / "noise_path.txt")
+    except blocks.BlockError as error:
+        sys.exit(f"calibration: {error}")
+    block_time = time.monotonic() - started
+
+    # The offset only shifts the ramp, and the tester solves it as its
+    # offset term, so the model runs without the core-level offset run.
+    parameters = dict(caps, offset_mv=0.0, noise_uv=noise_uv, temp_c=temp,
+                      decision_ns=line_delay_ns, hold_ns=HOLD_NS)
+    injected = blocks.input_weights(caps)
+    gain = blocks.attenuation(caps)
+    total_cap = sum(caps.values()) * 1e-15
+    ktc_uv = np.sqrt(1.380649e-23 * (temp + 273.15) / total_cap) * 1e6
+    injected_noise_lsb = np.hypot(noise_uv, ktc_uv) * 1e-6 / gain / LSB_V
+
+    # Ramp in test mode on one held column, then the held inputs
+    try:
+        start = time.monotonic()
+        _, record = model.run(folder, "ramp", volts(ramp()), parameters, seed=seed + 1,
+                              test_mode=True, col_hold=True)
+        ramp_time = time.monotonic() - start
+        output, _ = model.run(folder, "noise", volts(held_inputs()), parameters, seed=seed + 2,
+                              col_hold=True)
+        held = model.conversions(output)
+    except model.ModelError as error:
+        sys.exit(f"calibration: {error}")
+
+    # Tester procedure
+    try:
+        data = tester.read_record(record)
+        weights, offset = tester.solve_weights(data.vin, data.raw, data.forced)
+        raw_dnl = tester.code_density_dnl(data.code[~data.forced])
+        kept = ~tester.saturated(data.raw, data.forced)
+        calibrated = tester.calibrated_code(data.raw[kept], weights, offset)
+        dnl = tester.code_density_dnl(calibrated)
+        measured_noise_lsb = tester.noise_sigma(np.array([v for v, _, _ in held]),
+                                                np.array([k for _, k, _ in held]))
+    except (tester.RecordError, tester.MeasurementError) as error:
+        sys.exit(f"calibration: {error}")
+
+    errors = weights - injected
+    print(f"Calibration at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed or 'nominal'}")
+    print(f"array: attenuation {gain:.4f}, top-plate parasitic {caps['cap_parasitic']:.1f} fF; "
+          f"comparator noise {noise_uv:.1f} uV (discharge path, line delay {line_delay_ns:.2f} ns), "
+          f"kT/C {ktc_uv:.1f} uV on the top plate")
+    print(f"ramp: {len(data.vin)} test-mode conversions, {int(np.sum(kept))} kept for the calibrated "
+          f"density, {int(np.sum(~data.forced))} normal for the raw density")
+    print("bit   injected LSB   solved LSB   error LSB")
+    for (_, name, _), value, solved, error in zip(blocks.BANKS, injected, weights, errors):
+        print(f"{name[4:]:>4}   {value:12.4f}   {solved:10.4f}   {error:+9.4f}")
+    print(f"solved offset {offset:+.3f} LSB")
+    print(f"noise injected {injected_noise_lsb:.4f} LSB, measured by the tester {measured_noise_lsb:.4f} LSB")
+    print(f"block runs {block_time:.1f} s, ramp {ramp_time:.1f} s, "
+          f"whole sample {time.monotonic() - started:.1f} s")
+
+    dnl_max = float(np.max(np.abs(dnl)))
+    raw_dnl_max = float(np.max(np.abs(raw_dnl)))
+    print(f"weight_err_lsb = {float(np.max(np.abs(errors))):.4f}")
+    print(f"dnl_max_lsb = {dnl_max:.4f}")
+    print(f"dnl_ok = {int(dnl_max <= 0.5)}")
+    print(f"raw_dnl_max_lsb = {raw_dnl_max:.4f}")
+    print(f"raw_dnl_ok = {int(raw_dnl_max <= 0.5)}")
+    print(f"noise_injected_lsb = {injected_noise_lsb:.4f}")
+    print(f"noise_measured_lsb = {measured_noise_lsb:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,133 @@
+# ============================================================================
+# model.py    Runs of the real-number model and its agreement
+# ============================================================================
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from saflo import staircase as sc
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "saflo_model"
+
+PARAMETERS = ("cap_512", "cap_256", "cap_128", "cap_64", "cap_32", "cap_32rp", "cap_32rn",
+              "cap_16", "cap_8", "cap_4", "cap_2", "cap_1", "cap_term", "cap_parasitic",
+              "offset_mv", "noise_uv", "temp_c", "decision_ns", "hold_ns")
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Running the model
+# ----------------------------------------------------------------------------
+
+def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False,
+        col_hold=False, col_addr=0, trace=False, binary=BINARY):
+    """Convert one input voltage per conversion; returns stdout and the record path."""
+    folder = Path(folder)
+    binary = Path(binary)
+    if not binary.is_file():
+        raise ModelError(f"{binary} is missing; run make first")
+    missing = [key for key in PARAMETERS if key not in parameters]
+    if missing:
+        raise ModelError(f"model parameters missing: {', '.join(missing)}")
+    values = [parameters[key] for key in PARAMETERS]
+    if not all(math.isfinite(v) for v in values):
+        raise ModelError("a model parameter is not a number")
+
+    stimulus = folder / f"{name}_inputs.txt"
+    np.savetxt(stimulus, np.asarray(inputs, dtype=float), fmt="%.9f")
+    record = folder / f"{name}_record.txt"
+    command = [str(binary), f"+inputs={stimulus}", f"+seed={int(seed)}"]
+    command += [f"+{key}={parameters[key]:.9g}" for key in PARAMETERS]
+    if noiseless:
+        command.append("+noiseless")
+    if trace:
+        command.append("+trace")
+    if test_mode:
+        command += ["+test_mode=1", f"+record={record}"]
+    command += [f"+col_hold={int(col_hold)}", f"+col_addr={int(col_addr)}"]
+
+    (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "saflo_model_tb:" not in result.stdout:
+        raise ModelError(f"the model run {name} failed (exit {result.returncode}), "
+                         f"see {folder / (name + '.log')}")
+    return result.stdout, record if test_mode else None
+
+
+_CONVERSION = re.compile(r"^conversion\s+(\d+)\s+vin\s+(\S+)\s+code\s+(\d+)\s+column\s+(\d+)\s*$")
+_TRIAL = re.compile(r"^trial\s+(\d+)\s+(\d+)\s+level\s*=\s*(\d+)\s+top\s*=\s*(\S+)\s+threshold\s*=\s*(\S+)\s*$")
+
+
+def conversions(text):
+    """Input, code and column of every conversion that the model printed, in order."""
+    found = []
+    for line in text.splitlines():
+        match = _CONVERSION.match(line.strip())
+        if match:
+            if int(match.group(1)) != len(found) + 1:
+                raise ModelError(f"model conversion {match.group(1)} out of order")
+            found.append((float(match.group(2)), int(match.group(3)), int(match.group(4))))
+    if not found:
+        raise ModelError("the model printed no conversion")
+    return found
+
+
+def unquantized_codes(text, count):
+    """The model's noiseless, unquantized code of each of the first count conversions.
+
+    Before every decision the model prints its trial level, its top plate
+    against vcm and the comparator's threshold on the top plate. The top
+    plate less the threshold is what the comparator weighs, so the residue
+    fit of the staircase (saflo.staircase.continuous_code) on it gives the
+    input in code units, offset included, at which the model's code would
+    change.
+    """
+    trials = {}
+    for line in text.splitlines():
+        match = _TRIAL.match(line.strip())
+        if match:
+            key = (int(match.group(1)), int(match.group(2)))
+            if key in trials:
+                raise ModelError(f"model trial {key[1]} of conversion {key[0]} printed twice")
+            trials[key] = (int(match.group(3)), float(match.group(4)) + float(match.group(5)))
+    codes = []
+    for number in range(1, count + 1):
+        missing = [j for j in range(1, sc.DECISIONS + 1) if (number, j) not in trials]
+        if missing:
+            raise ModelError(f"model conversion {number} printed no trial {missing}")
+        levels = [trials[(number, j)][0] for j in range(1, sc.DECISIONS + 1)]
+        residues = [trials[(number, j)][1] for j in range(1, sc.DECISIONS + 1)]
+        try:
+            codes.append(sc.continuous_code(levels, residues)[0])
+        except sc.MeasurementError as error:
+            raise ModelError(f"model conversion {number}: {error}") from None
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+def bin_distance(unquantized, code):
+    """Distance in LSB from an unquantized code to the bin [code, code + 1), 0 inside."""
+    if not math.isfinite(unquantized):
+        raise ModelError("an unquantized code is not a number")
+    return max(code - unquantized, unquantized - (code + 1), 0.0)
+
+
+def model_error_lsb(unquantized, codes):
+    """Largest distance of the model's unquantized codes from the transistor codes' bins."""
+    unquantized = list(unquantized)
+    codes = list(codes)
+    if not codes or len(unquantized) != len(codes):
+        raise ModelError("model and transistor levels differ in number")
+    return max(bin_distance(u, k) for u, k in zip(unquantized, codes))

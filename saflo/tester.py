@@ -1,0 +1,506 @@
+# ============================================================================
+# tester.py    Production weight solve, DNL and noise
+# ============================================================================
+
+"""Tester procedure on raw test-mode records of one held column.
+
+Run as ``python3 -m saflo.tester RECORD [--noise RECORD]``: the first record
+is a ramp, the second holds inputs stepped across one code.
+"""
+
+import argparse
+import math
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+VREFN              = 0.3
+VREFP              = 1.5
+LSB                = (VREFP - VREFN) / 1024
+CODE_AT_VREFN      = 16
+
+DECISIONS          = 11
+NOMINAL_WEIGHTS    = np.array([512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1])
+DECISION_NAMES     = ("512", "256", "128", "64", "32", "32r", "16", "8", "4", "2", "1")
+FORCED_DECISION    = 4
+REDUNDANT_DECISION = 5
+
+FIRST_CODE         = 16
+LAST_CODE          = 1039
+
+# Weight solve, in input LSB and conversions of one kind per LSB
+DENSITY_WINDOW     = 4.0
+END_MARGIN         = 1.0
+MINIMUM_WIDTH      = 0.5
+MINIMUM_DENSITY    = 8.0
+
+# Noise fit
+MINIMUM_LEVELS      = 8
+MINIMUM_CONVERSIONS = 50
+
+Record = namedtuple("Record", "vin code raw forced")
+Transitions = namedtuple("Transitions", "rows values hits forced dropped")
+
+
+class RecordError(Exception):
+    pass
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def input_lsb(vin):
+    return (np.asarray(vin, dtype=float) - VREFN) / LSB + CODE_AT_VREFN
+
+
+def nominal_code(raw):
+    return np.asarray(raw, dtype=int) @ NOMINAL_WEIGHTS
+
+
+# ----------------------------------------------------------------------------
+# Raw record
+# ----------------------------------------------------------------------------
+
+def parse_line(fields, number):
+    """Conversion number, vin, code and decisions of one record line."""
+    keys = ("conversion", "vin", "code", "raw")
+    if len(fields) != 8 or tuple(fields[0::2]) != keys:
+        raise RecordError(f"line {number}: expected 'conversion N vin V code C raw "
+                          f"DECISIONS', read '{' '.join(fields)}'")
+    conversion, vin, code, bits = fields[1::2]
+
+    try:
+        conversion = int(conversion)
+    except ValueError:
+        raise RecordError(f"line {number}: conversion number '{conversion}' is not an integer") from None
+    try:
+        vin = float(vin)
+    except ValueError:
+        raise RecordError(f"line {number}: vin '{vin}' is not a number") from None
+    if not math.isfinite(vin):
+        raise RecordError(f"line {number}: vin '{fields[3]}' is not finite")
+    try:
+        code = int(code)
+    except ValueError:
+        raise RecordError(f"line {number}: code '{code}' is not an integer") from None
+
+    if len(bits) != DECISIONS:
+        raise RecordError(f"line {number}: raw '{bits}' holds {len(bits)} decisions, "
+                          f"{DECISIONS} expected")
+    if set(bits) - {"0", "1"}:
+        raise RecordError(f"line {number}: raw '{bits}' holds a character other than 0 and 1")
+    return conversion, vin, code, [int(bit) for bit in bits]
+
+
+def read_record(path):
+    """Arrays of a raw record, with the forced position of every conversion."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: record file is missing")
+
+    numbers, vins, codes, raws = [], [], [], []
+    with path.open() as lines:
+        for number, line in enumerate(lines, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            try:
+                conversion, vin, code, bits = parse_line(fields, number)
+                if numbers and conversion != numbers[-1] + 1:
+                    raise RecordError(f"line {number}: conversion {conversion} follows "
+                                      f"conversion {numbers[-1]}, numbers must increase by one")
+            except RecordError as error:
+                raise RecordError(f"{path}: {error}") from None
+            numbers.append(conversion)
+            vins.append(vin)
+            codes.append(code)
+            raws.append(bits)
+    if not numbers:
+        raise RecordError(f"{path}: record holds no conversions")
+
+    vin = np.array(vins)
+    code = np.array(codes)
+    raw = np.array(raws, dtype=int)
+    forced = np.arange(len(vin)) % 2 == 1
+
+    # Consistency with the logic
+    sums = nominal_code(raw)
+    wrong = np.flatnonzero(sums != code)
+    if len(wrong):
+        first = wrong[0]
+        raise RecordError(f"{path}: conversion {numbers[first]}: code {code[first]} does not "
+                          f"match its raw decisions, whose nominal sum is {sums[first]}")
+    unforced = np.flatnonzero(forced & (raw[:, FORCED_DECISION] == 1))
+    if len(unforced):
+        first = unforced[0]
+        raise RecordError(f"{path}: conversion {numbers[first]} is in a forced position but "
+                          f"its 32 LSB decision is 1, so the logic did not force it")
+    return Record(vin, code, raw, forced)
+
+
+# ----------------------------------------------------------------------------
+# Weight solve
+# ----------------------------------------------------------------------------
+
+def saturated(raw, forced):
+    """Forced conversions whose decisions after the forced one are all 1."""
+    raw = np.asarray(raw)
+    return np.asarray(forced, dtype=bool) & np.all(raw[:, FORCED_DECISION + 1:] == 1, axis=1)
+
+
+def lower_transitions(vin, raw, forced):
+    """Input at the lower transition of every raw pattern, per conversion kind.
+
+    The hits of one pattern lie in its input interval. With an even sample
+    density d across it, the mean hit sits at the interval's middle and the
+    count n gives its width n / d, so the lower transition is the mean less
+    n / (2 d). Comparator noise blurs both edges of the interval with the
+    same Gaussian, which leaves the expected count and the expected mean
+    unchanged, so the estimate stays unbiased. Patterns that only noise
+    reaches have intervals that are empty or narrower than the noise, where
+    this no longer holds, and are dropped by their width.
+    """
+    x = input_lsb(vin)
+    raw = np.asarray(raw, dtype=int)
+    forced = np.asarray(forced, dtype=bool)
+    if raw.ndim != 2 or raw.shape[1] != DECISIONS or len(raw) != len(x) or len(forced) != len(x):
+        raise MeasurementError(f"raw decisions must be N x {DECISIONS} with one input and "
+                               f"one forced flag a conversion")
+
+    kept = ~saturated(raw, forced)
+    dropped = int(np.count_nonzero(~kept))
+    x, raw, forced = x[kept], raw[kept], forced[kept]
+    if len(x) == 0:
+        raise MeasurementError("no conversions left after the saturated ones were dropped")
+
+    # Group by pattern and kind
+    key = (raw @ (1 << np.arange(DECISIONS - 1, -1, -1))) * 2 + forced
+    groups, inverse, hits = np.unique(key, return_inverse=True, return_counts=True)
+    mean = np.bincount(inverse, weights=x) / hits
+    low = np.full(len(groups), np.inf)
+    high = np.full(len(groups), -np.inf)
+    np.minimum.at(low, inverse, x)
+    np.maximum.at(high, inverse, x)
+    group_forced = (groups % 2).astype(bool)
+    rows = (groups[:, None] // 2 >> np.arange(DECISIONS - 1, -1, -1)) & 1
+
+    # Samples per LSB of the same kind around each pattern
+    density = np.zeros(len(groups))
+    for kind in (False, True):
+        inputs = np.sort(x[forced == kind])
+        members = group_forced == kind
+        above = np.searchsorted(inputs, mean[members] + DENSITY_WINDOW, side="right")
+        below = np.searchsorted(inputs, mean[members] - DENSITY_WINDOW, side="left")
+        density[members] = (above - below) / (2 * DENSITY_WINDOW)
+
+    width = hits / np.maximum(density, 1e-12)
+    values = mean - width / 2
+
+    # Patterns cut by the ramp ends, and rare ones
+    start, stop = x.min(), x.max()
+    usable = ((mean - DENSITY_WINDOW >= start) & (mean + DENSITY_WINDOW <= stop)
+              & (low > start + END_MARGIN) & (high < stop - END_MARGIN)
+              & (width >= MINIMUM_WIDTH))
+    if not np.any(usable):
+        raise MeasurementError("no raw pattern lies clear of the ramp ends")
+    sparse = np.min(density[usable])
+    if sparse < MINIMUM_DENSITY:
+        raise MeasurementError(f"ramp too fast: {sparse:.1f} conversions of one kind per LSB, "
+                               f"at least {MINIMUM_DENSITY:.0f} needed")
+
+    return Transitions(rows[usable], values[usable], hits[usable], group_forced[usable], dropped)
+
+
+def least_squares(rows, targets, offset=True):
+    """W = (A^T A)^-1 A^T D, with a column of ones for the offset if asked."""
+    rows = np.asarray(rows, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    matrix = np.column_stack([rows, np.ones(len(rows))]) if offset else rows
+    solution, _, rank, _ = np.linalg.lstsq(matrix, targets, rcond=None)
+    if rank < matrix.shape[1]:
+        never = [DECISION_NAMES[index] for index in range(rows.shape[1])
+                 if np.all(rows[:, index] == rows[0, index])]
+        detail = f" (decisions {', '.join(never)} never change)" if never else ""
+        raise MeasurementError(f"weights not solvable: rank {rank} of {matrix.shape[1]}{detail}")
+    if offset:
+        return solution[:-1], float(solution[-1])
+    return solution, 0.0
+
+
+def solve_weights(vin, raw, forced):
+    """Weights and offset in input LSB from a ramp record."""
+    transitions = lower_transitions(vin, raw, forced)
+    return least_squares(transitions.rows, transitions.values)
+
+
+# ----------------------------------------------------------------------------
+# Calibrated output
+# ----------------------------------------------------------------------------
+
+def calibrated_value(raw, weights, offset):
+    """Lower transition of each conversion's pattern, in input LSB."""
+    return np.asarray(raw, dtype=float) @ np.asarray(weights, dtype=float) + offset
+
+
+def transfer(weights, offset):
+    """Patterns of a noiseless conversion with these weights and their intervals.
+
+    Returns the patterns as integers (first decision as the top bit) with the
+    lower and upper input of each, in rising order.
+    """
+    weights = np.asarray(weights, dtype=float)
+    bottom = offset - 8.0
+    top = offset + weights.sum() + 8.0
+    patterns, lows, highs = [], [], []
+
+    # Depth first, the 0 branch ahead of the 1 branch, so the output rises
+    stack = [(0, offset, bottom, top, 0)]
+    while stack:
+        index, level, low, high, pattern = stack.pop()
+        if index == DECISIONS:
+            patterns.append(pattern)
+            lows.append(low)
+            highs.append(high)
+            continue
+        threshold = level + weights[index]
+        if max(low, threshold) < high:
+            stack.append((index + 1, threshold, max(low, threshold), high, 2 * pattern + 1))
+        if low < min(high, threshold):
+            stack.append((index + 1, level, low, min(high, threshold), 2 * pattern))
+    return np.array(patterns), np.array(lows), np.array(highs)
+
+
+def code_table(weights, offset):
+    """Calibrated code of every pattern that a noiseless conversion reaches.
+
+    Patterns are taken in rising order and each joins the code being built
+    while that brings the code's width closer to one step of the converter
+    (its mean weight per nominal code). Rounding the calibrated value instead
+    returns the nominal code wherever the weight errors are below half a
+    step, and where the value sits near a half step the LSB mismatch makes
+    neighbouring patterns round apart, which reads as a missing code.
+    """
+    patterns, lows, highs = transfer(weights, offset)
+    step = np.sum(weights) / NOMINAL_WEIGHTS.sum()
+    widths = (highs - lows) / step
+
+    groups = np.zeros(len(patterns), dtype=int)
+    group, filled = 0, 0.0
+    for index, width in enumerate(widths):
+        if filled > 0 and abs(filled + width - 1) >= abs(filled - 1):
+            group += 1
+            filled = 0.0
+        groups[index] = group
+        filled += width
+
+    # Numbered on the nominal code's scale
+    bits = (patterns[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    shift = int(np.round(np.median(nominal_code(bits) - groups)))
+    return patterns, groups + shift, lows
+
+
+def calibrated_code(raw, weights, offset):
+    """Code from the pattern table, on the nominal code's scale and gain.
+
+    A pattern that only noise reaches takes the code of the pattern whose
+    interval holds its calibrated value.
+    """
+    patterns, codes, lows = code_table(weights, offset)
+    raw = np.asarray(raw, dtype=int)
+    keys = raw @ (1 << np.arange(DECISIONS - 1, -1, -1))
+    order = np.argsort(patterns)
+    position = np.clip(np.searchsorted(patterns[order], keys), 0, len(patterns) - 1)
+    known = patterns[order][position] == keys
+    value = calibrated_value(raw, weights, offset)
+    holder = np.clip(np.searchsorted(lows, value, side="right") - 1, 0, len(patterns) - 1)
+    return np.where(known, codes[order][position], codes[holder])
+
+
+# ----------------------------------------------------------------------------
+# DNL by code density
+# ----------------------------------------------------------------------------
+
+def code_density_dnl(codes, first=FIRST_CODE, last=LAST_CODE):
+    """DNL of codes first to last, against their mean hit count.
+
+    The ramp must run past both ends of the range, so that the end codes are
+    not cut short, and codes on either side of it must have hits.
+    """
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise MeasurementError("no codes to take a density from")
+    if last <= first:
+        raise MeasurementError(f"code range {first} to {last} is empty")
+    if not (np.any(codes < first) and np.any(codes > last)):
+        raise MeasurementError(f"the ramp does not run past codes {first} to {last}: "
+                               f"codes {codes.min()} to {codes.max()} were hit")
+    hits = np.bincount(codes[(codes >= first) & (codes <= last)] - first, minlength=last - first + 1)
+    average = hits.mean()
+    if average < 1:
+        raise MeasurementError(f"{hits.sum()} hits over codes {first} to {last}, "
+                               f"fewer than one a code")
+    return hits / average - 1
+
+
+def largest_dnl(dnl, first=FIRST_CODE):
+    """Code and signed DNL of the largest magnitude."""
+    dnl = np.asarray(dnl)
+    index = int(np.argmax(np.abs(dnl)))
+    return first + index, float(dnl[index])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+_erfc = np.frompyfunc(math.erfc, 1, 1)
+
+
+def normal_cdf(z):
+    """Phi(z) and 1 - Phi(z), each to full precision in its own tail."""
+    scaled = np.asarray(z, dtype=float) / math.sqrt(2)
+    below = 0.5 * _erfc(-scaled).astype(float)
+    above = 0.5 * _erfc(scaled).astype(float)
+    return np.maximum(below, 1e-300), np.maximum(above, 1e-300)
+
+
+def log_likelihood(levels, trials, ups, intercept, slope):
+    below, above = normal_cdf(intercept + slope * levels)
+    return float(np.sum(ups * np.log(below) + (trials - ups) * np.log(above)))
+
+
+def fit_transition(levels, trials, ups):
+    """Threshold, sigma and the variance of sigma of a Gaussian CDF.
+
+    Maximum likelihood of the probit model P(up) = Phi(a + b x) by Fisher
+    scoring, with the step halved wherever the likelihood would fall.
+    """
+    fraction = ups / trials
+    partial = np.count_nonzero((fraction > 0) & (fraction < 1))
+    crossing = levels[np.argmax(fraction >= 0.5)]
+    if partial < 2:
+        raise MeasurementError(f"transition near {crossing:.3f} LSB is sharper than the "
+                               f"input step, noise not measurable")
+
+    # Partial levels span about 6 sigma at a few hundred conversions a level.
+    # The fit runs on inputs relative to the crossing, because the intercept
+    # at the absolute input (hundreds of LSB over sigma) leaves the scoring
+    # step ill-conditioned.
+    centred = levels - crossing
+    step = np.min(np.diff(levels))
+    slope = 6 / (partial * step)
+    intercept = 0.0
+    design = np.column_stack([np.ones(len(levels)), centred])
+    likelihood = log_likelihood(centred, trials, ups, intercept, slope)
+    for _ in range(100):
+        eta = intercept + slope * centred
+        probability, complement = normal_cdf(eta)
+        density = np.exp(-0.5 * eta ** 2) / math.sqrt(2 * math.pi)
+        variance = probability * complement
+        residual = fraction * complement - (1 - fraction) * probability
+        score = design.T @ (trials * density * residual / variance)
+        information = design.T @ (design * (trials * density ** 2 / variance)[:, None])
+        change = np.linalg.solve(information, score)
+        if abs(change[0]) < 1e-9 and abs(change[1]) < 1e-9 * slope:
+            break
+
+        scale = 1.0
+        while scale > 1e-6:
+            trial_intercept = intercept + scale * change[0]
+            trial_slope = slope + scale * change[1]
+            if trial_slope > 0:
+                trial = log_likelihood(centred, trials, ups, trial_intercept, trial_slope)
+                if trial >= likelihood - 1e-9 * abs(likelihood):
+                    break
+            scale /= 2
+        else:
+            raise MeasurementError(f"transition fit near {crossing:.3f} LSB found no better step")
+        intercept, slope, likelihood = trial_intercept, trial_slope, trial
+    else:
+        raise MeasurementError(f"transition fit near {crossing:.3f} LSB did not converge in 100 steps")
+
+    covariance = np.linalg.inv(information)
+    return crossing - intercept / slope, 1 / slope, covariance[1, 1] / slope ** 4
+
+
+def noise_sigma(vin, codes):
+    """Input-referred noise in LSB from held inputs stepped across a code."""
+    x = input_lsb(vin)
+    codes = np.asarray(codes, dtype=int)
+    if len(x) != len(codes) or len(x) == 0:
+        raise MeasurementError("noise needs one code for every held input, and at least one")
+    levels, inverse, trials = np.unique(x, return_inverse=True, return_counts=True)
+    if len(levels) < MINIMUM_LEVELS:
+        raise MeasurementError(f"{len(levels)} held inputs, at least {MINIMUM_LEVELS} stepped "
+                               f"across a code are needed to fit a transition")
+    if trials.min() < MINIMUM_CONVERSIONS:
+        raise MeasurementError(f"{trials.min()} conversions at one held input, at least "
+                               f"{MINIMUM_CONVERSIONS} needed")
+
+    # Every code edge whose midpoint lies inside the steps
+    sigmas, variances = [], []
+    for boundary in range(codes.min() + 1, codes.max() + 1):
+        ups = np.bincount(inverse, weights=codes >= boundary, minlength=len(levels))
+        fraction = ups / trials
+        if not (fraction[0] < 0.5 < fraction[-1]):
+            continue
+        threshold, sigma, variance = fit_transition(levels, trials, ups)
+        if levels[0] < threshold < levels[-1]:
+            sigmas.append(sigma)
+            variances.append(variance)
+    if not sigmas:
+        raise MeasurementError(f"no code transition lies inside the held inputs "
+                               f"{levels[0]:.3f} to {levels[-1]:.3f} LSB")
+    precision = 1 / np.array(variances)
+    return float(np.sum(precision * np.array(sigmas)) / np.sum(precision))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m saflo.tester",
+                                     description="Weights, DNL and noise from raw records")
+    parser.add_argument("record", help="raw record of a ramp on one held column")
+    parser.add_argument("--noise", metavar="RECORD",
+                        help="raw record of held inputs stepped across one code")
+    arguments = parser.parse_args(argv)
+
+    try:
+        record = read_record(arguments.record)
+        transitions = lower_transitions(record.vin, record.raw, record.forced)
+        weights, offset = least_squares(transitions.rows, transitions.values)
+        normal = ~record.forced
+        raw_dnl = code_density_dnl(record.code[normal])
+        calibrated_dnl = code_density_dnl(calibrated_code(record.raw[normal], weights, offset))
+        noise = None
+        if arguments.noise:
+            held = read_record(arguments.noise)
+            noise = noise_sigma(held.vin[~held.forced], held.code[~held.forced])
+    except (RecordError, MeasurementError) as error:
+        print(f"tester: {error}", file=sys.stderr)
+        return 1
+
+    print(f"Weights from {arguments.record}: {len(record.vin)} conversions, "
+          f"{transitions.dropped} saturated dropped, {len(transitions.values)} patterns")
+    print(f"{'decision':<10}{'nominal':>9}{'solved':>10}")
+    for name, nominal, weight in zip(DECISION_NAMES, NOMINAL_WEIGHTS, weights):
+        print(f"{name:<10}{nominal:>9d}{weight:>10.3f}")
+    raw_worst_code, raw_worst = largest_dnl(raw_dnl)
+    calibrated_worst_code, calibrated_worst = largest_dnl(calibrated_dnl)
+    span = (record.code >= FIRST_CODE) & (record.code <= LAST_CODE) & normal
+    hits = np.count_nonzero(span) / (LAST_CODE - FIRST_CODE + 1)
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"dnl_raw_lsb = {raw_worst:.3f}  (code {raw_worst_code}, {hits:.0f} hits a code)")
+    print(f"dnl_calibrated_lsb = {calibrated_worst:.3f}  (code {calibrated_worst_code})")
+    if noise is not None:
+        print(f"noise_lsb = {noise:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,368 @@
+# ============================================================================
+# test_tester.py    Tester procedure against a synthetic converter
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from saflo import tester
+from synthetic_converter import (NOMINAL, SyntheticConverter, ramp, record_lines,
+                                 staircase_codes, volts, write_record)
+
+MISMATCHED = np.array([512.35, 255.78, 128.22, 63.86, 32.14, 31.83, 16.07, 7.96, 4.03, 1.98, 1.01])
+REDUNDANT = tester.REDUNDANT_DECISION
+
+
+def drawn_weights(seed, spread=0.3):
+    """Nominal weights with mismatch spread LSB rms on the 512, scaled by sqrt(C)."""
+    generator = np.random.default_rng(seed)
+    return NOMINAL + spread * np.sqrt(NOMINAL / 512) * generator.standard_normal(len(NOMINAL))
+
+
+def ramp_run(weights, offset=1.3, sigma=0.25, seed=1, **ramp_options):
+    converter = SyntheticConverter(weights, offset=offset, sigma=sigma, seed=seed)
+    x = ramp(**ramp_options)
+    raw, forced = converter.test_mode(x)
+    return volts(x), raw, forced
+
+
+def short_record(path, conversions=40, forcing=True):
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=0.25, seed=3, forcing=forcing)
+    x = np.linspace(100.0, 900.0, conversions)
+    raw, _ = converter.test_mode(x)
+    return write_record(path, x, raw, first=17)
+
+
+def replace_line(path, index, text):
+    lines = path.read_text().splitlines()
+    lines[index] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Weight solve
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("seed", [None, 11, 12, 13])
+def test_known_weights_are_solved_on_every_bit(seed):
+    weights = MISMATCHED if seed is None else drawn_weights(seed)
+    vin, raw, forced = ramp_run(weights, seed=seed or 1)
+    solved, offset = tester.solve_weights(vin, raw, forced)
+    assert np.max(np.abs(solved - weights)) < 0.1
+    assert offset == pytest.approx(1.3, abs=0.1)
+
+
+def test_weights_are_solved_at_the_largest_noise():
+    vin, raw, forced = ramp_run(MISMATCHED, sigma=0.3, seed=4)
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert np.max(np.abs(solved - MISMATCHED)) < 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="the normal conversions alone give 32r to 0.008 LSB, "
+                   "because the ramp's codes from 1024 up set it; the 0.2 LSB error that the "
+                   "design review expects does not appear in this model")
+def test_redundant_weight_fails_without_forced_conversions():
+    vin, raw, forced = ramp_run(MISMATCHED)
+    normal = ~forced
+    solved, _ = tester.solve_weights(vin[normal], raw[normal], forced[normal])
+    assert abs(solved[REDUNDANT] - MISMATCHED[REDUNDANT]) > 0.1
+
+
+def test_forced_conversions_solve_the_redundant_weight_below_the_top_codes():
+    # A ramp that stops at 1.48 V never reaches code 1024. These weights
+    # leave no sliver below it where a normal conversion sets 32r.
+    weights = drawn_weights(12)
+    vin, raw, forced = ramp_run(weights, high=1.48)
+    normal = ~forced
+    with pytest.raises(tester.MeasurementError, match="decisions 32r never change"):
+        tester.solve_weights(vin[normal], raw[normal], forced[normal])
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert abs(solved[REDUNDANT] - weights[REDUNDANT]) < 0.1
+
+
+def test_injected_lsb_weight_is_returned():
+    weights = MISMATCHED.copy()
+    weights[-1] = 0.8
+    vin, raw, forced = ramp_run(weights, seed=5)
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert solved[-1] == pytest.approx(0.8, abs=0.1)
+    assert np.max(np.abs(solved - weights)) < 0.1
+
+
+def test_offset_moves_every_weight_without_the_column_of_ones():
+    vin, raw, forced = ramp_run(MISMATCHED, offset=3.0, seed=6)
+    transitions = tester.lower_transitions(vin, raw, forced)
+
+    with_ones, offset = tester.least_squares(transitions.rows, transitions.values)
+    assert np.max(np.abs(with_ones - MISMATCHED)) < 0.1
+    assert offset == pytest.approx(3.0, abs=0.1)
+
+    without, _ = tester.least_squares(transitions.rows, transitions.values, offset=False)
+    assert np.min(np.abs(without - MISMATCHED)) > 0.3
+
+
+def test_every_ramp_sample_as_target_halves_the_next_weight():
+    weights = MISMATCHED.copy()
+    weights[-2:] = [2.00, 0.84]
+    vin, raw, forced = ramp_run(weights, seed=7)
+    kept = ~tester.saturated(raw, forced)
+
+    every_sample, _ = tester.least_squares(raw[kept], tester.input_lsb(vin[kept]))
+    assert every_sample[-1] == pytest.approx(1.00, abs=0.05)
+
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert solved[-1] == pytest.approx(0.84, abs=0.1)
+
+
+def test_saturated_forced_conversions_are_dropped():
+    raw = np.array([[0, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1],
+                    [0, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1],
+                    [0, 1, 0, 0, 0, 1, 0, 1, 1, 1, 1],
+                    [1, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1]])
+    forced = np.array([False, True, True, True])
+    assert list(tester.saturated(raw, forced)) == [False, True, False, True]
+
+
+def test_ramp_too_fast_is_refused():
+    vin, raw, forced = ramp_run(MISMATCHED, sweeps=1, per_lsb=8)
+    with pytest.raises(tester.MeasurementError, match="ramp too fast"):
+        tester.solve_weights(vin, raw, forced)
+
+
+# ----------------------------------------------------------------------------
+# Calibrated output
+# ----------------------------------------------------------------------------
+
+def test_calibrated_value_is_the_lower_transition():
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=0.0)
+    x = ramp()
+    raw, forced = converter.test_mode(x)
+    normal = ~forced
+    value = tester.calibrated_value(raw[normal], MISMATCHED, 1.3)
+    below = x[normal] - value
+    assert np.min(below) >= 0
+    assert np.max(below) < 1.5
+    assert np.mean(below) == pytest.approx(0.5, abs=0.05)
+
+
+def test_calibrated_code_is_the_nominal_code_for_nominal_weights():
+    converter = SyntheticConverter(NOMINAL, offset=1.3, sigma=0.0)
+    raw, forced = converter.test_mode(ramp())
+    codes = tester.calibrated_code(raw[~forced], NOMINAL, 1.3)
+    assert np.array_equal(codes, tester.nominal_code(raw[~forced]))
+
+
+@pytest.mark.parametrize("weight, code, raw_dnl", [(512.6, 512, 0.6), (511.4, 511, -0.6)])
+def test_calibration_removes_a_wrong_512_weight(weight, code, raw_dnl):
+    weights = NOMINAL.copy()
+    weights[0] = weight
+    vin, raw, forced = ramp_run(weights, offset=0.0, sigma=0.0, per_lsb=32)
+    normal = ~forced
+
+    before = tester.code_density_dnl(tester.nominal_code(raw[normal]))
+    assert tester.largest_dnl(before) == (code, pytest.approx(raw_dnl, abs=0.03))
+
+    solved, offset = tester.solve_weights(vin, raw, forced)
+    after = tester.code_density_dnl(tester.calibrated_code(raw[normal], solved, offset))
+    assert np.max(np.abs(after)) < 0.45
+
+
+def test_calibrated_code_does_not_round_the_value():
+    # Half an LSB on the 512 puts the upper half on the rounding point, and
+    # the mismatch of the 2 and the 1 rounds neighbouring patterns apart.
+    weights = NOMINAL.copy()
+    weights[[0, 9, 10]] = [512.5, 2.04, 0.98]
+    vin, raw, forced = ramp_run(weights, offset=0.0, sigma=0.0, per_lsb=32)
+    normal = ~forced
+    solved, offset = tester.solve_weights(vin, raw, forced)
+
+    rounded = np.floor(tester.calibrated_value(raw[normal], solved, offset) + 0.5).astype(int)
+    assert np.count_nonzero(tester.code_density_dnl(rounded) == -1) > 100
+
+    table = tester.code_density_dnl(tester.calibrated_code(raw[normal], solved, offset))
+    assert np.count_nonzero(table == -1) == 0
+    assert np.max(np.abs(table)) < 0.5
+
+
+# ----------------------------------------------------------------------------
+# DNL by code density
+# ----------------------------------------------------------------------------
+
+def staircase_dnl(widths, per_lsb=64):
+    x = np.arange(0.0, 1056.0, 1.0 / per_lsb)
+    return tester.code_density_dnl(staircase_codes(x, widths))
+
+
+def widths_with(changes):
+    widths = np.ones(1056)
+    for code, width in changes.items():
+        widths[code] = width
+    return widths
+
+
+@pytest.mark.parametrize("wide, missing", [(300, 700), (700, 300)])
+def test_wide_and_missing_codes(wide, missing):
+    dnl = staircase_dnl(widths_with({wide: 1.6, missing: 0.0}))
+    assert dnl[wide - tester.FIRST_CODE] == pytest.approx(0.6, abs=0.02)
+    assert dnl[missing - tester.FIRST_CODE] == -1.0
+    assert tester.largest_dnl(dnl) == (missing, -1.0)
+
+
+@pytest.mark.parametrize("wide, narrow", [(300, 700), (700, 300)])
+def test_largest_dnl_keeps_its_sign(wide, narrow):
+    dnl = staircase_dnl(widths_with({wide: 1.8, narrow: 0.7}))
+    code, value = tester.largest_dnl(dnl)
+    assert code == wide
+    assert value == pytest.approx(0.8, abs=0.02)
+    assert dnl[narrow - tester.FIRST_CODE] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_gain_error_alone_gives_no_dnl():
+    dnl = staircase_dnl(np.full(1056, 0.97))
+    assert np.max(np.abs(dnl)) < 0.02
+
+
+def test_dnl_needs_the_ramp_past_both_ends():
+    codes = staircase_codes(np.arange(0.0, 1030.0, 1 / 64), np.ones(1056))
+    with pytest.raises(tester.MeasurementError, match="does not run past codes 16 to 1039"):
+        tester.code_density_dnl(codes)
+    with pytest.raises(tester.MeasurementError, match="no codes"):
+        tester.code_density_dnl([])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def held_run(sigma, start=301.2 - 0.5, seed=8, conversions=1000, levels=33):
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=sigma, seed=seed)
+    x, codes = converter.held(start + np.arange(levels) / 16, conversions)
+    return volts(x), codes
+
+
+@pytest.mark.parametrize("sigma", [0.15, 0.3])
+def test_noise_sigma_is_returned(sigma):
+    vin, codes = held_run(sigma)
+    assert tester.noise_sigma(vin, codes) == pytest.approx(sigma, rel=0.1)
+
+
+def test_noise_sigma_tells_a_factor_of_two():
+    low = tester.noise_sigma(*held_run(0.15, seed=9))
+    high = tester.noise_sigma(*held_run(0.3, seed=9))
+    assert high / low == pytest.approx(2.0, rel=0.1)
+
+
+def test_noise_at_one_held_input_is_refused():
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=0.15, seed=10)
+    x, codes = converter.held([301.7], 4000)
+    with pytest.raises(tester.MeasurementError, match="1 held inputs, at least 8"):
+        tester.noise_sigma(volts(x), codes)
+
+
+def test_noise_without_a_transition_is_refused():
+    vin, codes = held_run(0.15, start=301.4, levels=9)
+    with pytest.raises(tester.MeasurementError, match="no code transition"):
+        tester.noise_sigma(vin, codes)
+
+
+def test_noise_below_the_step_is_refused():
+    vin, codes = held_run(0.002)
+    with pytest.raises(tester.MeasurementError, match="sharper than the input step"):
+        tester.noise_sigma(vin, codes)
+
+
+# ----------------------------------------------------------------------------
+# Raw record
+# ----------------------------------------------------------------------------
+
+def test_record_reads_back(tmp_path):
+    x = ramp(sweeps=1, per_lsb=2)
+    raw, forced = SyntheticConverter(MISMATCHED, offset=1.3, seed=2).test_mode(x)
+    record = tester.read_record(write_record(tmp_path / "ramp.txt", x, raw))
+    assert np.allclose(record.vin, volts(x), atol=1e-8)
+    assert np.array_equal(record.raw, raw)
+    assert np.array_equal(record.forced, forced)
+    assert np.array_equal(record.code, tester.nominal_code(raw))
+
+
+def test_missing_record(tmp_path):
+    with pytest.raises(tester.RecordError, match="record file is missing"):
+        tester.read_record(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", "# header only\n\n"])
+def test_empty_record(tmp_path, text):
+    path = tmp_path / "empty.txt"
+    path.write_text(text)
+    with pytest.raises(tester.RecordError, match="holds no conversions"):
+        tester.read_record(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("conversion 19 vin 0.37207031 code 77 raw 0001000110", "line 4: raw '0001000110' holds 10 decisions"),
+    ("conversion 19 vin 0.37207031 code 77 raw 000100011x1", "line 4: raw .* other than 0 and 1"),
+    ("conversion 19 vin 0.37z07031 code 77 raw 00010001101", "line 4: vin '0.37z07031' is not a number"),
+    ("conversion 19 vin nan code 77 raw 00010001101", "line 4: vin 'nan' is not finite"),
+    ("conversion 19 vin 0.37207031 code 77", "line 4: expected 'conversion N vin V code C raw"),
+    ("conversion 20 vin 0.37207031 code 77 raw 00010001101", "line 4: conversion 20 follows conversion 18"),
+])
+def test_garbled_line(tmp_path, line, message):
+    path = short_record(tmp_path / "garbled.txt")
+    replace_line(path, 3, line)
+    with pytest.raises(tester.RecordError, match=message):
+        tester.read_record(path)
+
+
+def test_code_that_does_not_match_its_decisions(tmp_path):
+    path = short_record(tmp_path / "code.txt")
+    replace_line(path, 3, "conversion 19 vin 0.37207031 code 78 raw 00010001101")
+    with pytest.raises(tester.RecordError, match="conversion 19: code 78 does not match .* sum is 77"):
+        tester.read_record(path)
+
+
+def test_forced_conversion_with_its_32_decision_set(tmp_path):
+    path = short_record(tmp_path / "forced.txt")
+    replace_line(path, 2, "conversion 18 vin 0.37207031 code 109 raw 00011001101")
+    with pytest.raises(tester.RecordError, match="conversion 18 is in a forced position"):
+        tester.read_record(path)
+
+
+def test_logic_that_never_forces(tmp_path):
+    path = short_record(tmp_path / "unforced.txt", forcing=False)
+    with pytest.raises(tester.RecordError, match="forced position but its 32 LSB decision is 1"):
+        tester.read_record(path)
+
+
+def test_record_lines_follow_the_format():
+    raw = np.array([[0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1]])
+    line = record_lines(np.array([tester.input_lsb(0.37207031)]), raw, first=17)[0]
+    assert line == "conversion 17 vin 0.37207031 code 77 raw 00010001101"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_command_line_prints_weights_dnl_and_noise(tmp_path, capsys):
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=0.25, seed=14)
+    x = ramp()
+    raw, _ = converter.test_mode(x)
+    ramp_path = write_record(tmp_path / "ramp.txt", x, raw)
+    held = np.repeat(301.2 - 0.5 + np.arange(33) / 16, 1000)
+    held_raw, _ = converter.test_mode(held)
+    noise_path = write_record(tmp_path / "held.txt", held, held_raw)
+
+    assert tester.main([str(ramp_path), "--noise", str(noise_path)]) == 0
+    output = capsys.readouterr().out
+    rows = {line.split()[0]: line.split() for line in output.splitlines() if line.split()}
+    for name, weight in zip(tester.DECISION_NAMES, MISMATCHED):
+        assert float(rows[name][2]) == pytest.approx(weight, abs=0.1)
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert float(figures["offset_lsb"]) == pytest.approx(1.3, abs=0.1)
+    assert float(figures["noise_lsb"]) == pytest.approx(0.25, rel=0.1)
+    assert "dnl_raw_lsb" in figures and "dnl_calibrated_lsb" in figures
+
+
+def test_command_line_fails_on_a_missing_record(tmp_path, capsys):
+    assert tester.main([str(tmp_path / "absent.txt")]) == 1
+    assert "record file is missing" in capsys.readouterr().err

@@ -8,7 +8,10 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# one core a sample, since signoff runs the samples side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -21,14 +24,17 @@ LSB_V = 1.2 / 1024
 
 # Ramp from 8 LSB below code 0 to 8 LSB above code 1055, in four sweeps of
 # 1/32 LSB steps, each shifted by 1/128 LSB. Normal and forced conversions
-# alternate, so every code gets 64 normal hits, the raw density, and 128
-# hits of both kinds, the calibrated density.
+# alternate, so every code gets 64 normal hits. Both densities take the
+# normal conversions only, because a forced conversion that reaches the top
+# of its lower bits cannot be told from a saturated one and is dropped,
+# which would starve every code just below a multiple of 64.
 RAMP_LOW = -8.0
 RAMP_HIGH = 1064.0
 RAMP_STEP = 1 / 32
 SWEEPS = 4
 
-# Held inputs across code 528 in 1/16 LSB steps, 128 conversions each
+# Held inputs in 1/16 LSB steps from 1 LSB below to 2 LSB above the lower
+# transition of a code near mid-scale, 128 conversions each
 NOISE_CODE = 528
 NOISE_STEPS = 49
 NOISE_REPEATS = 128
@@ -47,6 +53,7 @@ def environment(name):
 
 
 def volts(code_units):
+    """Column voltage of an input in code units, 0.3 V being code 16."""
     return 0.3 + (np.asarray(code_units, dtype=float) - 16) * LSB_V
 
 
@@ -55,9 +62,39 @@ def ramp():
     return np.concatenate([steps + sweep * RAMP_STEP / SWEEPS for sweep in range(SWEEPS)])
 
 
-def held_inputs():
-    levels = NOISE_CODE - 1 + np.arange(NOISE_STEPS) / 16
-    return np.repeat(levels, NOISE_REPEATS)
+def held_inputs(vin, codes):
+    """Held inputs about the lower transition of the code nearest mid-scale whose
+    width in the ramp is within 20 % of the mean, so that a converter that
+    skips codes still offers a transition to fit."""
+    x = tester.input_lsb(vin)
+    hits = np.bincount(codes, minlength=1056)
+    density = len(codes) / (RAMP_HIGH - RAMP_LOW)
+    for code in sorted(range(17, 1039), key=lambda k: abs(k - NOISE_CODE)):
+        if abs(hits[code] / density - 1) < 0.2 and abs(hits[code - 1] / density - 1) < 0.2:
+            lower = float(np.mean(x[codes == code])) - hits[code] / (2 * density)
+            levels = lower - 1 + np.arange(NOISE_STEPS) / 16
+            return np.repeat(levels, NOISE_REPEATS)
+    raise tester.MeasurementError("the ramp has no pair of codes of about one LSB to hold inputs at")
+
+
+def span_codes(vin, codes):
+    """Calibrated codes at the two ends of the 0.3 V to 1.5 V span.
+
+    The calibrated code table numbers its codes in turn, so a converter
+    that skips codes ends short of 1039; the DNL is then taken over the
+    codes that the span really reaches, where the skipped codes show as
+    wide ones.
+    """
+    ends = []
+    for low in (0.3, 1.5 - LSB_V):
+        inside = (vin >= low) & (vin < low + LSB_V)
+        if not np.any(inside):
+            raise tester.MeasurementError(f"the ramp has no conversion within an LSB above {low:.4f} V")
+        values, counts = np.unique(codes[inside], return_counts=True)
+        ends.append(int(values[np.argmax(counts)]))
+    if ends[1] - ends[0] < 2:
+        raise tester.MeasurementError(f"the span reaches calibrated codes {ends[0]} to {ends[1]} only")
+    return ends[0], ends[1]
 
 
 def main():
@@ -100,20 +137,21 @@ def main():
         _, record = model.run(folder, "ramp", volts(ramp()), parameters, seed=seed + 1,
                               test_mode=True, col_hold=True)
         ramp_time = time.monotonic() - start
-        output, _ = model.run(folder, "noise", volts(held_inputs()), parameters, seed=seed + 2,
-                              col_hold=True)
+        data = tester.read_record(record)
+        normal = ~data.forced
+        output, _ = model.run(folder, "noise", volts(held_inputs(data.vin[normal], data.code[normal])),
+                              parameters, seed=seed + 2, col_hold=True)
         held = model.conversions(output)
-    except model.ModelError as error:
+    except (model.ModelError, tester.RecordError, tester.MeasurementError) as error:
         sys.exit(f"calibration: {error}")
 
     # Tester procedure
     try:
-        data = tester.read_record(record)
         weights, offset = tester.solve_weights(data.vin, data.raw, data.forced)
-        raw_dnl = tester.code_density_dnl(data.code[~data.forced])
-        kept = ~tester.saturated(data.raw, data.forced)
-        calibrated = tester.calibrated_code(data.raw[kept], weights, offset)
-        dnl = tester.code_density_dnl(calibrated)
+        raw_dnl = tester.code_density_dnl(data.code[normal])
+        calibrated = tester.calibrated_code(data.raw[normal], weights, offset)
+        first, last = span_codes(data.vin[normal], calibrated)
+        dnl = tester.code_density_dnl(calibrated, first, last)
         measured_noise_lsb = tester.noise_sigma(np.array([v for v, _, _ in held]),
                                                 np.array([k for _, k, _ in held]))
     except (tester.RecordError, tester.MeasurementError) as error:
@@ -124,12 +162,12 @@ def main():
     print(f"array: attenuation {gain:.4f}, top-plate parasitic {caps['cap_parasitic']:.1f} fF; "
           f"comparator noise {noise_uv:.1f} uV (discharge path, line delay {line_delay_ns:.2f} ns), "
           f"kT/C {ktc_uv:.1f} uV on the top plate")
-    print(f"ramp: {len(data.vin)} test-mode conversions, {int(np.sum(kept))} kept for the calibrated "
-          f"density, {int(np.sum(~data.forced))} normal for the raw density")
+    print(f"ramp: {len(data.vin)} test-mode conversions, {int(np.sum(normal))} normal ones "
+          f"for the densities, {np.sum(normal) / (RAMP_HIGH - RAMP_LOW):.1f} hits a code")
     print("bit   injected LSB   solved LSB   error LSB")
     for (_, name, _), value, solved, error in zip(blocks.BANKS, injected, weights, errors):
         print(f"{name[4:]:>4}   {value:12.4f}   {solved:10.4f}   {error:+9.4f}")
-    print(f"solved offset {offset:+.3f} LSB")
+    print(f"solved offset {offset:+.3f} LSB; calibrated DNL over codes {first} to {last}")
     print(f"noise injected {injected_noise_lsb:.4f} LSB, measured by the tester {measured_noise_lsb:.4f} LSB")
     print(f"block runs {block_time:.1f} s, ramp {ramp_time:.1f} s, "
           f"whole sample {time.monotonic() - started:.1f} s")

@@ -6,7 +6,9 @@ SAFLO calibration block runs: array capacitances and comparator noise
 * array's mismatch moves the calibration rows, so the bottom plates are
 * driven straight from sources here, not through their drivers, and the top
 * plate carries what it sees in the core: the comparator's input, the
-* top-plate switch and the core's 10 fF wire estimate.
+* top-plate switch and the core's 10 fF wire estimate. The discharge path
+* carries all but 0.5 % of the comparator's noise power in the full
+* estimate, so the sense inverters and the arbiter are left out.
 
 .include @HEADER@
 .include @NETLIST@
@@ -87,10 +89,11 @@ foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
   alter v$plate acmag = 0
 end
 
-* line delay with the top plate held at vcm by its switch
+* line delay with the top plate held at vcm by its switch, 50 ps steps
+* (21.10 ns against 21.15 ns at 20 ps steps on one ss_cold mismatch sample)
 alter vtopreset dc = @VDD@
-alter @vclock[pulse] = [ 0 @VDD@ 5n 1n 1n 47.8n 200n ]
-tran 20p 40n 0 20p
+alter @vclock[pulse] = [ 0 @VDD@ 1n 1n 1n 47.8n 200n ]
+tran 50p 32n 0 50p
 let half = vdd_c / 2
 meas tran t_clk when v(clk) = $&half rise = 1
 meas tran t_end when v(xcmp.endp) = $&half rise = 1

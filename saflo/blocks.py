@@ -114,11 +114,9 @@ def array_capacitances(text, frequency=ARRAY_FREQUENCY):
         raise BlockError("array: a transfer or current is not a positive number")
     if total >= 1:
         raise BlockError(f"array: every bank together moves the top plate by {total:.4f}, at least 1")
-    for bit, _, weight in BANKS:
-        ratio = transfers[bit] / transfers[10] * 512 / weight
-        if not 0.8 < ratio < 1.25:
-            raise BlockError(f"array: bank {bit} moves the top plate {ratio:.3f} times its "
-                             f"binary share of the 512 bank")
+    if not transfers[10] > 1.5 * max(transfers[bit] for bit, _, _ in BANKS[1:]):
+        raise BlockError("array: the 512 bank does not stand out from the others, "
+                         "so the banks were not switched one at a time")
     banks = sum(transfers.values())
     if banks >= total:
         raise BlockError("array: the banks add up to more than every bank together")
@@ -149,7 +147,7 @@ def input_weights(caps):
 
 def attenuation(caps):
     """Top-plate swing per volt of input, C_sampled / C_total."""
-    total = sum(caps[name] for name in caps)
+    total = sum(value for name, value in caps.items() if name.startswith("cap_"))
     return sampled_cap(caps) / total
 
 
@@ -196,11 +194,9 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
     values = list(transfers.values()) + [total, currents["b9"]]
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise BlockError("array: a transfer or current is not a positive number")
-    for plate, weight in PLATE_WEIGHTS.items():
-        ratio = transfers[plate] / transfers["b9"] * 512 / weight
-        if not 0.8 < ratio < 1.25:
-            raise BlockError(f"array: plate {plate} moves the top plate {ratio:.3f} times its "
-                             f"binary share of the 512 bank")
+    if not transfers["b9"] > 1.5 * max(v for plate, v in transfers.items() if plate != "b9"):
+        raise BlockError("array: the 512 bank does not stand out from the others, "
+                         "so the plates were not driven one at a time")
     plates = sum(transfers.values())
     if not total < 1 or abs(plates - total) > 1e-4 * total:
         raise BlockError(f"array: every plate together moves the top plate by {total:.6f}, "

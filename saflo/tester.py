@@ -305,8 +305,10 @@ def code_table(weights, offset):
 def calibrated_code(raw, weights, offset):
     """Code from the pattern table, on the nominal code's scale and gain.
 
-    A pattern that only noise reaches takes the code of the pattern whose
-    interval holds its calibrated value.
+    A pattern that the table lacks (noise, or a forced conversion) takes the
+    code of the pattern whose interval holds the middle of its own interval,
+    half a step above its calibrated value. Its lower edge alone would fall
+    into the code below wherever the solved weights put it a hair low.
     """
     patterns, codes, lows = code_table(weights, offset)
     raw = np.asarray(raw, dtype=int)
@@ -314,8 +316,9 @@ def calibrated_code(raw, weights, offset):
     order = np.argsort(patterns)
     position = np.clip(np.searchsorted(patterns[order], keys), 0, len(patterns) - 1)
     known = patterns[order][position] == keys
-    value = calibrated_value(raw, weights, offset)
-    holder = np.clip(np.searchsorted(lows, value, side="right") - 1, 0, len(patterns) - 1)
+    step = np.sum(weights) / NOMINAL_WEIGHTS.sum()
+    middle = calibrated_value(raw, weights, offset) + step / 2
+    holder = np.clip(np.searchsorted(lows, middle, side="right") - 1, 0, len(patterns) - 1)
     return np.where(known, codes[order][position], codes[holder])
 
 

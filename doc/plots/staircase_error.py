@@ -1,0 +1,65 @@
+# ============================================================================
+# staircase_error.py    Staircase error from the best-fit line, three corners
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = ROOT / "build" / "signoff" / "saflo" / "spec" / "staircase"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PLOT = ROOT / "doc" / "plots" / "staircase_error.png"
+ROW = re.compile(r"^\s*(\d+)\s+(\d+)\s+([\d.]+)\s+([\d.]+)\s+([-+\d.]+)\s+(\d+)\s+([-+\d.]+)\s+([\d.]+)\s+([\d.]+)\s*$")
+MODEL_ROW = re.compile(r"^\s*(\d+)\s+([\d.]+)\s+(\d+)\s+(\d+)\s+([-\d.]+)\s+([\d.]+)\s*$")
+
+
+def read_levels(corner):
+    """Column voltage, fit error and model distance of each level."""
+    path = RUNS / corner / "command.log"
+    if not path.is_file():
+        sys.exit(f"{path}: missing, run signoff run signoff/saflo.toml first")
+    levels, model = [], []
+    in_model = False
+    for line in path.read_text().splitlines():
+        if line.startswith("Model on the sampled levels"):
+            in_model = True
+        match = MODEL_ROW.match(line) if in_model else ROW.match(line)
+        if match and in_model:
+            model.append(float(match.group(6)))
+        elif match:
+            levels.append((float(match.group(4)), float(match.group(7))))
+    if len(levels) != 8:
+        sys.exit(f"{path}: {len(levels)} staircase levels read, expected 8")
+    return levels, model
+
+
+def main():
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=110)
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        levels, model = read_levels(corner)
+        axes.plot([v for v, _ in levels], [e for _, e in levels], marker="o", color=colour,
+                  label=f"{corner}, code less best-fit line")
+    axes.axhline(1, color="grey", linewidth=0.8)
+    axes.axhline(-1, color="grey", linewidth=0.8)
+    axes.axhspan(-0.5, 0.5, color="0.93")
+    axes.set_xlabel("column voltage at the sampling instant (V)")
+    axes.set_ylabel("error (LSB)")
+    axes.set_ylim(-1.2, 1.2)
+    axes.set_title("Staircase error, transistors with the extracted comparator", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.text(0.01, 0.01, "signoff run signoff/saflo.toml, bench staircase (build/signoff/saflo); "
+                "limit 1 LSB, shaded band: quantization of single conversions", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(PLOT)
+    print(f"wrote {PLOT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,296 @@
+# ============================================================================
+# test_model.py    Model runs, block-run readers and model agreement
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from saflo import blocks, model
+from saflo import staircase as sc
+
+UNIT_FF = 2.8
+LSB_V = 1.2 / 1024
+
+
+def nominal_parameters(**changes):
+    parameters = {
+        "cap_512": 256 * UNIT_FF, "cap_256": 128 * UNIT_FF, "cap_128": 64 * UNIT_FF,
+        "cap_64": 32 * UNIT_FF, "cap_32": 16 * UNIT_FF, "cap_32rp": 8 * UNIT_FF,
+        "cap_32rn": 8 * UNIT_FF, "cap_16": 8 * UNIT_FF, "cap_8": 4 * UNIT_FF,
+        "cap_4": 2 * UNIT_FF, "cap_2": UNIT_FF, "cap_1": UNIT_FF / 2, "cap_term": UNIT_FF / 2,
+        "cap_parasitic": 240.0, "offset_mv": 0.0, "noise_uv": 0.0, "temp_c": 27.0,
+        "decision_ns": 20.0, "hold_ns": 5.0,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def volts(code_units):
+    return 0.3 + (np.asarray(code_units, dtype=float) - 16) * LSB_V
+
+
+# ----------------------------------------------------------------------------
+# Agreement measure
+# ----------------------------------------------------------------------------
+
+CENTRE = 300.5
+NEAR_EDGE = 600.02
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_model_shifted_by_three_tenths_passes(shift):
+    codes = [300, 600]
+    unquantized = [CENTRE + shift, NEAR_EDGE + shift]
+    assert model.model_error_lsb(unquantized, codes) < 0.5
+
+
+@pytest.mark.parametrize("shift", [0.7, -0.7])
+def test_model_shifted_by_seven_tenths_fails(shift):
+    # the level 0.02 LSB above an edge leaves its bin by 0.68 LSB going down,
+    # the one at 600.98 by as much going up
+    codes = [300, 600, 600]
+    unquantized = [CENTRE + shift, NEAR_EDGE + shift, 600.98 + shift]
+    error = model.model_error_lsb(unquantized, codes)
+    assert error == pytest.approx(0.68, abs=1e-9)
+    assert error > 0.5
+
+
+def test_distance_is_zero_inside_the_bin_and_signed_edges_right():
+    assert model.bin_distance(40.0, 40) == 0
+    assert model.bin_distance(40.999, 40) == 0
+    assert model.bin_distance(41.25, 40) == pytest.approx(0.25)
+    assert model.bin_distance(39.6, 40) == pytest.approx(0.4)
+
+
+def test_worst_level_is_picked_in_either_order():
+    assert model.model_error_lsb([10.5, 21.4], [10, 20]) == pytest.approx(0.4)
+    assert model.model_error_lsb([21.4, 10.5], [20, 10]) == pytest.approx(0.4)
+    assert model.model_error_lsb([9.8, 20.1], [10, 20]) == pytest.approx(0.2)
+    assert model.model_error_lsb([20.1, 9.8], [20, 10]) == pytest.approx(0.2)
+
+
+def test_unequal_level_counts_fail():
+    with pytest.raises(model.ModelError):
+        model.model_error_lsb([1.5, 2.5], [1])
+    with pytest.raises(model.ModelError):
+        model.model_error_lsb([], [])
+    with pytest.raises(model.ModelError):
+        model.model_error_lsb([float("nan")], [1])
+
+
+# ----------------------------------------------------------------------------
+# Unquantized code from the model's trace
+# ----------------------------------------------------------------------------
+
+def trace(x, gain=0.9e-3, threshold=0.0, conversion=1):
+    """Trace lines of a SAR converting x (code units), top plate gain V per LSB."""
+    lines = []
+    level = 0
+    for j, weight in enumerate((512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1), 1):
+        trial = level + weight
+        top = gain * (trial - x)
+        lines.append(f"trial {conversion} {j} level = {trial} top = {top:.9e} threshold = {threshold:.9e}")
+        if top + threshold < 0:
+            level = trial
+    return lines
+
+
+def test_unquantized_code_follows_the_input_and_the_threshold():
+    text = "\n".join(trace(452.37) + trace(17.81, conversion=2))
+    assert model.unquantized_codes(text, 2) == pytest.approx([452.37, 17.81], abs=1e-6)
+
+    # a positive threshold on the top plate reads as a lower input
+    shifted = "\n".join(trace(452.37, threshold=0.45e-3))
+    assert model.unquantized_codes(shifted, 1)[0] == pytest.approx(451.87, abs=1e-6)
+
+
+def test_missing_or_repeated_trial_fails():
+    lines = trace(100.4)
+    with pytest.raises(model.ModelError):
+        model.unquantized_codes("\n".join(lines[:-1]), 1)
+    with pytest.raises(model.ModelError):
+        model.unquantized_codes("\n".join(lines + lines[-1:]), 1)
+
+
+# ----------------------------------------------------------------------------
+# Block-run readers
+# ----------------------------------------------------------------------------
+
+def array_log(c_total=1.6e-12, parasitic=0.15, scale_bit=None, drop=None):
+    weights = [512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1]
+    share = (1 - parasitic) / 1056
+    lines = []
+    for bit, weight in zip(range(10, -1, -1), weights):
+        if bit == drop:
+            continue
+        transfer = weight * share * (1.3 if bit == scale_bit else 1)
+        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer)
+        lines.append(f"bank {bit} transfer = {transfer:.9e} current = {current:.9e}")
+    lines.append(f"all transfer = {1 - parasitic:.9e}")
+    return "\n".join(lines)
+
+
+def test_array_capacitances_scale_and_split():
+    caps = blocks.array_capacitances(array_log())
+    unit = 1.6e-12 * 0.85 / 1056 * 1e15
+    assert caps["cap_512"] == pytest.approx(512 * unit, rel=1e-6)
+    assert caps["cap_1"] == pytest.approx(unit, rel=1e-6)
+    assert caps["cap_32rp"] == pytest.approx(16 * unit, rel=1e-6)
+    assert caps["cap_term"] == pytest.approx(unit, rel=1e-6)
+    assert caps["cap_parasitic"] == pytest.approx(0.15 * 1600, rel=1e-6)
+    assert blocks.input_weights(caps) == pytest.approx([512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1])
+    assert blocks.attenuation(caps) == pytest.approx(1024 / 1056 * 0.85)
+    # model parameters beside the capacitances do not count
+    assert blocks.attenuation(dict(caps, offset_mv=3.0, temp_c=85.0)) == pytest.approx(1024 / 1056 * 0.85)
+
+
+def test_array_log_missing_or_garbled_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.array_capacitances(array_log(drop=3))
+    with pytest.raises(blocks.BlockError):
+        # every bank printed the same transfer: the dac sources never moved
+        same = "\n".join(f"bank {bit} transfer = 1.1e-11 current = 1.3e-09" for bit in range(11))
+        blocks.array_capacitances(same + "\nall transfer = 0.86")
+    with pytest.raises(blocks.BlockError):
+        blocks.array_capacitances(array_log().replace("all transfer", "all transfr"))
+    with pytest.raises(blocks.BlockError):
+        blocks.array_capacitances("")
+
+
+def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None):
+    weights = dict(blocks.PLATE_WEIGHTS)
+    share = (1 - parasitic) / sum(weights.values())
+    lines = []
+    for plate, weight in weights.items():
+        if plate == skip:
+            continue
+        transfer = weight * share
+        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer)
+        lines.append(f"plate {plate} transfer = {transfer:.9e} current = {current:.9e}")
+    lines.append(f"all transfer = {1 - parasitic:.9e}")
+    return "\n".join(lines)
+
+
+def test_plate_capacitances_of_a_doubled_bank():
+    # a bank drawn twice its size is measured, not refused
+    log = plate_log().splitlines()
+    log = [line.replace("transfer = ", "transfer = 2*") if line.startswith("plate b4 ") else line
+           for line in log]
+    text = "\n".join(log)
+    value = float(next(l for l in plate_log().splitlines() if l.startswith("plate b4 ")).split()[4])
+    text = text.replace(f"2*{value:.9e}", f"{2 * value:.9e}")
+    caps = blocks.plate_capacitances(text.replace("all transfer = 8.800000000e-01",
+                                                  f"all transfer = {0.88 + value:.9e}"))
+    assert caps["cap_16"] == pytest.approx(2 * caps["cap_8"] * 2, rel=1e-3)
+
+
+def test_plate_capacitances():
+    caps = blocks.plate_capacitances(plate_log())
+    unit = 1.6e-12 * 0.88 / 1056 * 1e15
+    assert caps["cap_256"] == pytest.approx(256 * unit, rel=1e-6)
+    assert caps["cap_32rn"] == pytest.approx(16 * unit, rel=1e-6)
+    assert caps["cap_parasitic"] == pytest.approx(0.12 * 1600, rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log(skip="brn"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 9.8"))
+
+
+def test_core_offset_reader():
+    good = "trip_mv = -1.079\nbracket_mv = -1.084 -1.074\nrace_ns = 22.68\nhold_ns = 15.2\n"
+    assert blocks.core_offset(good) == (-1.079, 22.68, 15.2)
+    pinned = good.replace("-1.084 -1.074", "-5 -4.990")
+    with pytest.raises(blocks.BlockError):
+        blocks.core_offset(pinned)
+    with pytest.raises(blocks.BlockError):
+        blocks.core_offset(good.replace("race_ns = 22.68\n", ""))
+    with pytest.raises(blocks.BlockError):
+        blocks.core_offset(good + "trip_mv = 0.1\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.core_offset(good.replace("race_ns = 22.68", "race_ns = 60"))
+
+
+def test_path_noise_of_a_white_spectrum(tmp_path):
+    density = 1e-16
+    frequency = np.logspace(2, 11, 181)
+    rows = ["frequency onoise_spectrum inoise_spectrum"]
+    rows += [f"{f:.6e} {math.sqrt(density):.6e} {math.sqrt(density):.6e}" for f in frequency]
+    spectrum = tmp_path / "noise_path.txt"
+    spectrum.write_text("\n".join(rows) + "\n")
+
+    value, delay = blocks.path_noise_uv("line_delay_ns = 20\n", spectrum)
+    expected = math.sqrt(2 * density * (1 / 40e-9 - 156)) * 1e6
+    assert delay == 20
+    assert value == pytest.approx(expected, rel=1e-3)
+
+    # half the line delay doubles the band
+    value, _ = blocks.path_noise_uv("line_delay_ns = 10\n", spectrum)
+    assert value == pytest.approx(expected * math.sqrt(2), rel=1e-3)
+
+    with pytest.raises(blocks.BlockError):
+        blocks.path_noise_uv("", spectrum)
+    with pytest.raises(blocks.BlockError):
+        blocks.path_noise_uv("line_delay_ns = 20\n", tmp_path / "missing.txt")
+
+
+def test_unfilled_token_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include @HEADER@\n.include @NETLIST@\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.fill(template, {"HEADER": "h.spice"}, tmp_path / "out.sp")
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def test_model_converts_code_centres(tmp_path):
+    centres = np.array([-7.5, 0.5, 16.5, 300.5, 527.5, 528.5, 1039.5, 1055.5, 1062.5])
+    output, _ = model.run(tmp_path, "centres", volts(centres), nominal_parameters(), seed=1,
+                          noiseless=True)
+    codes = [code for _, code, _ in model.conversions(output)]
+    assert codes == [0, 0, 16, 300, 527, 528, 1039, 1055, 1055]
+
+
+def test_model_offset_sign_and_unquantized_code(tmp_path):
+    # a trip point one LSB higher reads every code one lower
+    inputs = np.array([200.5, 700.5])
+    parameters = nominal_parameters(offset_mv=1e3 * LSB_V)
+    output, _ = model.run(tmp_path, "offset", volts(inputs), parameters, seed=1,
+                          noiseless=True, trace=True)
+    assert [code for _, code, _ in model.conversions(output)] == [199, 699]
+    assert model.unquantized_codes(output, 2) == pytest.approx(inputs - 1, abs=0.01)
+
+
+def test_model_noise_spreads_codes_as_injected(tmp_path):
+    # With 0.5 LSB rms at the input, a code centre reads another code in
+    # 31.7 % of conversions; 0.25 or 1 LSB would give 4.6 or 61.7 %.
+    parameters = nominal_parameters()
+    gain = blocks.attenuation(parameters)
+    parameters["noise_uv"] = 0.5 * LSB_V * gain * 1e6
+    output, _ = model.run(tmp_path, "noise", volts(np.full(4000, 400.5)), parameters, seed=7,
+                          col_hold=True)
+    codes = np.array([code for _, code, _ in model.conversions(output)])
+    assert np.mean(codes != 400) == pytest.approx(0.317, abs=0.035)
+
+
+def test_model_is_repeatable_from_its_seed(tmp_path):
+    parameters = nominal_parameters(noise_uv=300.0)
+    inputs = volts(np.linspace(100, 900, 50))
+    first, _ = model.run(tmp_path, "first", inputs, parameters, seed=11)
+    second, _ = model.run(tmp_path, "second", inputs, parameters, seed=11)
+    other, _ = model.run(tmp_path, "other", inputs, parameters, seed=12)
+    assert model.conversions(first) == model.conversions(second)
+    assert model.conversions(first) != model.conversions(other)
+
+
+def test_model_without_a_parameter_fails(tmp_path):
+    parameters = nominal_parameters()
+    del parameters["cap_term"]
+    with pytest.raises(model.ModelError):
+        model.run(tmp_path, "missing", volts([100.5]), parameters, seed=1)
+    with pytest.raises(model.ModelError):
+        model.run(tmp_path, "binary", volts([100.5]), nominal_parameters(), seed=1,
+                  binary=tmp_path / "no_model")

@@ -295,10 +295,63 @@ and its fix, in the order in which it was found.
    within 0.035 mV of a run at 3e-6 at ss_cold
    (``review/results/r3_kickback.tt,ss_cold,ff_hot.txt``).
 
-6. Open
+6. Model and calibration
+------------------------
+
+6.1 Calibrated density starved below multiples of 64
+   The first calibration bench counted the forced conversions of the ramp
+   in the calibrated code density beside the normal ones. A forced
+   conversion whose lower decisions are all 1 cannot be told from a
+   saturated one and is dropped, and that pattern is also the only one for
+   the top code of each 64-code group, so those codes lost half their hits
+   (calibrated DNL -0.58 at code 127 on the nominal array). Both densities
+   now take the normal conversions only, 64 hits a code.
+
+6.2 Forced patterns placed one code low
+   A forced conversion's pattern is often missing from the calibrated code
+   table, which is built from the normal transfer, and took the code of the
+   pattern whose interval held its calibrated value. That value is the
+   pattern's lower edge, and where the solved weights put it a hair low it
+   fell into the code below (DNL +0.66 at code 416). The table lookup now
+   uses the middle of the pattern's interval, half a step higher.
+
+6.3 Array check that refused a doubled bank
+   The array readers first required every bank to sit within 20 % of its
+   binary share of the 512 bank. That check would have turned the planted
+   doubled 16 LSB bank into a crash, which no fault check counts, instead
+   of a failed row. It was added after a deck whose dac sources never moved
+   printed the same transfer for every bank, so the readers now require
+   only that the 512 bank stands out from the others.
+
+6.4 Whole-core array run too slow for 200 samples
+   The operating point of the whole core with mismatch costs about 5 s, so
+   the staircase's array run (twelve AC runs of the core) took 7 s a sample
+   and the whole calibration sample 16 s. The calibration deck drives the
+   bottom plates from sources, keeps on the top plate what the core puts
+   there (comparator input, top-plate switch, 10 fF wire), and times the
+   line at 50 ps steps, which gives 3 to 5 s of block runs and 9 to 12 s a
+   sample. Its attenuation, 0.8807 at ss_cold, equals that of the
+   whole-core run.
+
+6.5 Attenuation summed every model parameter
+   The attenuation printed by the staircase summed the offset, noise and
+   timing parameters with the capacitances (0.8127 at tt). Only the printed
+   figure was wrong, since the model computes its own. The sum now takes the
+   capacitances only.
+
+6.6 Noise and DNL of a converter that skips codes
+   With the planted doubled bank the calibration bench stopped twice before
+   printing its rows: the held inputs at code 528 lay inside a 17-code gap,
+   so no transition could be fitted, and the calibrated codes ended short
+   of 1039. The held inputs now sit on the transition of a code near
+   mid-scale that the ramp shows about one LSB wide, and the calibrated DNL
+   is taken over the codes that the 0.3 V to 1.5 V span reaches, where the
+   gap shows as a wide code (DNL 7.4).
+
+7. Open
 -------
 
-6.1 Kickback of the drawn comparator
+7.1 Kickback of the drawn comparator
    The layout about doubles the top-plate kick at ss_cold (-0.85 to
    -0.75 mV over 30 samples, against -0.41 to -0.33 mV on the schematic),
    mainly through about 0.30 fF of ``clk_b`` to ``inp`` coupling in the
@@ -306,7 +359,7 @@ and its fix, in the order in which it was found.
    kickback devices keep their schematic size (1.1/2), and a smaller one
    (about 1.0 um wide) is not yet tried.
 
-6.2 Arbiter wiring not symmetric
+7.2 Arbiter wiring not symmetric
    In the drawn arbiter ``latn`` has 2.16 fF to vssa against 3.20 fF on
    ``latp``, and ``held`` couples 0.92 fF to ``latn`` against 0.39 fF to
    ``latp``. Its effect is part of the 30-sample offset of the extracted

@@ -92,7 +92,7 @@ test: pytest logic-check signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist logic layout
+signoff: netlist logic layout model
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
 

@@ -13,7 +13,7 @@ RTL      := rtl/saflo_sar_cosim.sv rtl/saflo_sar.sv
 MODEL    := model/saflo_model_tb.sv model/saflo_core_model.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist logic layout model staircase test pytest signoff pending review review-crossings \
+.PHONY: all netlist logic layout model plots staircase test pytest signoff pending review review-crossings \
         review-convergence review-staircase-convergence logic-check cosim-smoke clean
 
 all: netlist logic layout model
@@ -55,14 +55,12 @@ build/saflo_sar.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
 
-# The model's delays come from plusargs, which Verilator cannot see at
-# compile time (ZERODLY); the model checks that they are positive. The mux
-# bus of the model holds its charge when no column is selected (LATCH).
+# The mux bus of the model holds its charge when no column is selected (LATCH).
 model: build/model/saflo_model build/model/saflo_model.vvp
 
 build/model/saflo_model: $(MODEL)
 	@mkdir -p build/model
-	verilator --binary --timing -O3 --x-assign fast --x-initial fast -CFLAGS -O2 -Wno-ZERODLY -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+	verilator --binary --timing -O3 --x-assign fast --x-initial fast -CFLAGS -O2 -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
 	    --top-module saflo_model_tb -Mdir build/model/obj -o saflo_model $(MODEL) \
 	    > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/saflo_model $@
@@ -92,9 +90,14 @@ test: pytest logic-check signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff shares its cores out among the planted faults that run at once,
+# so with three faults the 200-sample calibration fault would run on a third
+# of them; twice the core count keeps every core busy to the end.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: netlist logic layout model
 	@set -e; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; signoff run $$config; done
+	    echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS); done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -182,6 +185,12 @@ review-staircase-convergence: netlist logic layout
 	        while read -r bench; do echo $(STAIRCASE_RUNS)/$$bench.$$corner/spec/$$bench/$$corner/staircase_run.log; done); \
 	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
 	    done; cat $$out
+
+# Datasheet plots from the last sign-off run in build/signoff
+plots:
+	$(PYTHON) doc/plots/staircase_error.py
+	$(PYTHON) doc/plots/calibration_dnl.py
+	$(PYTHON) doc/plots/comparator_corners.py
 
 logic-check: logic
 	$(MAKE) -C tests/logic

@@ -172,6 +172,13 @@ def main():
     print(f"block runs {block_time:.1f} s, ramp {ramp_time:.1f} s, "
           f"whole sample {time.monotonic() - started:.1f} s")
 
+    # per-code DNL for the datasheet's plot
+    codes = np.arange(tester.FIRST_CODE, tester.LAST_CODE + 1)
+    np.savetxt(folder / "dnl_raw.txt", np.column_stack([codes, raw_dnl]), fmt="%d %.5f",
+               header="code dnl_lsb")
+    np.savetxt(folder / "dnl_calibrated.txt", np.column_stack([np.arange(first, last + 1), dnl]),
+               fmt="%d %.5f", header="code dnl_lsb")
+
     dnl_max = float(np.max(np.abs(dnl)))
     raw_dnl_max = float(np.max(np.abs(raw_dnl)))
     print(f"weight_err_lsb = {float(np.max(np.abs(errors))):.4f}")

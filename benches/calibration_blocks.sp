@@ -89,11 +89,11 @@ foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
   alter v$plate acmag = 0
 end
 
-* line delay with the top plate held at vcm by its switch, 50 ps steps
-* (21.10 ns against 21.15 ns at 20 ps steps on one ss_cold mismatch sample)
+* line delay with the top plate held at vcm by its switch, 100 ps steps
+* (21.10 ns against 21.15 ns at 20 ps on one ss_cold mismatch sample)
 alter vtopreset dc = @VDD@
 alter @vclock[pulse] = [ 0 @VDD@ 1n 1n 1n 47.8n 200n ]
-tran 50p 32n 0 50p
+tran 100p 32n 0 100p
 let half = vdd_c / 2
 meas tran t_clk when v(clk) = $&half rise = 1
 meas tran t_end when v(xcmp.endp) = $&half rise = 1

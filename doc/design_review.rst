@@ -73,10 +73,14 @@ table.
      - Model agreement judged on whole codes fails a good model whenever a
        level lies near a code edge.
      - Serious
-     - ``model_err_lsb`` is to be the distance from the model's noiseless,
-       unquantized code to the transistor code's bin.
-     - Open. The real-number model is not built yet; its measurement and
-       tests come with it.
+     - ``model_err_lsb`` is the distance from the model's noiseless,
+       unquantized code at the sampled column voltage to the transistor
+       code's bin, zero inside it. The model carries the whole front-end
+       offset from a core-level run.
+     - ``tests/test_model.py``: a model shifted by 0.3 LSB passes and one
+       shifted by 0.7 LSB fails by 0.68 LSB, with levels at a code centre
+       and 0.02 LSB from an edge, both ways. Sign-off row model_agreement:
+       @MODEL_ERRS@ LSB at tt, ss_cold and ff_hot.
    * - R5
      - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
        code 0 and there is no over-range.
@@ -92,8 +96,15 @@ table.
      - Serious
      - Forced conversions in test mode (built in the logic); column of ones
        and dropped saturated conversions in the tester procedure.
-     - Open for the tester procedure, which is not built yet. The logic's
-       forcing pattern is checked by the logic testbench.
+     - ``tests/test_tester.py`` on a synthetic converter: known weights
+       within 0.0053 to 0.0089 LSB, 3 LSB of offset moving every weight by
+       0.50 to 0.60 LSB without the column of ones and by at most 0.012 LSB
+       with it. The case without forced conversions is a listed miss: with
+       the ramp past code 1024 the normal conversions alone give 32r to
+       0.008 LSB, so the 0.2 LSB of the review does not appear, while a ramp
+       short of code 1024 cannot be solved without them. Sign-off row
+       weight_match: @WEIGHT@ LSB worst over 200 samples at ss_cold.
+       logic_bench checks the forcing pattern.
    * - R7
      - Offset, pedestal and level errors exceeded the over-range, and small
        sense inverters add about 10 mV at 3 sigma.
@@ -130,7 +141,9 @@ table.
      - One held input cannot measure 0.15 LSB of noise.
      - Minor
      - Held inputs stepped across one code in 1/16 LSB steps.
-     - Open, with the tester procedure.
+     - ``tests/test_tester.py``: known sigmas of 0.15 and 0.3 LSB return
+       0.1499 and 0.2995 LSB (10 % allowed). In the calibration bench the
+       tester measures @NOISE_MEASURED@ LSB against @NOISE_INJECTED@ LSB injected.
    * - M5
      - Capacitance counted at the nominal corner only; m or MF copies
        misstate mismatch.
@@ -174,8 +187,10 @@ table.
      - Serious
      - D is the ramp value at each raw pattern's lower transition; a test
        injects a 1 LSB weight of 0.8.
-     - Open. The rule stands in the tester procedure's description, which is
-       not built yet.
+     - ``tests/test_tester.py``: with a 2 LSB weight of 2.00 and a 1 LSB
+       weight of 0.84, D on every ramp sample returns 1.000 and D at the
+       lower transitions 0.842; an injected 1 LSB weight of 0.8 is returned
+       as 0.804.
    * - L1
      - The staircase transient ran at reltol 1e-3 with device bypass on,
        although its answer is the charge on the floating top plate: codes
@@ -231,10 +246,11 @@ table.
      - The model takes its offset from a core-level bisection with the
        floating array, the top-plate switch and vcm through 100 Ohm, at a
        converged setting, and from no run that it is compared with.
-     - Open. The model is not built; model_agreement and the part
-       ``real_number_model`` stand in ``signoff/pending``. The core-level
-       bisection it needs exists as ``review/r3_kickback`` (reltol 3e-5,
-       bypass off, within 0.035 mV of reltol 3e-6 at ss_cold).
+     - The staircase bench runs ``benches/core_offset.sp`` beside its
+       transient at each nominal corner (gear, reltol 3e-5, bypass off,
+       within 0.035 mV of reltol 3e-6 at ss_cold in ``review/r3_kickback``):
+       trip points @TRIPS@ mV. Sign-off row model_agreement: @MODEL_ERRS@ LSB
+       at tt, ss_cold and ff_hot.
    * - L6
      - 200 calibration samples with code-density DNL and per-sample
        comparator runs can outgrow CI.
@@ -242,9 +258,10 @@ table.
      - At most 40 CPU-minutes for the 200 samples, only the array's
        small-signal run per sample, the model in Verilator where Icarus is
        too slow, and the number of hits per code stated.
-     - Open. The calibration bench is not built; the part
-       ``calibration_bench`` and the rows calibrated_dnl_yield and
-       weight_match stand in ``signoff/pending``.
+     - Calibration bench in CI: one array run a sample, the comparator
+       noise from its discharge-path term, the model in Verilator (Icarus
+       took 1.08 ms a conversion, Verilator @VERILATOR_MS@ ms), 64 normal hits a
+       code. The 200 samples took @CAL_CPU@ CPU-minutes.
    * - L7
      - A circuit fault that calibration undoes (a 512 LSB bank short of one
        unit) fails no binding row.
@@ -252,7 +269,11 @@ table.
      - The model-facing planted fault is a slip that calibration or the
        model cannot undo, such as a 16 LSB bank of 16 units or the
        redundant halves on one reference.
-     - Open. The part ``fault_circuit_model`` stands in ``signoff/pending``.
-       The two planted faults built so far (``line_p_on_inn`` caught by LVS,
-       ``input_switch_gate`` caught by column_change) are caught in CI.
+     - Planted fault ``bank16_double`` (the 16 LSB bank of 16 units): in
+       CI calibrated_dnl_yield falls to 0, with a largest DNL of @FAULT_DNL@
+       LSB over the 200 samples. The fault check runs that row alone; a
+       two-sample run of the bench by hand kept weight_match at 0.02 LSB,
+       so the tester still solves the doubled bank. The other planted faults
+       (``line_p_on_inn`` by LVS, ``input_switch_gate`` by column_change,
+       ``code_32r_as_16`` by logic_bench) are caught in CI too.
 

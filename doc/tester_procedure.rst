@@ -175,8 +175,11 @@ patterns that a noiseless conversion with the solved weights reaches are
 listed with their intervals in rising order. Each pattern joins the code
 being built while that brings the code's width closer to one step of the
 converter (the sum of the weights over 1055), and the codes are numbered on
-the nominal code's scale. A pattern that only noise reaches takes the code
-of the pattern whose interval holds its calibrated value.
+the nominal code's scale. A pattern that the table lacks (one that only noise
+reaches, or a forced conversion's) takes the code of the pattern whose
+interval holds the middle of its own interval, half a step above its
+calibrated value. Its lower edge alone falls into the code below wherever
+the solved weights place it slightly low.
 
 The value is not simply rounded. Rounding returns the nominal code wherever
 the weight errors are below half a step, and where the value sits near a
@@ -189,7 +192,11 @@ and stays within 0.5 LSB.
 ------
 
 DNL is taken by code density on the normal conversions of the ramp, over
-codes 16 to 1039 (0.3 V to 1.5 V). The DNL of a code is its hit count over
+codes 16 to 1039 (0.3 V to 1.5 V). The calibration bench takes the
+calibrated DNL over the calibrated codes that the ramp reads at 0.3 V and
+just below 1.5 V, which are 16 and 1039 on a converter that skips no code.
+On one that does, the table numbers fewer codes and a skipped range shows
+as one wide code. The DNL of a code is its hit count over
 the mean count of the range, less 1, so a gain error gives no DNL. The
 ramp must run past both ends of the range, and a record whose codes do not
 reach beyond them is refused. The largest DNL is the one of largest

@@ -198,29 +198,43 @@ module saflo_core_model (
 
     assign threshold = offset_v * sampled_cap / total_cap;
 
+    // The logic reads cmp and rdy only on the edge at which cmp_clk falls,
+    // so the decision time acts through one condition: the arbiter must
+    // have decided within the half cycle that cmp_clk is high, which is the
+    // time from the sampling instant to the first cmp_clk edge. cmp and rdy
+    // are then raised with cmp_clk and held past the falling edge, which a
+    // positive hold time ensures. This keeps the model free of delays, which
+    // cost Verilator half its speed.
+    realtime sampled_at;
+    real     window_ns;
+    logic    first_decision;
+
     initial begin
-        cmp = 1'b0;
-        rdy = 1'b0;
+        cmp            = 1'b0;
+        rdy            = 1'b0;
+        window_ns      = 0.0;
+        first_decision = 1'b0;
+    end
+
+    always @(negedge trk) begin
+        sampled_at     = $realtime;
+        first_decision = 1'b1;
     end
 
     always @(posedge cmp_clk) begin
+        if (first_decision) begin
+            window_ns      = ($realtime - sampled_at) / 1ns;
+            first_decision = 1'b0;
+        end
         input_noise = noiseless ? 0.0 : noise_v * gaussian();
         decision    = (VCM - top) - threshold + input_noise > 0.0;
-        #(decision_ns) begin
-            if (cmp_clk) begin
-                cmp = decision;
-                rdy = 1'b1;
-            end
-        end
+        rdy         = decision_ns < window_ns;
+        cmp         = rdy & decision;
     end
 
     always @(negedge cmp_clk) begin
-        #(hold_ns) begin
-            if (!cmp_clk) begin
-                cmp = 1'b0;
-                rdy = 1'b0;
-            end
-        end
+        cmp = 1'b0;
+        rdy = 1'b0;
     end
 
 endmodule

@@ -92,7 +92,7 @@ def parse_line(fields, number):
                           f"{DECISIONS} expected")
     if set(bits) - {"0", "1"}:
         raise RecordError(f"line {number}: raw '{bits}' holds a character other than 0 and 1")
-    return conversion, vin, code, [int(bit) for bit in bits]
+    return conversion, vin, code, bits
 
 
 def read_record(path):
@@ -123,7 +123,8 @@ def read_record(path):
 
     vin = np.array(vins)
     code = np.array(codes)
-    raw = np.array(raws, dtype=int)
+    # one conversion of the whole field, since a record holds 10^5 lines
+    raw = (np.frombuffer("".join(raws).encode(), dtype=np.uint8) - ord("0")).reshape(-1, DECISIONS).astype(int)
     forced = np.arange(len(vin)) % 2 == 1
 
     # Consistency with the logic

@@ -294,3 +294,14 @@ def test_model_without_a_parameter_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run(tmp_path, "binary", volts([100.5]), nominal_parameters(), seed=1,
                   binary=tmp_path / "no_model")
+
+
+def test_decision_after_the_half_cycle_is_lost(tmp_path):
+    # 48.8 ns is the half cycle that cmp_clk stays high
+    inputs = volts([300.5, 800.5])
+    output, _ = model.run(tmp_path, "in_time", inputs, nominal_parameters(decision_ns=48.0),
+                          seed=1, noiseless=True)
+    assert [code for _, code, _ in model.conversions(output)] == [300, 800]
+    output, _ = model.run(tmp_path, "late", inputs, nominal_parameters(decision_ns=49.5),
+                          seed=1, noiseless=True)
+    assert [code for _, code, _ in model.conversions(output)] == [0, 0]

@@ -2,6 +2,7 @@
 # calibration_dnl.py    DNL before and after calibration, every sample
 # ============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,15 +13,16 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build" / "signoff" / "saflo" / "spec" / "calibration"
+SIGNOFF = ROOT / "build" / "signoff"
 PLOT = ROOT / "doc" / "plots" / "calibration_dnl.png"
 
 
-def read_samples(name):
+def read_samples(runs, name):
     """Largest DNL of each sample and the envelope over samples, per code."""
-    folders = sorted(RUNS.glob("ss_cold_sample_*"))
+    folder = runs / "saflo" / "spec" / "calibration"
+    folders = sorted(folder.glob("ss_cold_sample_*"))
     if not folders:
-        sys.exit(f"{RUNS}: no calibration samples, run signoff run signoff/saflo.toml first")
+        sys.exit(f"{folder}: no calibration samples, run signoff run signoff/saflo.toml first")
     largest, tables = [], []
     for folder in folders:
         path = folder / name
@@ -35,8 +37,11 @@ def read_samples(name):
 
 
 def main():
-    raw, raw_tables = read_samples("dnl_raw.txt")
-    calibrated, calibrated_tables = read_samples("dnl_calibrated.txt")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=SIGNOFF, help="signoff output folder")
+    runs = parser.parse_args().runs
+    raw, raw_tables = read_samples(runs, "dnl_raw.txt")
+    calibrated, calibrated_tables = read_samples(runs, "dnl_calibrated.txt")
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=110)
     bins = np.linspace(0, max(1.0, raw.max(), calibrated.max()) * 1.05, 40)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,8 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
-NOISE = ROOT / "build" / "signoff" / "saflo" / "spec" / "comparator_noise"
-LINE = ROOT / "build" / "signoff" / "comparator" / "spec" / "comparator_line"
+SIGNOFF = ROOT / "build" / "signoff"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PLOT = ROOT / "doc" / "plots" / "comparator_corners.png"
 
@@ -28,9 +28,14 @@ def figure_of(path, name):
 
 
 def main():
-    noise = [figure_of(NOISE / c / "post.log", "vn_uv") for c in CORNERS]
-    decision = [figure_of(LINE / c / "run.log", "decision_ns") for c in CORNERS]
-    delay = [figure_of(LINE / c / "run.log", "line_delay_ns") for c in CORNERS]
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=SIGNOFF, help="signoff output folder")
+    runs = parser.parse_args().runs
+    noise_runs = runs / "saflo" / "spec" / "comparator_noise"
+    line_runs = runs / "comparator" / "spec" / "comparator_line"
+    noise = [figure_of(noise_runs / c / "post.log", "vn_uv") for c in CORNERS]
+    decision = [figure_of(line_runs / c / "run.log", "decision_ns") for c in CORNERS]
+    delay = [figure_of(line_runs / c / "run.log", "line_delay_ns") for c in CORNERS]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=110)
     left.bar(CORNERS, noise, color="tab:blue")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,38 +13,39 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build" / "signoff" / "saflo" / "spec" / "staircase"
+SIGNOFF = ROOT / "build" / "signoff"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PLOT = ROOT / "doc" / "plots" / "staircase_error.png"
 ROW = re.compile(r"^\s*(\d+)\s+(\d+)\s+([\d.]+)\s+([\d.]+)\s+([-+\d.]+)\s+(\d+)\s+([-+\d.]+)\s+([\d.]+)\s+([\d.]+)\s*$")
-MODEL_ROW = re.compile(r"^\s*(\d+)\s+([\d.]+)\s+(\d+)\s+(\d+)\s+([-\d.]+)\s+([\d.]+)\s*$")
 
 
-def read_levels(corner):
-    """Column voltage, fit error and model distance of each level."""
-    path = RUNS / corner / "command.log"
+def read_levels(runs, corner):
+    """Column voltage and fit error of each level."""
+    path = runs / "saflo" / "spec" / "staircase" / corner / "command.log"
     if not path.is_file():
         sys.exit(f"{path}: missing, run signoff run signoff/saflo.toml first")
-    levels, model = [], []
-    in_model = False
+    levels = []
     for line in path.read_text().splitlines():
         if line.startswith("Model on the sampled levels"):
-            in_model = True
-        match = MODEL_ROW.match(line) if in_model else ROW.match(line)
-        if match and in_model:
-            model.append(float(match.group(6)))
-        elif match:
+            break
+        match = ROW.match(line)
+        if match:
             levels.append((float(match.group(4)), float(match.group(7))))
     if len(levels) != 8:
         sys.exit(f"{path}: {len(levels)} staircase levels read, expected 8")
-    return levels, model
+    return levels
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=SIGNOFF, help="signoff output folder")
+    runs = parser.parse_args().runs
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=110)
-    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
-        levels, model = read_levels(corner)
-        axes.plot([v for v, _ in levels], [e for _, e in levels], marker="o", color=colour,
+    styles = (("tab:blue", "o", "-", 9), ("tab:red", "s", "--", 6), ("tab:green", "^", ":", 6))
+    for corner, (colour, marker, line, size) in zip(CORNERS, styles):
+        levels = read_levels(runs, corner)
+        axes.plot([v for v, _ in levels], [e for _, e in levels], marker=marker, markersize=size,
+                  markerfacecolor="none" if marker == "o" else colour, linestyle=line, color=colour,
                   label=f"{corner}, code less best-fit line")
     axes.axhline(1, color="grey", linewidth=0.8)
     axes.axhline(-1, color="grey", linewidth=0.8)

@@ -1,0 +1,489 @@
+.. ============================================================================
+.. datasheet.rst    SAFLO column converter datasheet
+.. ============================================================================
+
+SAFLO column converter
+======================
+
+1. Description
+--------------
+
+SAFLO is the column converter of a skin-worn laser Doppler perfusion imager.
+It is a single-ended 10-bit successive-approximation ADC with one redundant
+step, built in SKY130 on a 1.8 V supply. One converter serves 16 pixel
+columns at 640 kS/s, so every column is sampled at 40 kS/s. The input spans
+0.3 V to 1.5 V between the references, and 1 LSB is 1.1719 mV.
+
+The selected column passes a 16:1 low-Vt transmission-gate mux and is sampled
+on the bottom plates of a binary-weighted array of cap_mim_m3_1 units while
+the top plate is held at vcm = 0.9 V. The DAC weights are 512, 256, 128, 64,
+32, 32r, 16, 8, 4, 2 and 1 LSB, where 32r is a redundant step that never
+samples the input, so 0.3 V reads code 16, 1.5 V reads code 1040 and 16
+codes of over-range lie at each end. Every decision is made by a time-domain
+noise-averaging comparator. Two delay lines of eight stages race a clock
+edge, each stage starved by its own input transistor and loaded by 15 fF,
+and an SR-latch arbiter reports which line finished first. Line P sees the
+top plate and line N sees vcm, so the race averages the input over the whole
+line delay instead of sampling it once. The SAR logic sequences the
+conversion, forms the result from nominal weights and, in test mode,
+streams every raw decision so that the tester can solve each column's true
+weights.
+
+The block diagram is shown below.
+
+::
+
+    col[15:0] --->+---------+ bus +---------------+ vs  +-------------------+ top +--------------+
+                  | colmux  +---->| sample_switch +---->| dac_switch x11    +---->|  comparator  |
+                  | 16 TG   |     | input TG      |     | dac_redundant     |     | line P (top) |--> cmp, rdy
+                  +----^----+     | top TG - vcm  +-----+ cdac_array        |     | line N (vcm) |
+                       | sel      +------^--------+     +--------^----------+     | arbiter      |
+                       |                 | trk, top_reset        | dac[10:0]     +------^-------+
+                  +----+-----------------+-----------------------+--------------------+--+
+                  | saflo_sar: sequencer, SAR register, nominal-weight code, raw stream   |<-- clk, rst_n,
+                  +-----------------------------------------------------------------------+    test_mode, col_hold, col_addr
+
+The IP contains no feedback amplifier and no self-biased block. The delay
+lines, the arbiter, the switches and the DAC drivers are switched CMOS, and
+vrefp, vrefn and vcm come from the chip around the converter.
+
+2. Pins
+-------
+
+The converter has the pins in the following table. Supplies are 1.8 V
++/- 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - col[15:0]
+     - analog in
+     - Pixel column lines, 0.3 V to 1.5 V, each biased by its pixel's own
+       10 uA sink
+   * - vrefp, vrefn
+     - analog in
+     - 1.5 V and 0.3 V references (section 5)
+   * - vcm
+     - analog in
+     - 0.9 V top-plate and comparator reference
+   * - vdda, vssa
+     - supply
+     - Analog supply and ground
+   * - vddd, vssd
+     - supply
+     - Logic supply and ground
+   * - clk
+     - in
+     - 10.24 MHz conversion clock
+   * - rst_n
+     - in
+     - Asynchronous reset, active low, released synchronously
+   * - test_mode
+     - in
+     - 1 streams the raw decisions and forces calibration conversions
+       (section 6)
+   * - col_hold, col_addr[3:0]
+     - in
+     - 1 converts col_addr every time, 0 scans columns 0 to 15
+   * - code[10:0]
+     - out
+     - Sum of the nominal weights, 0 to 1055
+   * - code_col[3:0], code_valid
+     - out
+     - Column of the result, and a one-cycle strobe
+   * - raw_bit, raw_frame
+     - out
+     - Test mode: one decision per cycle, raw_frame high with the first
+
+The analog core ``saflo_core`` and the logic meet at ``sel[15:0]``, ``trk``,
+``top_reset``, ``dac[10:0]``, ``cmp_clk``, ``cmp`` and ``rdy``.
+
+3. Conversion timing
+--------------------
+
+A conversion takes 16 cycles of 97.66 ns, 5 to track and 11 to decide, as
+the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - c0
+     - Decision 11 latched, ``dac`` cleared, next column selected,
+       ``top_reset`` rises
+     - ``trk`` rises
+   * - c1
+     - ``code``, ``code_col`` and ``code_valid`` updated, ``top_reset``
+       falls
+     - Track
+   * - c2 to c4
+     - Track
+     - Track
+   * - c5
+     - ``trk`` falls (sampling instant), bit 10 tested
+     - ``cmp_clk`` rises: decision 1
+   * - c6 to c15
+     - Decision latched, ``cmp_clk`` falls, next bit tested
+     - ``cmp_clk`` rises: decisions 2 to 11
+
+Each decision has half a cycle (48.8 ns) for the DAC to settle while the
+comparator resets, and half a cycle to decide. ``cmp`` is sampled on the edge
+at which ``cmp_clk`` falls, and the arbiter holds it for at least 15.0 ns
+after that edge at ss_cold. ``top_reset`` closes the top-plate switch while
+every bottom plate sits on vrefn, so the array is cleared before it tracks
+the next column. ``test_mode``, ``col_hold`` and ``col_addr`` are registered at
+c0 and act from the next conversion. Reset parks the sequencer in c1, so the
+first conversion after reset converts column 0 in normal mode whatever
+``col_hold`` and ``test_mode`` say, and the first code is strobed after it has
+finished.
+
+4. Electrical characteristics
+-----------------------------
+
+Every figure in this section comes from ``signoff run signoff/saflo.toml``
+and ``signoff run signoff/comparator.toml`` in the CI run of this revision,
+whose logs lie in ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, resistors and capacitors low), with the pixel supply at 3.3, 3.0 and
+3.6 V. The comparator is simulated from its extracted layout (capacitance
+only) in every bench, and the other analog blocks from their schematics with
+estimated wire loads, so a figure marked "schematic" has the extracted
+comparator in it. Staircase transients run at reltol @RELTOL@ with device
+bypass off, a setting shown converged (design notes, section 5.1).
+
+4.1 Conversion
+   The rows of the specification on the whole converter are listed in the
+   following table.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 10 14 22 12 12
+
+      * - Parameter
+        - Limit
+        - Typical (tt)
+        - Worst
+        - From
+        - Bench
+      * - Staircase of 8 levels, 0.3 V to 1.5 V, error from the best-fit line
+          (convert_tt, staircase)
+        - 1 LSB
+        - @INL_TT@ LSB
+        - @INL_WORST@
+        - schematic
+        - staircase
+      * - The same with fixed-seed mismatch, 5 samples at tt
+          (staircase_mismatch)
+        - 1 LSB
+        - 
+        - @INL_MISMATCH@
+        - schematic
+        - staircase
+      * - Offset at the 0.3 V end, untrimmed (stretch)
+        - none
+        - @OFFSET_TT@ mV
+        - @OFFSET_RANGE@
+        - schematic
+        - staircase
+      * - Power at 640 kS/s, live column sink included, logic excluded
+        - 100 uW
+        - @POWER@ uW
+        - tt only
+        - schematic
+        - staircase
+      * - Tracking error after a 1.5 V to 0.3 V column change (own row
+          column_change)
+        - 0.25 LSB
+        - 
+        - @TRACK@ LSB at ss_cold
+        - schematic
+        - tracking
+      * - The same at ff, 85 C, 1.62 V (own row column_change_low_supply)
+        - 0.1 LSB
+        - 
+        - @TRACK_LOW@ LSB
+        - schematic
+        - tracking
+
+   The offset is printed at every corner and gates nothing. The power
+   counts vdda, vrefp, vrefn, vcm and the live pixel's supply over its own
+   conversion; the synthesized logic is excluded. Figure 1 shows the
+   staircase error at the three corners.
+
+   .. figure:: plots/staircase_error.png
+
+      Figure 1. Staircase error from the best-fit line at tt, ss_cold and
+      ff_hot (schematic with the extracted comparator, bench staircase).
+
+4.2 Comparator
+   The comparator's rows are listed in the following table. Its noise is an
+   estimate from .noise, because ngspice devices are silent in a
+   transient: the input-referred density of the evaluating stage's
+   discharge path, integrated from 156 Hz to 1/(2 T_d), plus the sense
+   inverters' and the arbiter's timing noise referred through dT/dVin, for
+   both lines.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 10 14 22 12 12
+
+      * - Parameter
+        - Limit
+        - Typical (tt)
+        - Worst
+        - From
+        - Bench
+      * - Input noise (comparator_noise)
+        - 500 uV
+        - @NOISE_TT@ uV
+        - @NOISE_WORST@
+        - extracted
+        - comparator_noise
+      * - Valid decision with 0.3 mV about each sample's own threshold,
+          30 samples at ss_cold (arbiter_decision)
+        - 40 ns
+        - 
+        - @ARBITER@
+        - extracted
+        - arbiter
+      * - clk to the later line end at 0.3 mV (own row line_delay)
+        - 30 ns
+        - @LINE_TT@ ns
+        - @LINE_WORST@
+        - extracted
+        - comparator_line
+
+   Over the 30 arbiter samples at ss_cold the offset of the comparator alone
+   is @ARB_SIGMA@ mV sigma, and ``cmp`` is held for at least @ARB_HOLD@ ns after
+   ``cmp_clk`` falls. Figure 2 shows the noise and the decision time at the
+   three corners.
+
+   .. figure:: plots/comparator_corners.png
+
+      Figure 2. Comparator noise estimate and decision time at 0.3 mV
+      (extracted layout, benches comparator_noise and comparator_line).
+
+4.3 Model and calibration
+   The rows judged on the real-number model are listed in the following
+   table. The model (``model/saflo_core_model.sv``) computes the top plate
+   from the sampled charge, the bank capacitances and the top plate's
+   parasitic, and decides with an offset and Gaussian noise from a seeded
+   generator. It runs under the unchanged SAR logic in Verilator.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 10 14 22 12 12
+
+      * - Parameter
+        - Limit
+        - Typical (tt)
+        - Worst
+        - From
+        - Bench
+      * - Model against transistors, distance of the model's unquantized code
+          from each transistor code's bin (model_agreement)
+        - 0.5 LSB
+        - @MODEL_TT@ LSB
+        - @MODEL_WORST@
+        - model and schematic
+        - staircase
+      * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
+          calibration (calibrated_dnl_yield)
+        - 95 %
+        - 
+        - @CAL_YIELD@
+        - model
+        - calibration
+      * - Solved against injected weights, worst bit over 200 samples
+          (weight_match)
+        - 0.1 LSB
+        - 
+        - @WEIGHT@
+        - model
+        - calibration
+      * - Share with DNL within 0.5 LSB before calibration (raw_dnl_yield,
+          stretch)
+        - 90 %
+        - 
+        - @RAW_YIELD@
+        - model
+        - calibration
+
+   In the staircase the model takes its bank capacitances and top-plate
+   parasitic from a small-signal run of the whole core at the same corner
+   (``benches/array_weights.sp``), and its offset, decision time and hold
+   from a core-level bisection of the MSB trip point with the array
+   floating, the top-plate switch and its sampling edge, and vcm through
+   100 Ohm (``benches/core_offset.sp``, gear at reltol 3e-5 with bypass off).
+   These runs are made beside the transient and never use it. The trip
+   points are @TRIPS@ mV at tt, ss_cold and ff_hot. The mismatch samples
+   skip the core-level run and the model, since the row is judged at the
+   nominal corners. The model took @MODEL_MS@ ms a conversion against
+   @TRANSISTOR_S@ s for the transistors in the same run.
+
+   In the calibration bench each sample's array run drives the bottom plates
+   from sources with the comparator input and the top-plate switch on the
+   top plate, and gives the injected weights. The comparator noise comes from
+   the discharge-path term of the .noise estimate alone, which carries all
+   but 0.5 % of its power (182.8 against 183.7 uV at ss_cold), over the band
+   of a line-delay transient in the same deck. The model converts a ramp of
+   137,215 conversions in test mode, 64 normal hits a code, and the tester
+   procedure (section 6) solves the weights and measures both DNLs. The
+   noise that the tester measures was @NOISE_MEASURED@ LSB against
+   @NOISE_INJECTED@ LSB injected (comparator and kT/C, referred to the input).
+   A sample took @SAMPLE_S@ s on one core. Figure 3 shows the DNL before and
+   after calibration.
+
+   .. figure:: plots/calibration_dnl.png
+
+      Figure 3. Largest DNL of each of the 200 samples and the envelope over
+      codes, before and after calibration (model, bench calibration).
+
+4.4 Logic
+   The rows on the SAR logic are listed in the following table.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 10 14 22 12 12
+
+      * - Parameter
+        - Limit
+        - Result
+        - Conditions
+        - From
+        - Bench
+      * - Failed checks of the bench around the model (logic_bench)
+        - 0
+        - @LOGIC@
+        - @LOGIC_CHECKS@
+        - RTL and model
+        - logic_bench
+      * - Outputs unknown after reset, Icarus (logic_reset)
+        - 0
+        - 0
+        - 
+        - RTL
+        - logic_reset
+      * - Worst setup slack, 5 % derate (setup_slack)
+        - 0 ns
+        - @SETUP@ ns
+        - slow corner (ss, 100 C, 1.60 V)
+        - routed layout
+        - flow
+      * - Worst hold slack, 5 % derate (hold_slack)
+        - 0 ns
+        - @HOLD@ ns
+        - fast corner (ff, -40 C, 1.95 V)
+        - routed layout
+        - flow
+      * - Violations after detailed routing (route_violations)
+        - 0
+        - 0
+        -
+        - routed layout
+        - flow
+
+   The logic goes through the stock OpenROAD flow on sky130hd by
+   ``flow/run.sh`` and is timed at the slow and the fast Liberty corner,
+   each alone, with a derate of 0.95 early and 1.05 late.
+
+5. References and common mode
+-----------------------------
+
+vrefp, vrefn and vcm come from the chip around the converter. No stability
+or start-up condition applies to the IP, which holds no feedback amplifier
+and no self-biased block. Each reference must supply the charge of the
+following table, taken from the staircase at each corner over its eight
+conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Pin and charge per conversion
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vrefp, delivered
+     - @QP_TT@ pC
+     - @QP_SS@ pC
+     - @QP_FF@ pC
+   * - vrefn, taken back
+     - @QN_TT@ pC
+     - @QN_SS@ pC
+     - @QN_FF@ pC
+   * - vcm
+     - below 0.01 pC
+     - below 0.01 pC
+     - below 0.01 pC
+
+The staircase stays within its row with vrefp, vrefn and vcm each fed
+through 1, 3 or 10 kOhm and no decoupling on the pins (0.39, 0.41 and
+0.49 LSB at tt, ``review/results/staircase_sources.txt``), so each pin must
+see at most 10 kOhm, the highest source resistance tried. Those runs predate
+the high-Vt vrefp switch and the larger bench pixel. The sign-off benches
+feed every reference through 100 Ohm.
+
+6. Test mode and tester procedure
+---------------------------------
+
+In test mode the logic streams the eleven raw decisions of every
+conversion on ``raw_bit``, one a cycle in decision order, with ``raw_frame``
+high with the first. Every other conversion of a held column is a forced
+one, in which the 32 LSB decision (the one before 32r) is held at 0, so that
+the redundant weight is exercised over the whole range. In a scan the
+conversions alternate per frame. The first conversion in test mode is a
+normal one. ``test_mode`` is registered at c0, so the stream starts with the
+conversion after the one in which it was raised, and never with the first
+conversion after reset.
+
+The production tester keeps a raw record of one line per conversion and
+runs the procedure ``saflo.tester`` (``doc/tester_procedure.rst``). Its steps
+are the following.
+
+1. A slow ramp from below 0.3 V to above 1.5 V is driven on one held column
+   in several interleaved sweeps.
+2. Forced conversions whose decisions after the forced one are all 1 are
+   dropped, since their input lay out of their reach.
+3. The conversions are grouped by raw pattern and kind. The lower
+   transition of each group, its mean input less half the width that its
+   hit count gives, is the row of D, and its decisions with a 1 for the
+   offset are the row of A.
+4. The weights and offset follow from W = (A^T A)^-1 A^T D, in input LSB
+   (C_i x 1024 / C_sampled).
+5. DNL is taken by code density on the normal conversions, before
+   calibration on the nominal code and after it on the calibrated code
+   table.
+6. Noise is fitted to the code transitions of held inputs stepped across
+   one code in 1/16 LSB steps.
+
+The calibration bench runs exactly these steps on the model, with 4 sweeps
+of 1/32 LSB steps from code -8 to code 1064 and 128 conversions at each of
+49 held inputs.
+
+7. Layout
+---------
+
+The comparator is drawn by ``layout/comparator.tcl`` in Magic, with the two
+delay lines interleaved stage by stage, the input devices and the 15 fF
+loads as matched units, and the arbiter on the axis of symmetry. It passes
+the kit's DRC and LVS against its schematic in ``signoff/comparator.toml``,
+and covers @CMP_AREA@ um^2. Figure 4 shows it.
+
+.. figure:: plots/comparator_layout.png
+
+   Figure 4. Comparator layout (Magic, from ``make layout``).
+
+The SAR logic is placed and routed by the stock OpenROAD flow on sky130hd
+into 250 standard cells and @LOGIC_AREA@ um^2 of die at 48 % utilization,
+with no routing or antenna violation. The DAC, the mux and the sampling
+switches are not drawn yet. The 1 x 1 um MIM unit meets the kit's 1 um
+minimum but lies below Magic's device generator, which matters only when
+the DAC is drawn.

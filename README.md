@@ -46,21 +46,21 @@ bypass off).
 | power at tt, live column sink included, logic excluded | 100 uW | 63.1 uW | met | schematic with extracted comparator, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement | 0.5 LSB | not built | pending | no run yet (model) |
-| calibrated_dnl_yield | 95 % | not built | pending | no run yet (model) |
-| weight_match | 0.1 LSB | not built | pending | no run yet (model) |
-| raw_dnl_yield (stretch) | 90 % | not built | pending | no run yet (model) |
-| logic_bench: bench around the model | 0 failures | not built | pending | no run yet (model) |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | @MODEL_ERRS@ LSB (tt, ss_cold, ff_hot) | met | model, and schematic with extracted comparator, staircase at each corner |
+| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | @CAL_YIELD@ | met | model, calibration |
+| weight_match: solved against injected weights, worst bit | 0.1 LSB | @WEIGHT@ over 200 samples | met | model, calibration |
+| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | @RAW_YIELD@ | met | model, calibration |
+| logic_bench: bench around the model | 0 failures | 0 | met | RTL and model in Icarus, logic_bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | pending | no run yet (layout) |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | @SETUP@ ns, @HOLD@ ns, 0 | met | routed layout, flow |
 | column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0013 LSB | met | schematic, tracking at ss_cold |
 | column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.035 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 
-Each run is `signoff sim signoff/saflo.toml BENCH --corner CORNER` on this
-revision, and CI repeats every one of them in `signoff run`. The CI run of
-this revision in a fresh clone took 20.4 minutes on eight cores, in which
-each staircase transient took 14.3 to 16.6 minutes on one core. The staircase at the
+Each figure comes from `signoff run` in the CI run of this revision in a
+fresh clone, which took @CI_MINUTES@ minutes on eight cores; each staircase
+transient took @STAIR_MIN@ minutes on one core. The datasheet, `doc/datasheet.rst`,
+gives every figure with its conditions and the plots. The staircase at the
 fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.39 LSB with an
 offset of -2.66 mV, and the comparator's noise estimate is highest there,
 269 uV (`review/results/crossings.rst`).
@@ -72,6 +72,10 @@ layout is drawn by `layout/comparator.tcl` and shown in
 three corners is in `doc/plots/comparator_decision.png`.
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The real-number model of the core, `model/saflo_core_model.sv`, takes its
+capacitances, offset and decision time from block runs of the same bench at
+the same corner, and the tester procedure that solves the weights is the
+Python module `saflo.tester` (`doc/tester_procedure.rst`).
 
 ## 2. Pins
 
@@ -138,28 +142,32 @@ and the bench pixel grew (`review/results/staircase_sources.txt`).
 |---|---|
 | `xschem/` | Leaf cells: colmux, sample_switch, dac_timing, dac_switch, dac_redundant, cdac_array, and the comparator with its vcdl_stage and arbiter |
 | `layout/` | Magic script that draws the comparator |
+| `model/` | Real-number model of saflo_core and the converter testbench that runs it under saflo_sar |
+| `flow/` | OpenROAD flow of the SAR logic: design config, SDC, the flow script and its timing script |
 | `spice/` | saflo_core, hand-written SPICE above the cells |
 | `rtl/` | saflo_sar and its d_cosim wrapper |
-| `benches/` | Sign-off benches: staircase, tracking, comparator_noise, arbiter, comparator_line, logic_reset, and the bench pixel |
+| `benches/` | Sign-off benches: staircase, calibration, tracking, comparator_noise, arbiter, comparator_line, logic_bench, logic_reset, the block runs of the model, and the bench pixel |
 | `review/` | Design-review runs outside CI, convergence and crossing runs, with their recorded results |
-| `saflo/` | Measurements in Python (best-fit error, top-plate residue, power, noise integration, convergence comparison) |
+| `saflo/` | Measurements in Python (best-fit error, top-plate residue, power, noise integration, convergence comparison, block-run readers, model runs and agreement, flow reports) and the tester procedure |
 | `tests/` | pytest tests of the measurements, logic testbenches, test inputs, planted faults |
 | `signoff/` | Sign-off configurations (converter and comparator), the copy of the locked limits, the pending list |
-| `doc/` | Design review table, design notes, tester procedure, plots with the scripts that draw them |
+| `doc/` | Datasheet, design review table, design notes, tester procedure, plots with the scripts that draw them |
 
 ## 6. Building and testing
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with `read_slang`,
-Verilator, Python 3 with numpy and pytest, and `signoff`, the sign-off command
-installed on the design machines. Only a `signoff run` whose last line reads
+Verilator, OpenROAD with OpenSTA and the OpenROAD flow scripts under
+`FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the plots), and
+`signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, compiles the logic and draws the comparator |
+| `make` | Netlists the xschem cells, compiles the logic, draws the comparator and builds the model in Verilator and Icarus |
 | `make staircase` | The staircase at the typical corner, while working |
 | `make test` | pytest, the logic testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make plots` | The datasheet's plots from the last sign-off run in `build/signoff` |
 | `make review` | Design-review runs, recorded in `review/results/` |
 | `make review-crossings` | Each block's shortest bench at the crossings of the specification's ranges |
 | `make review-convergence` | Convergence table of the tracking bench |

@@ -28,7 +28,7 @@ TRESET = 300e-9
 SUPPLIES = ("vdda", "vrefp", "vrefn", "vcm")
 
 # chosen by the convergence table in the design notes
-OPTIONS = "reltol=3e-4 bypass=0"
+OPTIONS = "reltol=5e-4 bypass=0"
 
 
 def environment(name):

@@ -277,8 +277,36 @@ and its fix, in the order in which it was found.
    KLU and a ten times looser truncation tolerance change neither the
    answer nor the time, so the time step is set by the clock edges and the
    5 ns maximum step, not by truncation error. A tighter chgtol doubles the
-   time and moves nothing. The staircase therefore runs at reltol 3e-4 with
-   bypass off, the cheapest setting that holds with margin.
+   time and moves nothing. The staircase first ran at reltol 3e-4 with
+   bypass off, the cheapest setting that held with margin.
+
+   Once the model and calibration rows had lengthened CI, reltol 5e-4 was
+   judged again on the current netlists, with the extracted comparator, at
+   tt and at ss_cold (``review/results/staircase_convergence_r5e4.txt``).
+   The results are listed in the following table, each against reltol 3e-5
+   with bypass off at its corner.
+
+   ==========  ==============================  ==========  ==========  ==========  ========
+   Corner      Options                         Level LSB   Offset LSB  Span LSB    Minutes
+   ==========  ==============================  ==========  ==========  ==========  ========
+   tt          reltol 5e-4, bypass off         0.030       -0.018      -0.003      11.4
+   tt          reltol 3e-4, bypass off         0.019       -0.010      -0.003      18.8
+   ss_cold     reltol 5e-4, bypass off         0.019       -0.014      +0.001      11.6
+   ss_cold     reltol 3e-4, bypass off         0.015       -0.012      +0.002      19.9
+   tt          reltol 3e-5 (reference)         (base)      (base)      (base)      24.1
+   ss_cold     reltol 3e-5 (reference)         (base)      (base)      (base)      24.2
+   ==========  ==============================  ==========  ==========  ==========  ========
+
+   The 3e-4 runs are the staircases of a CI run, with eleven runs sharing
+   eight cores, and the others ran four at a time. At tt the 5e-4 run reads
+   309 on level 3 where the others read 308. Its residue puts that level
+   0.46 LSB below a residue transition, but the comparator's own trip point
+   sits 0.42 LSB lower, and the model, which carries that trip point, puts
+   the level 0.014 LSB below the code edge, so the flip lies within the
+   0.05 LSB that the rule allows. The staircase now runs at reltol 5e-4 with
+   bypass off, which holds at both corners. In the first table, where the
+   runs shared the machine alike, it took 10.3 minutes against 13.4 for
+   3e-4.
 
 5.2 Staircase run time
    At the chosen setting one staircase transient took 11 to 14 minutes on
@@ -347,6 +375,29 @@ and its fix, in the order in which it was found.
    mid-scale that the ramp shows about one LSB wide, and the calibrated DNL
    is taken over the codes that the 0.3 V to 1.5 V span reaches, where the
    gap shows as a wide code (DNL 7.4).
+
+6.7 Model delays halved the speed of Verilator
+   The first model raised ``cmp`` and ``rdy`` a decision time after
+   ``cmp_clk`` rose and cleared them a hold time after it fell. In
+   Verilator every such delay is a scheduled coroutine, and the ramp of
+   137,215 conversions took 3.9 s against 2.2 s without them. The logic
+   reads ``cmp`` and ``rdy`` only on the edge at which ``cmp_clk`` falls, so
+   the model now decides at the rising edge and raises ``rdy`` only when the
+   decision time is shorter than the half cycle, the time from the sampling
+   instant to the first ``cmp_clk`` edge. The ramp records are identical.
+   Icarus takes 1.04 ms a conversion for the same model and the same
+   records, about 60 times the 0.017 ms of Verilator.
+
+6.8 CI time of the planted calibration fault
+   The first CI run with the model rows took 45 minutes on eight cores.
+   The staircase transients took 18 to 20 minutes with eleven runs sharing
+   the cores, the rest of the rows 8 minutes, and the faults 14 minutes. The
+   fault ``bank16_double`` reruns the 200 calibration samples, and signoff
+   gave it two of the eight cores because three faults ran at once. The
+   calibration sample went from 9.8 s to @CAL_SAMPLE_S@ s (model without delays,
+   the line delay at 100 ps steps, one conversion of the raw field for the
+   whole record), and ``make signoff`` now gives signoff twice the core
+   count, so that the fault tail keeps every core busy.
 
 7. Open
 -------

@@ -199,17 +199,16 @@ table.
      - Serious
      - Every transient whose figure rests on a floating node runs at a
        setting shown converged against reltol ten times tighter with bypass
-       off. The staircase runs at reltol 3e-4 with bypass off.
-     - Convergence table in the design notes (section 5.1), against reltol
-       3e-5 with bypass off: the chosen setting moves the levels by at most
-       0.015 LSB and the offset by 0.010 LSB at tt (schematic comparator),
-       and by 0.013 and 0.011 LSB at ss_cold (extracted comparator), with
-       every code unchanged. The tracking bench has its own table
-       (``review/results/tracking_convergence.rst``) and runs with gear and
-       a 20 ns maximum step. Every staircase row in CI runs on the chosen
-       setting: 0.39, 0.49 and 0.39 LSB at tt, ss_cold and ff_hot, and 0.42
-       to 0.59 LSB over the five mismatch samples, so staircase_mismatch is
-       met.
+       off. The staircase runs at reltol 5e-4 with bypass off.
+     - Convergence tables in the design notes (section 5.1), against reltol
+       3e-5 with bypass off on the current netlists: reltol 5e-4 moves the
+       levels by at most 0.030 LSB and the offset by 0.018 LSB at tt, and by
+       0.019 and 0.014 LSB at ss_cold, within the 0.05 LSB rule; its one
+       code flip lies 0.014 LSB from the comparator's edge. The tracking
+       bench has its own table (``review/results/tracking_convergence.rst``)
+       and runs with gear and a 20 ns maximum step. Every staircase row in
+       CI runs on the chosen setting: @INL_CORNERS@ LSB at tt, ss_cold and
+       ff_hot, and @INL_MISMATCH_RANGE@ LSB over the five mismatch samples.
    * - L2
      - No bench converted in scan mode, the product's way of working.
      - Minor
@@ -260,7 +259,7 @@ table.
        too slow, and the number of hits per code stated.
      - Calibration bench in CI: one array run a sample, the comparator
        noise from its discharge-path term, the model in Verilator (Icarus
-       took 1.08 ms a conversion, Verilator @VERILATOR_MS@ ms), 64 normal hits a
+       takes 1.04 ms a conversion, Verilator 0.017 ms), 64 normal hits a
        code. The 200 samples took @CAL_CPU@ CPU-minutes.
    * - L7
      - A circuit fault that calibration undoes (a 512 LSB bank short of one

@@ -155,7 +155,7 @@ whose logs lie in ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold
 3.6 V. The comparator is simulated from its extracted layout (capacitance
 only) in every bench, and the other analog blocks from their schematics with
 estimated wire loads, so a figure marked "schematic" has the extracted
-comparator in it. Staircase transients run at reltol @RELTOL@ with device
+comparator in it. Staircase transients run at reltol 5e-4 with device
 bypass off, a setting shown converged (design notes, section 5.1).
 
 4.1 Conversion
@@ -175,26 +175,26 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Staircase of 8 levels, 0.3 V to 1.5 V, error from the best-fit line
           (convert_tt, staircase)
         - 1 LSB
-        - @INL_TT@ LSB
-        - @INL_WORST@
+        - 0.43 LSB
+        - 0.49 LSB at ss_cold
         - schematic
         - staircase
       * - The same with fixed-seed mismatch, 5 samples at tt
           (staircase_mismatch)
         - 1 LSB
         - 
-        - @INL_MISMATCH@
+        - 0.32 to 0.59 LSB
         - schematic
         - staircase
       * - Offset at the 0.3 V end, untrimmed (stretch)
         - none
-        - @OFFSET_TT@ mV
-        - @OFFSET_RANGE@
+        - +0.01 mV
+        - -2.65 to +0.49 mV over corners and samples
         - schematic
         - staircase
       * - Power at 640 kS/s, live column sink included, logic excluded
         - 100 uW
-        - @POWER@ uW
+        - 63.1 uW
         - tt only
         - schematic
         - staircase
@@ -202,19 +202,19 @@ bypass off, a setting shown converged (design notes, section 5.1).
           column_change)
         - 0.25 LSB
         - 
-        - @TRACK@ LSB at ss_cold
+        - 0.0013 LSB at ss_cold
         - schematic
         - tracking
       * - The same at ff, 85 C, 1.62 V (own row column_change_low_supply)
         - 0.1 LSB
         - 
-        - @TRACK_LOW@ LSB
+        - 0.035 LSB
         - schematic
         - tracking
 
    The offset is printed at every corner and gates nothing. The power
    counts vdda, vrefp, vrefn, vcm and the live pixel's supply over its own
-   conversion; the synthesized logic is excluded. Figure 1 shows the
+   conversion, and the synthesized logic is excluded. Figure 1 shows the
    staircase error at the three corners.
 
    .. figure:: plots/staircase_error.png
@@ -242,26 +242,26 @@ bypass off, a setting shown converged (design notes, section 5.1).
         - Bench
       * - Input noise (comparator_noise)
         - 500 uV
-        - @NOISE_TT@ uV
-        - @NOISE_WORST@
+        - 217 uV
+        - 256 uV at ff_hot
         - extracted
         - comparator_noise
       * - Valid decision with 0.3 mV about each sample's own threshold,
           30 samples at ss_cold (arbiter_decision)
         - 40 ns
         - 
-        - @ARBITER@
+        - 21.8 to 22.3 ns
         - extracted
         - arbiter
       * - clk to the later line end at 0.3 mV (own row line_delay)
         - 30 ns
-        - @LINE_TT@ ns
-        - @LINE_WORST@
+        - 16.8 ns
+        - 21.2 ns at ss_cold
         - extracted
         - comparator_line
 
    Over the 30 arbiter samples at ss_cold the offset of the comparator alone
-   is @ARB_SIGMA@ mV sigma, and ``cmp`` is held for at least @ARB_HOLD@ ns after
+   is 1.25 mV sigma, and ``cmp`` is held for at least 15.0 ns after
    ``cmp_clk`` falls. Figure 2 shows the noise and the decision time at the
    three corners.
 
@@ -290,29 +290,29 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Model against transistors, distance of the model's unquantized code
           from each transistor code's bin (model_agreement)
         - 0.5 LSB
-        - @MODEL_TT@ LSB
-        - @MODEL_WORST@
+        - 0.014 LSB
+        - 0.014 LSB at tt
         - model and schematic
         - staircase
       * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
           calibration (calibrated_dnl_yield)
         - 95 %
         - 
-        - @CAL_YIELD@
+        - 99.5 %
         - model
         - calibration
       * - Solved against injected weights, worst bit over 200 samples
           (weight_match)
         - 0.1 LSB
         - 
-        - @WEIGHT@
+        - 0.0107 LSB
         - model
         - calibration
       * - Share with DNL within 0.5 LSB before calibration (raw_dnl_yield,
           stretch)
         - 90 %
         - 
-        - @RAW_YIELD@
+        - 99.5 %
         - model
         - calibration
 
@@ -323,10 +323,11 @@ bypass off, a setting shown converged (design notes, section 5.1).
    floating, the top-plate switch and its sampling edge, and vcm through
    100 Ohm (``benches/core_offset.sp``, gear at reltol 3e-5 with bypass off).
    These runs are made beside the transient and never use it. The trip
-   points are @TRIPS@ mV at tt, ss_cold and ff_hot. The mismatch samples
+   points are -0.494, -1.079, +0.649 mV at tt, ss_cold and ff_hot. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. The model took @MODEL_MS@ ms a conversion against
-   @TRANSISTOR_S@ s for the transistors in the same run.
+   nominal corners. In the CI run the model took 0.68 to 1.93 ms a conversion,
+   process start included, against 158 to 164 s for the transistors,
+   with sixteen runs sharing the eight cores.
 
    In the calibration bench each sample's array run drives the bottom plates
    from sources with the comparator input and the top-plate switch on the
@@ -336,9 +337,11 @@ bypass off, a setting shown converged (design notes, section 5.1).
    of a line-delay transient in the same deck. The model converts a ramp of
    137,215 conversions in test mode, 64 normal hits a code, and the tester
    procedure (section 6) solves the weights and measures both DNLs. The
-   noise that the tester measures was @NOISE_MEASURED@ LSB against
-   @NOISE_INJECTED@ LSB injected (comparator and kT/C, referred to the input).
-   A sample took @SAMPLE_S@ s on one core. Figure 3 shows the DNL before and
+   noise that the tester measures was 0.171 to 0.193 LSB against
+   0.181 to 0.183 LSB injected (comparator and kT/C, referred to the input).
+   A sample took 6.6 to 8.1 s alone on one core (four samples by ``signoff
+   sim signoff/saflo.toml calibration --samples 4 -j 2``) and 10.0 to 22.0 s
+   in CI, where sixteen runs shared the eight cores. Figure 3 shows the DNL before and
    after calibration.
 
    .. figure:: plots/calibration_dnl.png
@@ -361,8 +364,8 @@ bypass off, a setting shown converged (design notes, section 5.1).
         - Bench
       * - Failed checks of the bench around the model (logic_bench)
         - 0
-        - @LOGIC@
-        - @LOGIC_CHECKS@
+        - 0
+        - 1,496,184 checks in 5,241 conversions
         - RTL and model
         - logic_bench
       * - Outputs unknown after reset, Icarus (logic_reset)
@@ -373,13 +376,13 @@ bypass off, a setting shown converged (design notes, section 5.1).
         - logic_reset
       * - Worst setup slack, 5 % derate (setup_slack)
         - 0 ns
-        - @SETUP@ ns
+        - 1.888 ns
         - slow corner (ss, 100 C, 1.60 V)
         - routed layout
         - flow
       * - Worst hold slack, 5 % derate (hold_slack)
         - 0 ns
-        - @HOLD@ ns
+        - 0.182 ns
         - fast corner (ff, -40 C, 1.95 V)
         - routed layout
         - flow
@@ -412,13 +415,13 @@ conversions.
      - ss_cold
      - ff_hot
    * - vrefp, delivered
-     - @QP_TT@ pC
-     - @QP_SS@ pC
-     - @QP_FF@ pC
+     - 1.27 pC
+     - 1.62 pC
+     - 0.98 pC
    * - vrefn, taken back
-     - @QN_TT@ pC
-     - @QN_SS@ pC
-     - @QN_FF@ pC
+     - 2.15 pC
+     - 2.75 pC
+     - 1.66 pC
    * - vcm
      - below 0.01 pC
      - below 0.01 pC
@@ -475,14 +478,14 @@ The comparator is drawn by ``layout/comparator.tcl`` in Magic, with the two
 delay lines interleaved stage by stage, the input devices and the 15 fF
 loads as matched units, and the arbiter on the axis of symmetry. It passes
 the kit's DRC and LVS against its schematic in ``signoff/comparator.toml``,
-and covers @CMP_AREA@ um^2. Figure 4 shows it.
+and covers 3174 um^2. Figure 4 shows it.
 
 .. figure:: plots/comparator_layout.png
 
    Figure 4. Comparator layout (Magic, from ``make layout``).
 
 The SAR logic is placed and routed by the stock OpenROAD flow on sky130hd
-into 250 standard cells and @LOGIC_AREA@ um^2 of die at 48 % utilization,
+into 250 standard cells and 4631 um^2 of die at 48 % utilization,
 with no routing or antenna violation. The DAC, the mux and the sampling
 switches are not drawn yet. The 1 x 1 um MIM unit meets the kit's 1 um
 minimum but lies below Magic's device generator, which matters only when

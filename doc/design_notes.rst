@@ -394,10 +394,16 @@ and its fix, in the order in which it was found.
    the cores, the rest of the rows 8 minutes, and the faults 14 minutes. The
    fault ``bank16_double`` reruns the 200 calibration samples, and signoff
    gave it two of the eight cores because three faults ran at once. The
-   calibration sample went from 9.8 s to @CAL_SAMPLE_S@ s (model without delays,
-   the line delay at 100 ps steps, one conversion of the raw field for the
-   whole record), and ``make signoff`` now gives signoff twice the core
-   count, so that the fault tail keeps every core busy.
+   calibration sample went from 9.8 s to 6.6 to 8.1 s alone (model without
+   delays, the line delay at 100 ps steps, one conversion of the raw field
+   for the whole record), the staircase moved to reltol 5e-4 (section 5.1),
+   and ``make signoff`` now gives signoff twice the core count, so that the
+   fault tail keeps every core busy. The next CI run took 30.9 minutes: 25
+   for the rows, with each staircase transient at 23.7 to 24.9 minutes
+   while sixteen runs shared the cores, and 5.2 for the faults. That is
+   still 0.9 minutes over the aim. The staircases, eight runs of about 12
+   CPU-minutes each, are half of the whole, and the locked rows fix their
+   number.
 
 7. Open
 -------

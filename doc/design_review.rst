@@ -80,7 +80,7 @@ table.
      - ``tests/test_model.py``: a model shifted by 0.3 LSB passes and one
        shifted by 0.7 LSB fails by 0.68 LSB, with levels at a code centre
        and 0.02 LSB from an edge, both ways. Sign-off row model_agreement:
-       @MODEL_ERRS@ LSB at tt, ss_cold and ff_hot.
+       0.014, 0.000, 0.007 LSB at tt, ss_cold and ff_hot.
    * - R5
      - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
        code 0 and there is no over-range.
@@ -89,7 +89,7 @@ table.
        and one vrefn while tracking. The termination has its own driver with
        its bit tied low.
      - Staircase at tt in CI: 0.3 V reads code 16 and 1.5 V code 1040, with
-       an offset of -0.28 mV.
+       an offset of +0.01 mV.
    * - R6
      - The weight solve cannot find the redundant weight, and without a
        column of ones every weight is 1.37 LSB off.
@@ -103,7 +103,7 @@ table.
        the ramp past code 1024 the normal conversions alone give 32r to
        0.008 LSB, so the 0.2 LSB of the review does not appear, while a ramp
        short of code 1024 cannot be solved without them. Sign-off row
-       weight_match: @WEIGHT@ LSB worst over 200 samples at ss_cold.
+       weight_match: 0.0107 LSB LSB worst over 200 samples at ss_cold.
        logic_bench checks the forcing pattern.
    * - R7
      - Offset, pedestal and level errors exceeded the over-range, and small
@@ -143,7 +143,7 @@ table.
      - Held inputs stepped across one code in 1/16 LSB steps.
      - ``tests/test_tester.py``: known sigmas of 0.15 and 0.3 LSB return
        0.1499 and 0.2995 LSB (10 % allowed). In the calibration bench the
-       tester measures @NOISE_MEASURED@ LSB against @NOISE_INJECTED@ LSB injected.
+       tester measures 0.171 to 0.193 LSB against 0.181 to 0.183 LSB injected.
    * - M5
      - Capacitance counted at the nominal corner only; m or MF copies
        misstate mismatch.
@@ -207,8 +207,8 @@ table.
        code flip lies 0.014 LSB from the comparator's edge. The tracking
        bench has its own table (``review/results/tracking_convergence.rst``)
        and runs with gear and a 20 ns maximum step. Every staircase row in
-       CI runs on the chosen setting: @INL_CORNERS@ LSB at tt, ss_cold and
-       ff_hot, and @INL_MISMATCH_RANGE@ LSB over the five mismatch samples.
+       CI runs on the chosen setting: 0.43, 0.49, 0.39 LSB at tt, ss_cold and
+       ff_hot, and 0.32 to 0.59 LSB over the five mismatch samples.
    * - L2
      - No bench converted in scan mode, the product's way of working.
      - Minor
@@ -248,7 +248,7 @@ table.
      - The staircase bench runs ``benches/core_offset.sp`` beside its
        transient at each nominal corner (gear, reltol 3e-5, bypass off,
        within 0.035 mV of reltol 3e-6 at ss_cold in ``review/r3_kickback``):
-       trip points @TRIPS@ mV. Sign-off row model_agreement: @MODEL_ERRS@ LSB
+       trip points -0.494, -1.079, +0.649 mV. Sign-off row model_agreement: 0.014, 0.000, 0.007 LSB
        at tt, ss_cold and ff_hot.
    * - L6
      - 200 calibration samples with code-density DNL and per-sample
@@ -260,7 +260,10 @@ table.
      - Calibration bench in CI: one array run a sample, the comparator
        noise from its discharge-path term, the model in Verilator (Icarus
        takes 1.04 ms a conversion, Verilator 0.017 ms), 64 normal hits a
-       code. The 200 samples took @CAL_CPU@ CPU-minutes.
+       code. In CI the 200 samples ran for 52 minutes in all, with
+       sixteen runs sharing eight cores, which is about half that in CPU
+       time; a sample alone takes 6.6 to 8.1 s. CI took 30.9 minutes in all,
+       just over its 30-minute aim (design notes, section 6.8).
    * - L7
      - A circuit fault that calibration undoes (a 512 LSB bank short of one
        unit) fails no binding row.
@@ -269,7 +272,7 @@ table.
        model cannot undo, such as a 16 LSB bank of 16 units or the
        redundant halves on one reference.
      - Planted fault ``bank16_double`` (the 16 LSB bank of 16 units): in
-       CI calibrated_dnl_yield falls to 0, with a largest DNL of @FAULT_DNL@
+       CI calibrated_dnl_yield falls to 0, with a largest DNL of 7.3 to 7.5
        LSB over the 200 samples. The fault check runs that row alone; a
        two-sample run of the bench by hand kept weight_match at 0.02 LSB,
        so the tester still solves the doubled bank. The other planted faults

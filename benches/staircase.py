@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -28,7 +27,7 @@ TRESET = 300e-9
 SUPPLIES = ("vdda", "vrefp", "vrefn", "vcm")
 
 # chosen by the convergence table in the design notes
-OPTIONS = "reltol=5e-4 bypass=0"
+OPTIONS = "reltol=3e-4 bypass=0"
 
 
 def environment(name):
@@ -39,16 +38,10 @@ def environment(name):
 
 
 def run_ngspice(deck, log):
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream,
-                                stderr=subprocess.STDOUT, cwd=deck.parent)
-    output = log.read_text()
-    if result.returncode != 0:
-        sys.exit(f"staircase: ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    for line in output.splitlines():
-        if "simulation(s) aborted" in line or "Timestep too small" in line:
-            sys.exit(f"staircase: ngspice aborted {deck.name}: {line.strip()}")
-    return output
+    try:
+        return blocks.run(deck, log)
+    except blocks.BlockError as error:
+        sys.exit(f"staircase: {error}")
 
 
 # ----------------------------------------------------------------------------

@@ -224,6 +224,15 @@ and its fix, in the order in which it was found.
    spread by 19 mV with the old sizes and by 1.4 mV with the new ones, in
    the draw of mismatch sample 1 at tt.
 
+4.9 Supply parameter in a control block
+   The first whole-core array deck stepped each bank's drivers with
+   ``alter`` to ``{vdd}`` in its control block. A brace expression is a
+   netlist parameter and is not evaluated there, so no driver moved to the
+   corner's supply and every bank printed the same transfer. The benches
+   that alter a source in a control block (the array, calibration block and
+   staircase decks) now take the corner's supply as the token ``@VDD@``,
+   which the bench fills from the run's supply before ngspice starts.
+
 5. Simulation accuracy
 ----------------------
 
@@ -302,11 +311,13 @@ and its fix, in the order in which it was found.
    309 on level 3 where the others read 308. Its residue puts that level
    0.46 LSB below a residue transition, but the comparator's own trip point
    sits 0.42 LSB lower, and the model, which carries that trip point, puts
-   the level 0.014 LSB below the code edge, so the flip lies within the
-   0.05 LSB that the rule allows. The staircase now runs at reltol 5e-4 with
-   bypass off, which holds at both corners. In the first table, where the
-   runs shared the machine alike, it took 10.3 minutes against 13.4 for
-   3e-4.
+   the level 0.014 LSB below the code edge. The continuous figures hold at
+   both corners, but a converged setting must also leave every code as the
+   tighter run has it, and at tt the best-fit error moved from 0.39 to
+   0.43 LSB with that flip. reltol 5e-4 therefore fails, and the staircase
+   stays at reltol 3e-4 with bypass off, which leaves every code unchanged
+   at both corners. One CI run was made at 5e-4 before this was seen (30.9
+   minutes), and its staircase figures are not used.
 
 5.2 Staircase run time
    At the chosen setting one staircase transient took 11 to 14 minutes on
@@ -396,14 +407,13 @@ and its fix, in the order in which it was found.
    gave it two of the eight cores because three faults ran at once. The
    calibration sample went from 9.8 s to 6.6 to 8.1 s alone (model without
    delays, the line delay at 100 ps steps, one conversion of the raw field
-   for the whole record), the staircase moved to reltol 5e-4 (section 5.1),
-   and ``make signoff`` now gives signoff twice the core count, so that the
-   fault tail keeps every core busy. The next CI run took 30.9 minutes: 25
-   for the rows, with each staircase transient at 23.7 to 24.9 minutes
-   while sixteen runs shared the cores, and 5.2 for the faults. That is
-   still 0.9 minutes over the aim. The staircases, eight runs of about 12
-   CPU-minutes each, are half of the whole, and the locked rows fix their
-   number.
+   for the whole record), and ``make signoff`` now gives signoff twice the
+   core count, so that the fault tail keeps every core busy. A CI run with
+   the staircase at reltol 5e-4 took 30.9 minutes (25 for the rows, 5.2 for
+   the faults), but that setting flips a code at tt (section 5.1), so the
+   staircase stays at 3e-4 and CI is slower again: @CI_MINUTES@ minutes in the
+   last run. The staircases, eight runs of 13 to 15 CPU-minutes each, are
+   more than half of the whole, and the locked rows fix their number.
 
 7. Open
 -------

@@ -199,12 +199,12 @@ table.
      - Serious
      - Every transient whose figure rests on a floating node runs at a
        setting shown converged against reltol ten times tighter with bypass
-       off. The staircase runs at reltol 5e-4 with bypass off.
+       off. The staircase runs at reltol 3e-4 with bypass off.
      - Convergence tables in the design notes (section 5.1), against reltol
-       3e-5 with bypass off on the current netlists: reltol 5e-4 moves the
-       levels by at most 0.030 LSB and the offset by 0.018 LSB at tt, and by
-       0.019 and 0.014 LSB at ss_cold, within the 0.05 LSB rule; its one
-       code flip lies 0.014 LSB from the comparator's edge. The tracking
+       3e-5 with bypass off on the current netlists: reltol 3e-4 leaves every
+       code unchanged at tt and ss_cold and moves the levels by at most
+       0.019 LSB and the offset by 0.012 LSB. reltol 5e-4 holds on the
+       levels (0.030 LSB) but flips one code at tt, so it is not used. The tracking
        bench has its own table (``review/results/tracking_convergence.rst``)
        and runs with gear and a 20 ns maximum step. Every staircase row in
        CI runs on the chosen setting: 0.43, 0.49, 0.39 LSB at tt, ss_cold and

@@ -34,7 +34,7 @@ The table below gives every row of the specification with its latest figure
 and the run that made it. The comparator is simulated from its extracted
 layout (capacitance only) in every bench, and the other blocks from their
 schematics with estimated wire loads. Every staircase figure comes from the
-transient setting shown converged in the design notes (reltol 5e-4, device
+transient setting shown converged in the design notes (reltol 3e-4, device
 bypass off).
 
 | Row | Limit | Result | Status | From |

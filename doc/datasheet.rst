@@ -148,7 +148,7 @@ finished.
 -----------------------------
 
 Every figure in this section comes from ``signoff run signoff/saflo.toml``
-and ``signoff run signoff/comparator.toml`` in the CI run of this revision,
+and ``signoff run signoff/comparator.toml`` in the CI run of commit 0d4c86d,
 whose logs lie in ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
 85 C, resistors and capacitors low), with the pixel supply at 3.3, 3.0 and
@@ -175,7 +175,7 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Staircase of 8 levels, 0.3 V to 1.5 V, error from the best-fit line
           (convert_tt, staircase)
         - 1 LSB
-        - 0.43 LSB
+        - 0.39 LSB
         - 0.49 LSB at ss_cold
         - schematic
         - staircase
@@ -183,12 +183,12 @@ bypass off, a setting shown converged (design notes, section 5.1).
           (staircase_mismatch)
         - 1 LSB
         - 
-        - 0.32 to 0.59 LSB
+        - 0.42 to 0.59 LSB
         - schematic
         - staircase
       * - Offset at the 0.3 V end, untrimmed (stretch)
         - none
-        - +0.01 mV
+        - -0.28 mV
         - -2.65 to +0.49 mV over corners and samples
         - schematic
         - staircase
@@ -290,8 +290,8 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Model against transistors, distance of the model's unquantized code
           from each transistor code's bin (model_agreement)
         - 0.5 LSB
-        - 0.014 LSB
-        - 0.014 LSB at tt
+        - 0.000 LSB
+        - 0.006 LSB at ff_hot
         - model and schematic
         - staircase
       * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
@@ -325,22 +325,22 @@ bypass off, a setting shown converged (design notes, section 5.1).
    These runs are made beside the transient and never use it. The trip
    points are -0.494, -1.079, +0.649 mV at tt, ss_cold and ff_hot. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 0.68 to 1.93 ms a conversion,
-   process start included, against 158 to 164 s for the transistors,
+   nominal corners. In the CI run the model took 1.48 to 1.78 ms a conversion,
+   process start included, against 233 to 239 s for the transistors,
    with sixteen runs sharing the eight cores.
 
    In the calibration bench each sample's array run drives the bottom plates
    from sources with the comparator input and the top-plate switch on the
    top plate, and gives the injected weights. The comparator noise comes from
    the discharge-path term of the .noise estimate alone, which carries all
-   but 0.5 % of its power (182.8 against 183.7 uV at ss_cold), over the band
+   but 1 % of its power (182.8 against 183.7 uV at ss_cold), over the band
    of a line-delay transient in the same deck. The model converts a ramp of
    137,215 conversions in test mode, 64 normal hits a code, and the tester
    procedure (section 6) solves the weights and measures both DNLs. The
    noise that the tester measures was 0.171 to 0.193 LSB against
    0.181 to 0.183 LSB injected (comparator and kT/C, referred to the input).
    A sample took 6.6 to 8.1 s alone on one core (four samples by ``signoff
-   sim signoff/saflo.toml calibration --samples 4 -j 2``) and 10.0 to 22.0 s
+   sim signoff/saflo.toml calibration --samples 4 -j 2``) and 12.0 to 27.5 s
    in CI, where sixteen runs shared the eight cores. Figure 3 shows the DNL before and
    after calibration.
 

@@ -411,9 +411,15 @@ and its fix, in the order in which it was found.
    core count, so that the fault tail keeps every core busy. A CI run with
    the staircase at reltol 5e-4 took 30.9 minutes (25 for the rows, 5.2 for
    the faults), but that setting flips a code at tt (section 5.1), so the
-   staircase stays at 3e-4 and CI is slower again: @CI_MINUTES@ minutes in the
-   last run. The staircases, eight runs of 13 to 15 CPU-minutes each, are
-   more than half of the whole, and the locked rows fix their number.
+   staircase stays at 3e-4 and CI is slower again: 43.7 minutes in the run
+   of commit 0d4c86d, 37.3 for the rows and 5.6 for the faults, 13.7 minutes
+   over the aim. Its staircase transients took 34.2 to 37.2 minutes each,
+   against 18 to 20 in the first run with eleven runs sharing the cores, so
+   twice the core count shortens the fault tail but lengthens the
+   staircases, which set the time of the rows. A run at the core count was
+   not made. The staircases, eight runs of 13 to 15 CPU-minutes each, are
+   more than half of the whole, and the locked rows fix their number. The
+   aim is not met.
 
 7. Open
 -------

@@ -80,7 +80,7 @@ table.
      - ``tests/test_model.py``: a model shifted by 0.3 LSB passes and one
        shifted by 0.7 LSB fails by 0.68 LSB, with levels at a code centre
        and 0.02 LSB from an edge, both ways. Sign-off row model_agreement:
-       0.014, 0.000, 0.007 LSB at tt, ss_cold and ff_hot.
+       0.000, 0.000, 0.006 LSB at tt, ss_cold and ff_hot.
    * - R5
      - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
        code 0 and there is no over-range.
@@ -89,7 +89,7 @@ table.
        and one vrefn while tracking. The termination has its own driver with
        its bit tied low.
      - Staircase at tt in CI: 0.3 V reads code 16 and 1.5 V code 1040, with
-       an offset of +0.01 mV.
+       an offset of -0.28 mV.
    * - R6
      - The weight solve cannot find the redundant weight, and without a
        column of ones every weight is 1.37 LSB off.
@@ -207,8 +207,8 @@ table.
        levels (0.030 LSB) but flips one code at tt, so it is not used. The tracking
        bench has its own table (``review/results/tracking_convergence.rst``)
        and runs with gear and a 20 ns maximum step. Every staircase row in
-       CI runs on the chosen setting: 0.43, 0.49, 0.39 LSB at tt, ss_cold and
-       ff_hot, and 0.32 to 0.59 LSB over the five mismatch samples.
+       CI runs on the chosen setting: 0.39, 0.49, 0.39 LSB at tt, ss_cold and
+       ff_hot, and 0.42 to 0.59 LSB over the five mismatch samples.
    * - L2
      - No bench converted in scan mode, the product's way of working.
      - Minor
@@ -248,7 +248,7 @@ table.
      - The staircase bench runs ``benches/core_offset.sp`` beside its
        transient at each nominal corner (gear, reltol 3e-5, bypass off,
        within 0.035 mV of reltol 3e-6 at ss_cold in ``review/r3_kickback``):
-       trip points -0.494, -1.079, +0.649 mV. Sign-off row model_agreement: 0.014, 0.000, 0.007 LSB
+       trip points -0.494, -1.079, +0.649 mV. Sign-off row model_agreement: 0.000, 0.000, 0.006 LSB
        at tt, ss_cold and ff_hot.
    * - L6
      - 200 calibration samples with code-density DNL and per-sample
@@ -260,10 +260,11 @@ table.
      - Calibration bench in CI: one array run a sample, the comparator
        noise from its discharge-path term, the model in Verilator (Icarus
        takes 1.04 ms a conversion, Verilator 0.017 ms), 64 normal hits a
-       code. In CI the 200 samples ran for 52 minutes in all, with
-       sixteen runs sharing eight cores, which is about half that in CPU
-       time; a sample alone takes 6.6 to 8.1 s. CI took 30.9 minutes in all,
-       just over its 30-minute aim (design notes, section 6.8).
+       code. In the CI run of commit 0d4c86d the 200 samples ran for 63
+       minutes in all, with sixteen runs sharing eight cores; a sample
+       alone takes 6.6 to 8.1 s, 25 CPU-minutes for the 200. CI took 43.7
+       minutes in all, over its 30-minute aim, because of the staircases
+       (design notes, section 6.8).
    * - L7
      - A circuit fault that calibration undoes (a 512 LSB bank short of one
        unit) fails no binding row.

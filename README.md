@@ -39,14 +39,14 @@ bypass off).
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
-| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.43 LSB | met | schematic with extracted comparator, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.43, 0.49, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.32 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | +0.01, +0.49, -1.45 mV (tt, ss_cold, ff_hot); -2.65 to +0.18 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
+| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.39 LSB | met | schematic with extracted comparator, staircase at tt |
+| staircase: best-fit error at every corner | 1 LSB | 0.39, 0.49, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.42 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.28, +0.49, -1.45 mV (tt, ss_cold, ff_hot); -2.65 to +0.18 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
 | power at tt, live column sink included, logic excluded | 100 uW | 63.1 uW | met | schematic with extracted comparator, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.014, 0.000, 0.007 LSB (tt, ss_cold, ff_hot) | met | model, and schematic with extracted comparator, staircase at each corner |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.000, 0.000, 0.006 LSB (tt, ss_cold, ff_hot) | met | model, and schematic with extracted comparator, staircase at each corner |
 | calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 99.5 % | met | model, calibration |
 | weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0107 LSB over 200 samples | met | model, calibration |
 | raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 99.5 % | met | model, calibration |
@@ -57,10 +57,10 @@ bypass off).
 | column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.035 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 
-Each figure comes from `signoff run` in the CI run of this revision in a
-fresh clone, which took 30.9 minutes on eight cores, 0.9 minutes over
-its 30-minute aim (design notes, section 6.8); each staircase transient took
-23.7 to 24.9 minutes, with sixteen runs sharing the eight cores. The datasheet, `doc/datasheet.rst`,
+Each figure comes from `signoff run` in the CI run of commit 0d4c86d in a
+fresh clone, which took 43.7 minutes on eight cores, 13.7 minutes over its
+30-minute aim (design notes, section 6.8); each staircase transient took 34.2
+to 37.2 minutes, with sixteen runs sharing the eight cores. The datasheet, `doc/datasheet.rst`,
 gives every figure with its conditions and the plots. The staircase at the
 fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.39 LSB with an
 offset of -2.66 mV, and the comparator's noise estimate is highest there,

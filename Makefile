@@ -42,7 +42,7 @@ build/xschem/comparator.spice: xschem/vcdl_stage.sch xschem/vcdl_stage.sym \
 logic: build/saflo_sar.vvp
 
 # Magic stops a script at its first error, before the GDS is written
-layout: build/gds/comparator.gds
+layout: build/gds/comparator.gds build/gds/cdac_array.gds
 
 build/gds/comparator.gds: layout/comparator.tcl
 	@mkdir -p build/gds
@@ -50,6 +50,13 @@ build/gds/comparator.gds: layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
 	    < /dev/null > build/gds/comparator.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout, see build/gds/comparator.log"; exit 1; }
+
+build/gds/cdac_array.gds: layout/cdac_array.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl \
+	    < /dev/null > build/gds/cdac_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout, see build/gds/cdac_array.log"; exit 1; }
 
 build/saflo_sar.vvp: $(RTL)
 	@mkdir -p build

@@ -45,7 +45,7 @@ vbt bt 0 dc 0.3 ac 0
 vbrp brp 0 dc 1.5 ac 0
 vbrn brn 0 dc 0.3 ac 0
 
-xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn cdac_array
+xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn 0 cdac_array
 xsample bus vs top vcm off top_reset vdda 0 sample_switch
 xcmp clk top vcm cmp rdy vdda 0 comparator
 cwire_top top 0 10f

@@ -159,7 +159,8 @@ def model_levels(folder, runs, volts, codes):
     """The model's unquantized codes at the sampled levels, and its parameters."""
     caps = blocks.array_capacitances(blocks.finish(runs["array"]))
     trip_mv, race_ns, hold_ns = blocks.core_offset(blocks.finish(runs["offset"]))
-    parameters = dict(caps, offset_mv=trip_mv, noise_uv=0.0, temp_c=float(environment("SIGNOFF_TEMP")),
+    parameters = dict(caps, offset_mv=blocks.model_offset_mv(trip_mv, caps), noise_uv=0.0,
+                      temp_c=float(environment("SIGNOFF_TEMP")),
                       decision_ns=race_ns, hold_ns=hold_ns)
     start = time.monotonic()
     output, _ = model.run(folder, "model_staircase", volts, parameters, seed=1, noiseless=True, trace=True)
@@ -168,6 +169,7 @@ def model_levels(folder, runs, volts, codes):
     if len(converted) != len(volts):
         raise model.ModelError(f"the model converted {len(converted)} of {len(volts)} levels")
     unquantized = model.unquantized_codes(output, len(volts))
+    parameters["trip_mv"] = trip_mv
     return parameters, unquantized, [code for _, code, _ in converted], elapsed
 
 
@@ -265,8 +267,10 @@ def main():
         sys.exit(f"staircase: {error}")
     print()
     print("Model on the sampled levels, noiseless")
-    print(f"offset {parameters['offset_mv']:+.3f} mV and decision {parameters['decision_ns']:.2f} ns "
-          f"from the core-level run, hold {parameters['hold_ns']:.2f} ns, "
+    print(f"core-level trip point {parameters['trip_mv']:+.3f} mV, of which the array's MSB ratio "
+          f"gives {parameters['trip_mv'] - parameters['offset_mv']:+.3f} mV, so the model's offset is "
+          f"{parameters['offset_mv']:+.3f} mV")
+    print(f"decision {parameters['decision_ns']:.2f} ns from the core-level run, hold {parameters['hold_ns']:.2f} ns, "
           f"attenuation {blocks.attenuation(parameters):.4f} from the array run")
     print("level   column V   transistor code   model code   model unquantized   distance LSB")
     distances = [model.bin_distance(u, int(k)) for u, k in zip(unquantized, codes)]

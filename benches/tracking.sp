@@ -113,7 +113,7 @@ xsw2 d2 tg_n tg_p ref_en ref_off vs b2 vrefp vrefn vdda 0 dac_switch
 xsw1 d1 tg_n tg_p ref_en ref_off vs b1 vrefp vrefn vdda 0 dac_switch
 xswterm dlow tg_n tg_p ref_en ref_off vs bt vrefp vrefn vdda 0 dac_switch
 
-xarray top b512 b256 b128 b64 b32 b16 b8 b4 b2 b1 bt b32p b32n cdac_array
+xarray top b512 b256 b128 b64 b32 b16 b8 b4 b2 b1 bt b32p b32n 0 cdac_array
 
 * comparator input on the top plate, estimate (8 input gates of line P)
 ccmp top 0 50f

@@ -15,7 +15,7 @@ vb2 b2 0 dc {vdd/2} ac 0
 vb1 b1 0 dc {vdd/2} ac 0
 vrest rest 0 dc {vdd/2} ac 0
 
-xarray top b512 rest rest rest rest rest rest rest b2 b1 rest rest rest cdac_array
+xarray top b512 rest rest rest rest rest rest rest b2 b1 rest rest rest 0 cdac_array
 
 .control
 set num_threads=1

@@ -212,6 +212,32 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
 # Core-level trip point
 # ----------------------------------------------------------------------------
 
+# The core run bisects the MSB decision about its nominal trial level,
+# 0.3 V + 496 LSB, and prints the trip point against it.
+MSB_TRIAL_V = 0.3 + 496 * 1.2 / 1024
+
+
+def msb_trial_v(caps):
+    """Input at which the model's own capacitances put the MSB trial, with no offset.
+
+    In the first decision the 512 bank sits on vrefp and the 32r half that
+    sampled vrefp moves to vrefn, so the trial level is
+    vrefn + (C_512 - C_32rp) / C_sampled x (vrefp - vrefn).
+    """
+    return 0.3 + 1.2 * (caps["cap_512"] - caps["cap_32rp"]) / sampled_cap(caps)
+
+
+def model_offset_mv(trip_mv, caps):
+    """The model's offset in mV at the input, from the core-level trip point.
+
+    The core's trip point holds the array's own MSB ratio error, and the
+    model's capacitances, taken from the same array, hold it again. Only the
+    part of the trip point that those capacitances do not explain is the
+    model's offset, so that no ratio error counts twice.
+    """
+    return trip_mv - 1e3 * (msb_trial_v(caps) - MSB_TRIAL_V)
+
+
 _TRIP = re.compile(rf"^trip_mv\s*=\s*({_NUMBER})\s*$")
 _BRACKET = re.compile(rf"^bracket_mv\s*=\s*({_NUMBER})\s+({_NUMBER})\s*$")
 _RACE = re.compile(rf"^race_ns\s*=\s*({_NUMBER})\s*$")

@@ -45,12 +45,12 @@ xdrv2 dac1 tg_n tg_p ref_en ref_off vs b1 vrefp vrefn vdda vssa dac_switch
 xdrv1 dac0 tg_n tg_p ref_en ref_off vs b0 vrefp vrefn vdda vssa dac_switch
 xdrvterm vssa tg_n tg_p ref_en ref_off vs bt vrefp vrefn vdda vssa dac_switch
 
-* capacitor array
-xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn cdac_array
+* capacitor array, top-plate wiring inside its layout
+xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn vssa cdac_array
 
 * comparator: line P on the top plate, line N on vcm
 xcmp cmp_clk top vcm cmp rdy vdda vssa comparator
-* wire load: top plate from the array to the comparator, about 100 um
+* wire load: top-plate route from the array's port to the comparator, about 100 um
 cwire_top top vssa 10f
 
 .ends

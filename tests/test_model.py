@@ -212,6 +212,43 @@ def test_core_offset_reader():
         blocks.core_offset(good.replace("race_ns = 22.68", "race_ns = 60"))
 
 
+def test_msb_trial_level_follows_the_model_capacitances():
+    assert blocks.msb_trial_v(nominal_parameters()) == pytest.approx(blocks.MSB_TRIAL_V, abs=1e-12)
+    assert blocks.model_offset_mv(-1.079, nominal_parameters()) == pytest.approx(-1.079, abs=1e-9)
+
+    # 512 bank one unit heavy: trial level 0.3 + 1.2 x 249 / 513 V
+    heavy = nominal_parameters(cap_512=257 * UNIT_FF)
+    assert blocks.msb_trial_v(heavy) == pytest.approx(0.3 + 1.2 * 249 / 513, abs=1e-12)
+    assert blocks.model_offset_mv(0.0, heavy) == pytest.approx(-1e3 * 1.2 * (249 / 513 - 496 / 1024), abs=1e-9)
+
+    # one unit light moves it the other way
+    light = nominal_parameters(cap_512=255 * UNIT_FF)
+    assert blocks.model_offset_mv(0.0, light) > 0
+
+
+def test_model_offset_counts_the_array_ratio_once(tmp_path):
+    # An array whose 512 bank is one unit heavy, with a comparator offset of
+    # +0.4 mV at the input: its core-level run trips the MSB at its own trial
+    # level plus that offset, and prints both against the nominal level.
+    comparator_mv = 0.4
+    heavy = nominal_parameters(cap_512=257 * UNIT_FF)
+    trip_mv = 1e3 * (blocks.msb_trial_v(heavy) - blocks.MSB_TRIAL_V) + comparator_mv
+    inputs = volts([100.3, 495.7, 811.8])
+
+    def unquantized(name, offset_mv):
+        output, _ = model.run(tmp_path, name, inputs, dict(heavy, offset_mv=offset_mv), seed=1,
+                              noiseless=True, trace=True)
+        return np.array(model.unquantized_codes(output, len(inputs)))
+
+    array = unquantized("array", comparator_mv)
+    net = unquantized("net", blocks.model_offset_mv(trip_mv, heavy))
+    twice = unquantized("twice", trip_mv)
+    assert net == pytest.approx(array, abs=1e-3)
+
+    # the ratio counted a second time moves every level by about one LSB
+    assert array - twice == pytest.approx(np.full(3, 1.03), abs=0.02)
+
+
 def test_path_noise_of_a_white_spectrum(tmp_path):
     density = 1e-16
     frequency = np.logspace(2, 11, 181)

@@ -19,6 +19,8 @@ C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=b0}
 C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=bt}
 C {devices/iopin.sym} -400 360 0 0 {name=p13 lab=brp}
 C {devices/iopin.sym} -400 390 0 0 {name=p14 lab=brn}
+C {devices/iopin.sym} -400 420 0 0 {name=p15 lab=vssa}
+T {vssa: shield and dummy units of the layout} -360 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C512[255:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 0 -30 0 -70 {lab=top}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l15 sig_type=std_logic lab=top}
@@ -109,9 +111,3 @@ C {devices/lab_pin.sym} 0 1330 0 0 {name=l43 sig_type=std_logic lab=midterm}
 N 0 1430 0 1470 {lab=bt}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l44 sig_type=std_logic lab=bt}
 T {midterm has no DC path} 150 1390 0 0 0.25 0.25 {}
-C {devices/capa.sym} 900 1400 0 0 {name=CTOP m=1 value=40f}
-N 900 1370 900 1330 {lab=top}
-C {devices/lab_pin.sym} 900 1330 0 0 {name=l45 sig_type=std_logic lab=top}
-N 900 1430 900 1470 {lab=0}
-C {devices/lab_pin.sym} 900 1470 0 0 {name=l46 sig_type=std_logic lab=0}
-T {wire load to substrate: top-plate route over a 70 x 70 um array, estimated} 1050 1390 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ MODEL    := model/saflo_model_tb.sv model/saflo_core_model.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist logic layout model plots staircase test pytest signoff pending review review-crossings \
-        review-convergence review-staircase-convergence logic-check cosim-smoke clean
+        review-convergence review-staircase-convergence review-staircase-array-convergence logic-check cosim-smoke clean
 
 all: netlist logic layout model
 
@@ -193,8 +193,29 @@ review-staircase-convergence: netlist logic layout
 	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
 	    done; cat $$out
 
+# The chosen setting against its reference on the drawn array, at the three
+# corners, every run at once on one core each
+ARRAY_RUNS := build/signoff/staircase_convergence_array
+
+review-staircase-array-convergence: netlist logic layout model
+	@mkdir -p review/results/staircase_convergence_array
+	@grep -v '^#' review/staircase_convergence_array.txt | awk 'NF' | { while read -r bench corner; do \
+	    echo "== $$bench at $$corner"; \
+	    ( signoff sim review/staircase_convergence.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out $(ARRAY_RUNS)/$$bench.$$corner > review/results/staircase_convergence_array/$$bench.$$corner.txt 2>&1 \
+	        || echo "   FAILED, see review/results/staircase_convergence_array/$$bench.$$corner.txt" ) & \
+	    done; wait; }
+	@out=review/results/staircase_convergence_array.txt; \
+	    echo "# Written by make review-staircase-array-convergence (python3 -m saflo.convergence)" > $$out; \
+	    for corner in $$(awk '!/^#/ && NF {print $$2}' review/staircase_convergence_array.txt | uniq); do \
+	    logs=$$(awk -v c=$$corner '!/^#/ && $$2 == c {print $$1}' review/staircase_convergence_array.txt | \
+	        while read -r bench; do echo $(ARRAY_RUNS)/$$bench.$$corner/spec/$$bench/$$corner/staircase_run.log; done); \
+	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
+	    done; cat $$out
+
 # Datasheet plots from the last sign-off run in build/signoff
 plots:
+	$(PYTHON) doc/plots/cdac_array_layout.py
 	$(PYTHON) doc/plots/staircase_error.py
 	$(PYTHON) doc/plots/calibration_dnl.py
 	$(PYTHON) doc/plots/comparator_corners.py

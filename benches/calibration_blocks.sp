@@ -48,7 +48,14 @@ vbrn brn 0 dc 0.3 ac 0
 xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn 0 cdac_array
 xsample bus vs top vcm off top_reset vdda 0 sample_switch
 xcmp clk top vcm cmp rdy vdda 0 comparator
+* route from the array's top-plate port to the comparator, as in the core
 cwire_top top 0 10f
+
+* Top plate held at vcm for one run, so that the 512 bank's charge is read
+* where it reaches the top plate. Its source also charges the bank's tracks
+* to vssa, which would inflate every absolute capacitance.
+vtop_reference top_reference 0 0.9
+rtop_hold top top_reference 1e15
 ccmp cmp 0 20f
 crdy rdy 0 20f
 
@@ -88,6 +95,16 @@ destroy $curplot
 foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
   alter v$plate acmag = 0
 end
+
+* 512 bank into the held top plate
+alter rtop_hold = 1e-3
+alter vb9 acmag = 1
+ac lin 1 10k 10k
+let held = abs(imag(i(vtop_reference)))
+echo "held b9 current = $&held"
+alter vb9 acmag = 0
+alter rtop_hold = 1e15
+destroy $curplot
 
 * line delay with the top plate held at vcm by its switch, 100 ps steps
 * (21.10 ns against 21.15 ns at 20 ps on one ss_cold mismatch sample)

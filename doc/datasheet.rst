@@ -484,9 +484,54 @@ and covers 3174 um^2. Figure 4 shows it.
 
    Figure 4. Comparator layout (Magic, from ``make layout``).
 
+The capacitor array is drawn by ``layout/cdac_array.tcl`` in Magic (Figure
+5). Its 531 units of 1 x 1 um sit in 19 rows of 29 columns at a pitch of
+2.6 um by 3.0 um, inside one ring of dummy units, and cover 6113 um^2 with
+the bank collectors. Every bank of two or more units is placed in pairs
+symmetric about the centre, with the 2 LSB unit at the centre and the
+series pairs of the 1 LSB bank and the termination beside it. The top plate
+is metal4 over the units, the bottom-plate tracks run on metal1 under vssa
+sheets to the bank collectors on the south side, and the top-plate port is
+on the north side, toward the comparator. The unit is painted, because
+Magic's device generator stops at 2 x 2 um. The extracted array keeps one
+MIM instance per unit (651 with the dummies), so every unit has its own
+mismatch draw.
+
+The array's own row in ``signoff/cdac_array.toml`` holds each bank's weight
+against nominal in LSB of the sampled capacitance, from a small-signal run
+of the extracted layout. The following table gives it with the top-plate
+attenuation of the array alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (extracted layout, bench ``cdac_weights``)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst bank against nominal, at most 0.25 LSB
+     - 0.100 LSB
+     - 0.078 LSB
+     - 0.132 LSB
+   * - Bank of the worst figure
+     - 512 LSB
+     - 512 LSB
+     - 512 LSB
+   * - Attenuation of the array alone
+     - 0.883
+     - 0.900
+     - 0.860
+
+The top plate has 151.8 fF of wiring to vssa, and the bottom-plate tracks
+about 1.3 pF in all. Magic's antenna check on the array listed no violation
+and finished (``review/results/cdac_array_antenna.txt``).
+
+.. figure:: plots/cdac_array_layout.png
+
+   Figure 5. Capacitor array layout (Magic, from ``make layout``).
+
 The SAR logic is placed and routed by the stock OpenROAD flow on sky130hd
 into 250 standard cells and 4631 um^2 of die at 48 % utilization,
-with no routing or antenna violation. The DAC, the mux and the sampling
-switches are not drawn yet. The 1 x 1 um MIM unit meets the kit's 1 um
-minimum but lies below Magic's device generator, which matters only when
-the DAC is drawn.
+with no routing or antenna violation. The mux, the sampling switches and
+the bottom-plate drivers are not drawn yet.

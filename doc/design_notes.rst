@@ -120,6 +120,57 @@ and its fix, in the order in which it was found.
    tighter tolerances misses it by only 0.005 LSB, so a twin alone would not
    expose a step that is too long.
 
+2.10 Bank tracks seen by the top plate
+   The first drawn array ran its bank tracks on metal2 in the gaps between
+   rows, where rule capm.11 (metal3 at least 1.34 um from another unit's
+   mimcap) leaves no room for a metal3 shield. Every unit then coupled about
+   0.33 fF of wiring to the top plate, and a 256 LSB unit saw 0.323 fF
+   against 0.333 fF for a 512 LSB unit, because the tracks under it belong
+   to other banks. The bank weight row read 0.85, 0.67 and 1.09 LSB at tt,
+   ss_cold and ff_hot (256 LSB bank), against 0.25 LSB. The tracks now run
+   on metal1 under metal2 sheets on vssa that cover every gap between rows
+   and columns, and a metal4 spine runs in every gap between columns, so
+   that every unit has the same top-plate metal beside it. The row reads
+   0.100, 0.078 and 0.132 LSB (512 LSB bank, ``signoff/cdac_array.toml``,
+   bench ``cdac_weights``, extracted layout).
+
+2.11 Middle nodes of the series pairs
+   The column tracks under the upper halves of the 1 LSB and termination
+   pairs coupled into their middle nodes, which pass that coupling on to
+   the top plate, and the top-plate strips ran close to the lower halves'
+   pads. Both banks read about 0.05 LSB high. A vssa sheet now closes under
+   those two plates, and the top plate keeps 0.6 um from the lower halves'
+   pads. The 8 LSB and 2 LSB banks, whose plates sit next to the pairs,
+   still read +0.10 and +0.07 LSB at ff_hot, within the row.
+
+2.12 Substrate under the array left floating
+   The first array had no substrate tap, so Magic put 7.5 fF of the top
+   plate and part of the bank wiring on a node of its own
+   (``untied_substrate``), which the simulation left floating. Substrate
+   taps under the west and east ring columns now tie it to the vssa sheets,
+   and the top plate has 151.8 fF to vssa.
+
+2.13 Cost of the shields
+   The vssa sheets over the metal1 tracks put about 1.3 pF of wiring on the
+   bottom plates (1315.8 fF of wiring in all, signoff's pex figure), and
+   the top plate sees 151.8 fF where the schematic carried a 40 fF estimate.
+   The references now deliver about twice the charge per conversion (vrefp
+   2.63 pC against 1.27 pC at tt), the power at tt rose from 63.1 to
+   65.7 uW, and the array's attenuation at tt fell to 0.883. Every row still
+   holds. Narrower tracks or tracks only under the plates would cut the
+   bottom-plate load, at the price of a denser track plan.
+
+2.14 Array capacitances read at the bank's source
+   The calibration bench scaled its capacitances by the 512 bank's source
+   current, which in the drawn array also charges that bank's tracks to
+   vssa. Every absolute capacitance read about 45 % high at ss_cold (top-plate
+   parasitic 500.9 fF against about 297 fF), and the model's kT/C noise
+   30.2 uV against 39.2 uV. Ratios, weights and attenuation were not
+   affected. The bench now reads the 512 bank's charge at the top plate,
+   held at vcm through 1 mOhm for one small-signal run. The staircase's
+   whole-core array run keeps the source current, because its model is
+   noiseless and uses only ratios.
+
 3. Comparator
 -------------
 
@@ -420,6 +471,18 @@ and its fix, in the order in which it was found.
    not made. The staircases, eight runs of 13 to 15 CPU-minutes each, are
    more than half of the whole, and the locked rows fix their number. The
    aim is not met.
+
+6.9 Model offset counted the array's MSB ratio twice
+   The model took the core-level trip point as its offset, and that trip
+   point is measured at the MSB trial level, which already holds the
+   array's own ratio error (C_512 - C_32rp) / C_sampled against 496/1024.
+   The model's capacitances, read from the same array, place its MSB trial
+   there again, so the error counted twice. It was zero while every bank
+   was whole units of one ideal capacitor. The model's offset is now the
+   trip point less the shift of the MSB trial level that its own
+   capacitances give (``saflo.blocks.model_offset_mv``). On the extracted
+   array that shift is -0.098, -0.075 and -0.128 mV at tt, ss_cold and
+   ff_hot.
 
 7. Open
 -------

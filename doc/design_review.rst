@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand, and every
 finding below gives the failing case they showed. A second reading of the plan
 later added three cases (S1 to S3), and a review of the first landing added
-L1 to L7. The table gives each finding with its severity, the fix now in the
+L1 to L7. A review of the model, the calibration and the drawn comparator
+added C1 to C5, F1 to F6 and A1 to A5, and drawing the capacitor array found
+D1 to D4. The table gives each finding with its severity, the fix now in the
 design, and the run that covers it with its result. Runs named ``review/...``
 are design-review runs outside CI, recorded in ``review/results``. Sign-off
 rows run in CI at every landing. Figures come from the schematic with
@@ -279,4 +281,91 @@ table.
        so the tester still solves the doubled bank. The other planted faults
        (``line_p_on_inn`` by LVS, ``input_switch_gate`` by column_change,
        ``code_32r_as_16`` by logic_bench) are caught in CI too.
+   * - F5
+     - The core-level trip point holds the array's own MSB ratio error, and
+       the model adds it again from its capacitances. Zero while the banks
+       are whole ideal units, not on an extracted array or with mismatch.
+     - Serious
+     - The model's offset is the core-level trip point less the shift of
+       the MSB trial level that the model's own capacitances give
+       (``saflo.blocks.model_offset_mv``).
+     - ``tests/test_model.py``: a model whose 512 bank is one unit heavy,
+       given the trip point that array prints, converts within 0.001 LSB of
+       the same array with only the comparator's offset, and the ratio
+       counted twice moves every level by 1.03 LSB. Sign-off row
+       model_agreement on the extracted array: @MODEL_AGREEMENT@ at tt,
+       ss_cold and ff_hot, with MSB ratio shifts of -0.098, -0.075 and
+       -0.128 mV.
+   * - A1
+     - Three leaf schematics held ideal wire capacitors that LVS refuses and
+       that the core's own wire loads count a second time.
+     - Minor
+     - ``cdac_array`` lost its 40 fF top-plate capacitor, which its
+       extraction now carries. ``saflo_core`` keeps only loads of routes
+       between cells, each naming its route. The ideal capacitors of
+       ``colmux`` and ``sample_switch`` go when those cells are drawn.
+     - LVS of ``cdac_array`` in ``signoff/cdac_array.toml`` (CI).
+   * - A2
+     - A fault that patches only a drawn cell's schematic changes nothing
+       simulated, so the faults check fails.
+     - Minor
+     - ``bank16_double`` sets 16 units for the 16 LSB bank in both the
+       schematic and the layout's placement table, and its build draws and
+       netlists both.
+     - Faults check in CI: ``bank16_double`` fails calibrated_dnl_yield,
+       and the layout fault ``array_unit_on_b8`` fails LVS of the array.
+   * - A4
+     - The staircase's time-out sat 8 minutes above its slowest run.
+     - Minor
+     - The staircase on the extracted array was timed in CI with signoff at
+       the core count and at twice it, and the faster setting that leaves
+       every staircase a third under its time-out is kept.
+     - @TIMEOUT@
+   * - D1
+     - First drawn array: bank tracks on metal2 between the rows, under no
+       shield, coupled each unit to the top plate by an amount that
+       depended on which banks ran beneath it. The 256 LSB bank read
+       1.09 LSB off at ff_hot.
+     - Serious
+     - Tracks on metal1 under metal2 sheets on vssa, and a metal4 spine in
+       every gap between columns (design notes, section 2.10).
+     - Row bank_weight of ``signoff/cdac_array.toml`` (CI): 0.100, 0.078 and
+       0.132 LSB at tt, ss_cold and ff_hot against 0.25 LSB.
+   * - D2
+     - Tracks under the upper halves of the series pairs and top-plate metal
+       near the lower halves read the 1 LSB bank and the termination
+       0.05 LSB high.
+     - Minor
+     - A vssa sheet under those plates, top plate kept 0.6 um from the lower
+       halves (design notes, section 2.11).
+     - Row bank_weight (CI): 1 LSB bank -0.002 LSB, termination -0.002 LSB
+       at ff_hot.
+   * - D3
+     - No substrate tap in the array, so the extraction left 7.5 fF of the
+       top plate on a floating substrate node.
+     - Minor
+     - Substrate taps under two ring columns, tied to the vssa sheets
+       (design notes, section 2.12).
+     - ``signoff extract`` of the array: no ``untied_substrate`` node, top
+       plate 151.8 fF to vssa.
+   * - D4
+     - The calibration bench scaled the array by the 512 bank's source
+       current, which in the drawn array also charges its tracks, so its
+       absolute capacitances and kT/C were off by about 45 %.
+     - Minor
+     - The 512 bank's charge is read at the top plate held at vcm (design
+       notes, section 2.14).
+     - ``tests/test_model.py``: bank wiring to ground as large as half of
+       each bank leaves every capacitance unchanged. Calibration at ss_cold:
+       top-plate parasitic 296.8 fF, kT/C 39.2 uV on the top plate.
 
+2. Open findings
+----------------
+
+C1 to C5 (comparator layout), F1 to F4 and F6 (tester procedure and model
+agreement), A3 and A5 are not yet addressed. Of these F1, F3 and F6 are
+serious, and no test or run covers them yet: F1 needs a recorded run in
+which raw DNL fails and calibration repairs it, F3 a continuous agreement
+row with a test that a 0.7 LSB gain error fails it, and F6 a solve that
+refuses a record its weights do not explain, with tests on converters it
+must refuse and ones it must still solve.

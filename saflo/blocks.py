@@ -152,6 +152,7 @@ def attenuation(caps):
 
 
 _PLATE = re.compile(rf"^plate\s+(\w+)\s+transfer\s*=\s*({_NUMBER})\s+current\s*=\s*({_NUMBER})\s*$")
+_HELD = re.compile(rf"^held\s+b9\s+current\s*=\s*({_NUMBER})\s*$")
 
 # bottom plate of the calibration deck for every model capacitance
 PLATES = {"b9": "cap_512", "b8": "cap_256", "b7": "cap_128", "b6": "cap_64", "b5": "cap_32",
@@ -165,13 +166,23 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
     """Model capacitances in fF from the calibration deck, one bottom plate at a time.
 
     As in array_capacitances, but every bottom plate has its own source, so
-    the halves of 32r and the termination are measured, not inferred.
+    the halves of 32r and the termination are measured, not inferred. The
+    absolute scale comes from the 512 bank's current into the top plate held
+    at vcm, because its source current also charges the bank's wiring to
+    ground in a drawn array.
     """
     transfers = {}
     currents = {}
     total = None
+    held = None
     for line in text.splitlines():
         line = line.strip()
+        match = _HELD.match(line)
+        if match:
+            if held is not None:
+                raise BlockError("array: the held-plate current printed twice")
+            held = float(match.group(1))
+            continue
         match = _PLATE.match(line)
         if match:
             plate = match.group(1)
@@ -191,7 +202,9 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
         raise BlockError(f"array: no transfer for plate {', '.join(missing)}")
     if total is None:
         raise BlockError("array: no transfer of every plate together")
-    values = list(transfers.values()) + [total, currents["b9"]]
+    if held is None:
+        raise BlockError("array: no current of the 512 bank into the held top plate")
+    values = list(transfers.values()) + [total, held]
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise BlockError("array: a transfer or current is not a positive number")
     if not transfers["b9"] > 1.5 * max(v for plate, v in transfers.items() if plate != "b9"):
@@ -202,7 +215,7 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
         raise BlockError(f"array: every plate together moves the top plate by {total:.6f}, "
                          f"the plates one at a time by {plates:.6f}")
 
-    c_total = currents["b9"] / (2 * math.pi * frequency * (1 - transfers["b9"])) / transfers["b9"]
+    c_total = held / (2 * math.pi * frequency) / transfers["b9"]
     caps = {name: transfers[plate] * c_total * 1e15 for plate, name in PLATES.items()}
     caps["cap_parasitic"] = (1 - total) * c_total * 1e15
     return caps

@@ -159,7 +159,8 @@ def test_array_log_missing_or_garbled_fails():
         blocks.array_capacitances("")
 
 
-def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None):
+def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None, wiring=0.0):
+    # each source also charges its bank's wiring to ground, wiring x C_bank
     weights = dict(blocks.PLATE_WEIGHTS)
     share = (1 - parasitic) / sum(weights.values())
     lines = []
@@ -167,9 +168,11 @@ def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None):
         if plate == skip:
             continue
         transfer = weight * share
-        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer)
+        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer + wiring)
         lines.append(f"plate {plate} transfer = {transfer:.9e} current = {current:.9e}")
     lines.append(f"all transfer = {1 - parasitic:.9e}")
+    held = 2 * math.pi * 1e4 * 512 * share * c_total
+    lines.append(f"held b9 current = {held:.9e}")
     return "\n".join(lines)
 
 
@@ -194,6 +197,19 @@ def test_plate_capacitances():
     assert caps["cap_parasitic"] == pytest.approx(0.12 * 1600, rel=1e-6)
     with pytest.raises(blocks.BlockError):
         blocks.plate_capacitances(plate_log(skip="brn"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances("\n".join(l for l in plate_log().splitlines() if not l.startswith("held")))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log() + "\nheld b9 current = 1e-9")
+
+
+def test_plate_capacitances_ignore_the_bank_wiring_to_ground():
+    # wiring to ground as large as half of each bank leaves every capacitance
+    # as it is; taken from the source current, the scale would read 1.5 times
+    plain = blocks.plate_capacitances(plate_log())
+    wired = blocks.plate_capacitances(plate_log(wiring=0.5))
+    for name, value in plain.items():
+        assert wired[name] == pytest.approx(value, rel=1e-6)
     with pytest.raises(blocks.BlockError):
         blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 9.8"))
 

@@ -215,7 +215,7 @@ review-staircase-array-convergence: netlist logic layout model
 
 # Datasheet plots from the last sign-off run in build/signoff
 plots:
-	$(PYTHON) doc/plots/cdac_array_layout.py
+	$(PYTHON) doc/plots/layouts.py
 	$(PYTHON) doc/plots/staircase_error.py
 	$(PYTHON) doc/plots/calibration_dnl.py
 	$(PYTHON) doc/plots/comparator_corners.py

@@ -155,7 +155,7 @@ whose logs lie in ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold
 3.6 V. The comparator is simulated from its extracted layout (capacitance
 only) in every bench, and the other analog blocks from their schematics with
 estimated wire loads, so a figure marked "schematic" has the extracted
-comparator in it. Staircase transients run at reltol 3e-4 with device
+comparator in it. Staircase transients run at reltol 1e-4 with device
 bypass off, a setting shown converged (design notes, section 5.1).
 
 4.1 Conversion

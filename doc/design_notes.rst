@@ -171,6 +171,15 @@ and its fix, in the order in which it was found.
    whole-core array run keeps the source current, because its model is
    noiseless and uses only ratios.
 
+2.15 One mismatch draw for every unit
+   The kit draws MIM mismatch per instance, so two units merged into one
+   device would share a draw. The netlist that signoff simulated for
+   staircase mismatch sample 1 (commit ada36ef) holds 651 instances of
+   ``sky130_fd_pr__cap_mim_m3_1 l=1 w=1`` in ``cdac_array``, none with a
+   multiplier and no name twice: 256 on b9, 128 on b8, 64 on b7, 32 on b6,
+   16 on b5, 8 each on brp, brn and b4, 4 on b3, 2 on b2, 1 on b1, the four
+   units of the two series pairs, and 120 dummies with both plates on vssa.
+
 3. Comparator
 -------------
 
@@ -370,6 +379,33 @@ and its fix, in the order in which it was found.
    at both corners. One CI run was made at 5e-4 before this was seen (30.9
    minutes), and its staircase figures are not used.
 
+   On the drawn array reltol 3e-4 no longer holds. Against reltol 1e-5
+   with bypass off it reads 455 for 454 on level 4 at tt and 1038 for 1039
+   on level 8 at ff_hot, and the best-fit error at those corners moves from
+   0.49 to 0.40 LSB and from 0.39 to 0.49 LSB. Both levels sit within
+   0.01 LSB of the comparator's own threshold in every run, so any
+   numerical shift can flip them. At reltol 1e-4 with bypass off every code
+   and every figure of the bench equals the reference at all three corners,
+   so the staircase now runs at reltol 1e-4. The runs are listed in the
+   following table (``make review-staircase-array-convergence``,
+   ``review/results/staircase_convergence_array.txt``), each against reltol
+   1e-5 with bypass off at its corner, with six of them sharing eight cores.
+   The reference runs took 12.3 to 12.8 minutes.
+
+   ==========  ==============================  ==========  ==========  ==========  ========  =====
+   Corner      Options                         Level LSB   Offset LSB  Span LSB    Minutes   Codes
+   ==========  ==============================  ==========  ==========  ==========  ========  =====
+   tt          reltol 3e-4, bypass off         0.020       -0.018      +0.002      5.3       1 moved
+   tt          reltol 1e-4, bypass off         0.012       -0.010      +0.003      7.0       same
+   tt          reltol 3e-5, bypass off         0.007       -0.007      +0.003      9.2       same
+   ss_cold     reltol 3e-4, bypass off         0.019       -0.018      +0.006      5.4       same
+   ss_cold     reltol 1e-4, bypass off         0.007       -0.006      +0.001      7.4       same
+   ss_cold     reltol 3e-5, bypass off         0.004       -0.004      +0.001      9.7       same
+   ff_hot      reltol 3e-4, bypass off         0.021       -0.020      +0.005      5.3       1 moved
+   ff_hot      reltol 1e-4, bypass off         0.018       -0.015      +0.003      6.8       same
+   ff_hot      reltol 3e-5, bypass off         0.013       -0.012      +0.004      9.0       same
+   ==========  ==============================  ==========  ==========  ==========  ========  =====
+
 5.2 Staircase run time
    At the chosen setting one staircase transient took 11 to 14 minutes on
    one core in the runs of this revision, with four to seven runs sharing
@@ -483,6 +519,22 @@ and its fix, in the order in which it was found.
    capacitances give (``saflo.blocks.model_offset_mv``). On the extracted
    array that shift is -0.098, -0.075 and -0.128 mV at tt, ss_cold and
    ff_hot.
+
+6.10 CI time on the drawn array
+   The machine that CI now runs on is about four times faster than the one
+   behind section 6.8: the previous commit (730642b) ran ``.ci/run`` in a
+   fresh clone here in 11.2 wall minutes and 78.1 CPU-minutes, with its
+   staircases at 8.0 to 8.5 minutes (8.4 at ss_cold). On the extracted
+   array the staircase transient at tt took 4.3 minutes alone, and at
+   ss_cold, beside every other run of CI, 5.1 minutes with signoff at the
+   core count and 10.4 minutes at twice it. With the array drawn (commit
+   ada36ef), signoff at the core count (``-j 8``) took
+   16.2 wall minutes and 80.2 CPU-minutes, with staircases of 5.0 to 5.4
+   minutes and a fault tail of 6.0 minutes, and at twice the core count
+   (``-j 16``) 13.4 wall minutes and 93.9 CPU-minutes, with staircases of
+   9.8 to 10.5 minutes and a fault tail of 2.3 minutes. Twice the core count
+   stays, because it is faster and leaves the slowest staircase 34.5 minutes
+   (77 %) under its 45-minute time-out.
 
 7. Open
 -------

@@ -201,12 +201,14 @@ table.
      - Serious
      - Every transient whose figure rests on a floating node runs at a
        setting shown converged against reltol ten times tighter with bypass
-       off. The staircase runs at reltol 3e-4 with bypass off.
-     - Convergence tables in the design notes (section 5.1), against reltol
-       3e-5 with bypass off on the current netlists: reltol 3e-4 leaves every
-       code unchanged at tt and ss_cold and moves the levels by at most
-       0.019 LSB and the offset by 0.012 LSB. reltol 5e-4 holds on the
-       levels (0.030 LSB) but flips one code at tt, so it is not used. The tracking
+       off. The staircase runs at reltol 1e-4 with bypass off.
+     - Convergence tables in the design notes (section 5.1). On the drawn
+       array, against reltol 1e-5 with bypass off at tt, ss_cold and ff_hot,
+       reltol 1e-4 leaves every code and every figure of the bench unchanged
+       and moves the levels by at most 0.018 LSB and the offset by
+       0.015 LSB. reltol 3e-4, the setting before the array was drawn, flips
+       one code at tt and one at ff_hot, each on a level within 0.01 LSB of
+       the comparator's threshold, so it is no longer used. The tracking
        bench has its own table (``review/results/tracking_convergence.rst``)
        and runs with gear and a 20 ns maximum step. Every staircase row in
        CI runs on the chosen setting: 0.39, 0.49, 0.39 LSB at tt, ss_cold and

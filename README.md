@@ -31,46 +31,52 @@ weights by least squares.
 ## 1. Results
 
 The table below gives every row of the specification with its latest figure
-and the run that made it. The comparator is simulated from its extracted
-layout (capacitance only) in every bench, and the other blocks from their
-schematics with estimated wire loads. Every staircase figure comes from the
-transient setting shown converged in the design notes (reltol 3e-4, device
-bypass off).
+and the run that made it. The comparator and the capacitor array are
+simulated from their extracted layouts (capacitance only) in every bench,
+and the other blocks from their schematics with estimated wire loads.
+"Extracted core" below means that netlist. Every staircase figure comes
+from the transient setting shown converged in the design notes (reltol
+1e-4, device bypass off).
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
-| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.39 LSB | met | schematic with extracted comparator, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.39, 0.49, 0.39 LSB (tt, ss_cold, ff_hot) | met | schematic with extracted comparator, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.42 to 0.59 LSB | met | schematic with extracted comparator, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -0.28, +0.49, -1.45 mV (tt, ss_cold, ff_hot); -2.65 to +0.18 mV over 5 samples | printed | schematic with extracted comparator, staircase at each corner |
-| power at tt, live column sink included, logic excluded | 100 uW | 63.1 uW | met | schematic with extracted comparator, staircase at tt |
+| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.40 LSB | met | extracted core, staircase at tt |
+| staircase: best-fit error at every corner | 1 LSB | 0.40, 0.40, 0.49 LSB (tt, ss_cold, ff_hot) | met | extracted core, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.33 to 0.59 LSB | met | extracted core, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.19, +0.39, -1.85 mV (tt, ss_cold, ff_hot); -1.22 to +0.85 mV over 5 samples | printed | extracted core, staircase at each corner |
+| power at tt, live column sink included, logic excluded | 100 uW | 65.7 uW | met | extracted core, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.000, 0.000, 0.006 LSB (tt, ss_cold, ff_hot) | met | model, and schematic with extracted comparator, staircase at each corner |
-| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 99.5 % | met | model, calibration |
-| weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0107 LSB over 200 samples | met | model, calibration |
-| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 99.5 % | met | model, calibration |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.000, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | @CAL_YIELD@ | met | model with weights from the extracted array, calibration |
+| weight_match: solved against injected weights, worst bit | 0.1 LSB | @WEIGHT_MATCH@ | met | model with weights from the extracted array, calibration |
+| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | @RAW_YIELD@ | met | model with weights from the extracted array, calibration |
 | logic_bench: bench around the model | 0 failures | 0 | met | RTL and model in Icarus, logic_bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 1.888 ns, 0.182 ns, 0 | met | routed layout, flow |
-| column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0013 LSB | met | schematic, tracking at ss_cold |
-| column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.035 LSB | met | schematic, tracking at ff_hot with vdd 1.62 V |
+| column_change (own row): tracking after a 1.5 V to 0.3 V column change at ss_cold | 0.25 LSB | 0.0013 LSB | met | schematic with extracted array, tracking at ss_cold |
+| column_change_low_supply (own row): the same at ff, 85 C, 1.62 V | 0.1 LSB | 0.035 LSB | met | schematic with extracted array, tracking at ff_hot with vdd 1.62 V |
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
+| bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit 0d4c86d in a
-fresh clone, which took 43.7 minutes on eight cores, 13.7 minutes over its
-30-minute aim (design notes, section 6.8); each staircase transient took 34.2
-to 37.2 minutes, with sixteen runs sharing the eight cores. The datasheet, `doc/datasheet.rst`,
-gives every figure with its conditions and the plots. The staircase at the
-fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.39 LSB with an
-offset of -2.66 mV, and the comparator's noise estimate is highest there,
-269 uV (`review/results/crossings.rst`).
+Each figure comes from `signoff run` in the CI run of commit @COMMIT@ in a
+fresh clone on eight cores, which took @CI_WALL@ wall minutes and
+@CI_CPU@ CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took @STAIR_MIN@ minutes with sixteen runs sharing the cores
+(design notes, section 6.10). The datasheet, `doc/datasheet.rst`, gives
+every figure with its conditions and the plots. The staircase at the fast,
+hot, low-supply crossing (ff, 85 C, 1.62 V) read 0.39 LSB with an offset of
+-2.66 mV before the array was drawn, and the comparator's noise estimate is
+highest there, 269 uV (`review/results/crossings.rst`). The crossings have
+not been rerun on the drawn array.
 The comparator's own figures at ss_cold, from its extracted layout, are a line
 delay of 21.2 ns, a hold of `cmp` of at least 15.0 ns after `cmp_clk` falls,
 and an offset of 1.25 mV sigma (3.8 mV at 3 sigma) over 30 samples. Its
 layout is drawn by `layout/comparator.tcl` and shown in
 `doc/plots/comparator_layout.png`; its decision time against input at the
-three corners is in `doc/plots/comparator_decision.png`.
+three corners is in `doc/plots/comparator_decision.png`. The capacitor array
+is drawn by `layout/cdac_array.tcl` and shown in
+`doc/plots/cdac_array_layout.png`.
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 The real-number model of the core, `model/saflo_core_model.sv`, takes its
@@ -125,36 +131,40 @@ one per level).
 
 | Pin | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vrefp, charge delivered per conversion | 1.27 pC | 1.62 pC | 0.98 pC |
-| vrefn, charge taken back per conversion | 2.15 pC | 2.75 pC | 1.66 pC |
+| vrefp, charge delivered per conversion | 2.63 pC | 2.98 pC | 2.33 pC |
+| vrefn, charge taken back per conversion | 3.97 pC | 4.57 pC | 3.48 pC |
 | vcm, charge per conversion | below 0.01 pC at every corner | | |
 
-The staircase stays within its row with vrefp, vrefn and vcm each fed through
-1, 3 or 10 kOhm and no decoupling on the pins (0.39, 0.41 and 0.49 LSB) (`review/convergence.toml`, benches
-`stair_source_1k`, `stair_source_3k` and `stair_source_10k` at tt). On the
-chip each pin should therefore see at most 10 kOhm, the highest source
-resistance tried. The 1 and 3 kOhm runs used the schematic comparator and
-the 10 kOhm run the extracted one, all before the vrefp switch became high-Vt
-and the bench pixel grew (`review/results/staircase_sources.txt`).
+About half of that charge goes into the bottom-plate wiring of the drawn
+array (design notes, section 2.13). The staircase stays within its row with
+vrefp, vrefn and vcm each fed through 10 kOhm and no decoupling on the pins:
+0.57 LSB on the drawn array at tt (`review/staircase_convergence.toml`,
+bench `stair_source_10k`, recorded in `review/results/staircase_sources.txt`).
+Before the array was drawn, 1, 3 and 10 kOhm gave 0.39, 0.41 and 0.49 LSB.
+On the chip each pin should therefore see at most 10 kOhm, the highest
+source resistance tried.
 
 ## 5. Repository
 
 | Path | Content |
 |---|---|
 | `xschem/` | Leaf cells: colmux, sample_switch, dac_timing, dac_switch, dac_redundant, cdac_array, and the comparator with its vcdl_stage and arbiter |
-| `layout/` | Magic script that draws the comparator |
+| `layout/` | Magic scripts that draw the comparator and the capacitor array |
 | `model/` | Real-number model of saflo_core and the converter testbench that runs it under saflo_sar |
 | `flow/` | OpenROAD flow of the SAR logic: design config, SDC, the flow script and its timing script |
 | `spice/` | saflo_core, hand-written SPICE above the cells |
 | `rtl/` | saflo_sar and its d_cosim wrapper |
-| `benches/` | Sign-off benches: staircase, calibration, tracking, comparator_noise, arbiter, comparator_line, logic_bench, logic_reset, the block runs of the model, and the bench pixel |
+| `benches/` | Sign-off benches: staircase, calibration, tracking, comparator_noise, arbiter, comparator_line, cdac_weights, logic_bench, logic_reset, the block runs of the model, and the bench pixel |
 | `review/` | Design-review runs outside CI, convergence and crossing runs, with their recorded results |
 | `saflo/` | Measurements in Python (best-fit error, top-plate residue, power, noise integration, convergence comparison, block-run readers, model runs and agreement, flow reports) and the tester procedure |
 | `tests/` | pytest tests of the measurements, logic testbenches, test inputs, planted faults |
-| `signoff/` | Sign-off configurations (converter and comparator), the copy of the locked limits, the pending list |
+| `signoff/` | Sign-off configurations (converter, comparator and capacitor array), the copy of the locked limits, the pending list |
 | `doc/` | Datasheet, design review table, design notes, tester procedure, plots with the scripts that draw them |
 
 ## 6. Building and testing
+
+`make staircase` runs the main job, the staircase on the whole converter at
+the typical corner. `make test` runs the tests and the sign-off.
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with `read_slang`,
@@ -165,7 +175,7 @@ SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, compiles the logic, draws the comparator and builds the model in Verilator and Icarus |
+| `make` | Netlists the xschem cells, compiles the logic, draws the comparator and the capacitor array, and builds the model in Verilator and Icarus |
 | `make staircase` | The staircase at the typical corner, while working |
 | `make test` | pytest, the logic testbench, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make plots` | The datasheet's plots from the last sign-off run in `build/signoff` |
@@ -173,6 +183,7 @@ SIGNOFF PASS is signed off.
 | `make review-crossings` | Each block's shortest bench at the crossings of the specification's ranges |
 | `make review-convergence` | Convergence table of the tracking bench |
 | `make review-staircase-convergence` | Convergence table of the staircase (several CPU-hours) |
+| `make review-staircase-array-convergence` | The staircase's setting against its reference on the drawn array, at three corners |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 

@@ -147,16 +147,18 @@ finished.
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from ``signoff run signoff/saflo.toml``
-and ``signoff run signoff/comparator.toml`` in the CI run of commit 0d4c86d,
-whose logs lie in ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
-85 C, resistors and capacitors low), with the pixel supply at 3.3, 3.0 and
-3.6 V. The comparator is simulated from its extracted layout (capacitance
-only) in every bench, and the other analog blocks from their schematics with
-estimated wire loads, so a figure marked "schematic" has the extracted
-comparator in it. Staircase transients run at reltol 1e-4 with device
-bypass off, a setting shown converged (design notes, section 5.1).
+Every figure in this section comes from ``signoff run signoff/saflo.toml``,
+``signoff run signoff/comparator.toml`` and ``signoff run
+signoff/cdac_array.toml`` in the CI run of commit 39a1a6d, whose logs lie in
+``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
+resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.
+The comparator and the capacitor array are simulated from their extracted
+layouts (capacitance only) in every bench, and the other analog blocks from
+their schematics with estimated wire loads. A figure marked "extracted
+core" comes from that netlist. Staircase transients run at reltol 1e-4 with
+device bypass off, a setting shown converged on the drawn array (design
+notes, section 5.1).
 
 4.1 Conversion
    The rows of the specification on the whole converter are listed in the
@@ -175,41 +177,41 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Staircase of 8 levels, 0.3 V to 1.5 V, error from the best-fit line
           (convert_tt, staircase)
         - 1 LSB
-        - 0.39 LSB
-        - 0.49 LSB at ss_cold
-        - schematic
+        - 0.49 LSB
+        - 0.49 LSB at tt
+        - extracted core
         - staircase
       * - The same with fixed-seed mismatch, 5 samples at tt
           (staircase_mismatch)
         - 1 LSB
         - 
-        - 0.42 to 0.59 LSB
-        - schematic
+        - 0.33 to 0.50 LSB
+        - extracted core
         - staircase
       * - Offset at the 0.3 V end, untrimmed (stretch)
         - none
-        - -0.28 mV
-        - -2.65 to +0.49 mV over corners and samples
-        - schematic
+        - -0.39 mV
+        - -2.04 to +0.76 mV over corners and samples
+        - extracted core
         - staircase
       * - Power at 640 kS/s, live column sink included, logic excluded
         - 100 uW
-        - 63.1 uW
+        - 65.7 uW
         - tt only
-        - schematic
+        - extracted core
         - staircase
       * - Tracking error after a 1.5 V to 0.3 V column change (own row
           column_change)
         - 0.25 LSB
         - 
         - 0.0013 LSB at ss_cold
-        - schematic
+        - schematic with extracted array
         - tracking
       * - The same at ff, 85 C, 1.62 V (own row column_change_low_supply)
         - 0.1 LSB
         - 
         - 0.035 LSB
-        - schematic
+        - schematic with extracted array
         - tracking
 
    The offset is printed at every corner and gates nothing. The power
@@ -220,7 +222,7 @@ bypass off, a setting shown converged (design notes, section 5.1).
    .. figure:: plots/staircase_error.png
 
       Figure 1. Staircase error from the best-fit line at tt, ss_cold and
-      ff_hot (schematic with the extracted comparator, bench staircase).
+      ff_hot (extracted core, bench staircase).
 
 4.2 Comparator
    The comparator's rows are listed in the following table. Its noise is an
@@ -290,29 +292,29 @@ bypass off, a setting shown converged (design notes, section 5.1).
       * - Model against transistors, distance of the model's unquantized code
           from each transistor code's bin (model_agreement)
         - 0.5 LSB
-        - 0.000 LSB
-        - 0.006 LSB at ff_hot
-        - model and schematic
+        - 0.007 LSB
+        - 0.007 LSB at tt
+        - model and extracted core
         - staircase
       * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
           calibration (calibrated_dnl_yield)
         - 95 %
         - 
-        - 99.5 %
+        - 97.5 %
         - model
         - calibration
       * - Solved against injected weights, worst bit over 200 samples
           (weight_match)
         - 0.1 LSB
         - 
-        - 0.0107 LSB
+        - 0.0095 LSB
         - model
         - calibration
       * - Share with DNL within 0.5 LSB before calibration (raw_dnl_yield,
           stretch)
         - 90 %
         - 
-        - 99.5 %
+        - 97.5 %
         - model
         - calibration
 
@@ -323,26 +325,43 @@ bypass off, a setting shown converged (design notes, section 5.1).
    floating, the top-plate switch and its sampling edge, and vcm through
    100 Ohm (``benches/core_offset.sp``, gear at reltol 3e-5 with bypass off).
    These runs are made beside the transient and never use it. The trip
-   points are -0.494, -1.079, +0.649 mV at tt, ss_cold and ff_hot. The mismatch samples
+   points are -0.327, -0.991 and +0.972 mV at tt, ss_cold and ff_hot. Of
+   these, -0.098, -0.075 and -0.128 mV come from the drawn array's own MSB
+   ratio, which the model's capacitances already carry, so the model's
+   offset is the rest: -0.229, -0.916 and +1.100 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 1.48 to 1.78 ms a conversion,
-   process start included, against 233 to 239 s for the transistors,
-   with sixteen runs sharing the eight cores.
+   nominal corners. In the CI run the model took 0.41 to 0.78 ms a
+   conversion, process start included, against 72 to 76 s for the
+   transistors, with sixteen runs sharing the eight cores.
 
    In the calibration bench each sample's array run drives the bottom plates
-   from sources with the comparator input and the top-plate switch on the
-   top plate, and gives the injected weights. The comparator noise comes from
-   the discharge-path term of the .noise estimate alone, which carries all
-   but 1 % of its power (182.8 against 183.7 uV at ss_cold), over the band
-   of a line-delay transient in the same deck. The model converts a ramp of
+   of the extracted array, with its own mismatch draw for every unit, from
+   sources with the comparator input and the top-plate switch on the top
+   plate, and gives the injected weights. The absolute scale comes from the
+   512 bank's charge into the top plate held at vcm, because its source
+   also charges the bank's tracks. The comparator noise comes from the
+   discharge-path term of the .noise estimate alone, which carries all but
+   1 % of its power (182.8 against 183.7 uV at ss_cold), over the band of a
+   line-delay transient in the same deck. The model converts a ramp of
    137,215 conversions in test mode, 64 normal hits a code, and the tester
    procedure (section 6) solves the weights and measures both DNLs. The
-   noise that the tester measures was 0.171 to 0.193 LSB against
-   0.181 to 0.183 LSB injected (comparator and kT/C, referred to the input).
-   A sample took 6.6 to 8.1 s alone on one core (four samples by ``signoff
-   sim signoff/saflo.toml calibration --samples 4 -j 2``) and 12.0 to 27.5 s
-   in CI, where sixteen runs shared the eight cores. Figure 3 shows the DNL before and
-   after calibration.
+   noise that the tester measures was 0.179 to 0.201 LSB against 0.188 to
+   0.190 LSB injected (comparator and kT/C, referred to the input). A sample
+   took 4.9 to 10.7 s in CI, where sixteen runs shared the eight cores.
+   Figure 3 shows the DNL before and after calibration.
+
+   With the array drawn, both DNL yields fell from 99.5 % to 97.5 %. The
+   drawn array's own weights are off by up to 0.08 LSB at ss_cold (512 LSB
+   bank), and that error adds to each sample's mismatch at the transitions
+   of the largest banks. In the worst sample (seed 52) the 512 LSB bank
+   weighs 511.76 LSB and the 256 LSB bank 256.20 LSB, and the largest DNL
+   is 0.64 LSB before and after calibration. The calibration changed the
+   largest DNL in 60 of the 200 samples. It brought one sample (seed 101)
+   from 0.53 to 0.44 LSB and moved another (seed 187) from 0.39 to 0.56 LSB,
+   where the 512 LSB bank's shortfall of about a quarter LSB moved from a
+   narrow code 511 to a wide code 512. Five samples fail each row, so the
+   two yields are equal. A run in which raw DNL fails and calibration
+   repairs it (the second review's finding F1) has not been made yet.
 
    .. figure:: plots/calibration_dnl.png
 
@@ -415,24 +434,25 @@ conversions.
      - ss_cold
      - ff_hot
    * - vrefp, delivered
-     - 1.27 pC
-     - 1.62 pC
-     - 0.98 pC
+     - 2.63 pC
+     - 2.98 pC
+     - 2.33 pC
    * - vrefn, taken back
-     - 2.15 pC
-     - 2.75 pC
-     - 1.66 pC
+     - 3.97 pC
+     - 4.57 pC
+     - 3.48 pC
    * - vcm
      - below 0.01 pC
      - below 0.01 pC
      - below 0.01 pC
 
-The staircase stays within its row with vrefp, vrefn and vcm each fed
-through 1, 3 or 10 kOhm and no decoupling on the pins (0.39, 0.41 and
-0.49 LSB at tt, ``review/results/staircase_sources.txt``), so each pin must
-see at most 10 kOhm, the highest source resistance tried. Those runs predate
-the high-Vt vrefp switch and the larger bench pixel. The sign-off benches
-feed every reference through 100 Ohm.
+About half of that charge goes into the wiring of the drawn array's bottom
+plates. The staircase stays within its row with vrefp, vrefn and vcm each
+fed through 10 kOhm and no decoupling on the pins, 0.57 LSB at tt on the
+drawn array (at reltol 3e-4, ``review/results/staircase_sources.txt``), so
+each pin must see at most 10 kOhm, the highest source resistance tried.
+Before the array was drawn, 1, 3 and 10 kOhm gave 0.39, 0.41 and 0.49 LSB.
+The sign-off benches feed every reference through 100 Ohm.
 
 6. Test mode and tester procedure
 ---------------------------------

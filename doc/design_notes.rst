@@ -525,16 +525,24 @@ and its fix, in the order in which it was found.
    behind section 6.8: the previous commit (730642b) ran ``.ci/run`` in a
    fresh clone here in 11.2 wall minutes and 78.1 CPU-minutes, with its
    staircases at 8.0 to 8.5 minutes (8.4 at ss_cold). On the extracted
-   array the staircase transient at tt took 4.3 minutes alone, and at
-   ss_cold, beside every other run of CI, 5.1 minutes with signoff at the
-   core count and 10.4 minutes at twice it. With the array drawn (commit
-   ada36ef), signoff at the core count (``-j 8``) took
-   16.2 wall minutes and 80.2 CPU-minutes, with staircases of 5.0 to 5.4
-   minutes and a fault tail of 6.0 minutes, and at twice the core count
-   (``-j 16``) 13.4 wall minutes and 93.9 CPU-minutes, with staircases of
-   9.8 to 10.5 minutes and a fault tail of 2.3 minutes. Twice the core count
-   stays, because it is faster and leaves the slowest staircase 34.5 minutes
-   (77 %) under its 45-minute time-out.
+   array the staircase transient at tt took 4.3 minutes alone at reltol
+   3e-4, and at ss_cold, beside every other run of CI, 5.1 minutes with
+   signoff at the core count and 10.4 minutes at twice it (commit ada36ef).
+   At reltol 1e-4, the setting that holds on the drawn array (section 5.1),
+   CI took the times in the following table, each a fresh clone of commit
+   39a1a6d run alone on the machine.
+
+   ==================  ==========  ===========  ==============  ==========
+   signoff jobs        Wall min    CPU-min      Staircase min   Faults min
+   ==================  ==========  ===========  ==============  ==========
+   8 (core count)      19.1        103.2        7.4 to 8.4      6.0
+   16 (twice)          14.3        101.2        10.8 to 11.3    2.3
+   ==================  ==========  ===========  ==============  ==========
+
+   Twice the core count stays, because it is faster: at the core count the
+   planted calibration fault's 200 samples run on the few cores that
+   signoff gives it. Its slowest staircase, 11.3 minutes, lies 33.7 minutes
+   (75 %) under the 45-minute time-out.
 
 7. Open
 -------

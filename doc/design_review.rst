@@ -81,8 +81,8 @@ table.
        offset from a core-level run.
      - ``tests/test_model.py``: a model shifted by 0.3 LSB passes and one
        shifted by 0.7 LSB fails by 0.68 LSB, with levels at a code centre
-       and 0.02 LSB from an edge, both ways. Sign-off row model_agreement:
-       0.000, 0.000, 0.006 LSB at tt, ss_cold and ff_hot.
+       and 0.02 LSB from an edge, both ways. Sign-off row model_agreement on
+       the extracted core: 0.007, 0.000, 0.000 LSB at tt, ss_cold and ff_hot.
    * - R5
      - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
        code 0 and there is no over-range.
@@ -90,8 +90,8 @@ table.
      - ``dac_redundant`` has no path to the input rail; one half holds vrefp
        and one vrefn while tracking. The termination has its own driver with
        its bit tied low.
-     - Staircase at tt in CI: 0.3 V reads code 16 and 1.5 V code 1040, with
-       an offset of -0.28 mV.
+     - Staircase at tt in CI, extracted core: 0.3 V reads code 16 and 1.5 V
+       code 1040, with an offset of -0.39 mV.
    * - R6
      - The weight solve cannot find the redundant weight, and without a
        column of ones every weight is 1.37 LSB off.
@@ -105,7 +105,8 @@ table.
        the ramp past code 1024 the normal conversions alone give 32r to
        0.008 LSB, so the 0.2 LSB of the review does not appear, while a ramp
        short of code 1024 cannot be solved without them. Sign-off row
-       weight_match: 0.0107 LSB LSB worst over 200 samples at ss_cold.
+       weight_match: 0.0095 LSB worst over 200 samples at ss_cold, with
+       injected weights from the extracted array.
        logic_bench checks the forcing pattern.
    * - R7
      - Offset, pedestal and level errors exceeded the over-range, and small
@@ -211,8 +212,8 @@ table.
        the comparator's threshold, so it is no longer used. The tracking
        bench has its own table (``review/results/tracking_convergence.rst``)
        and runs with gear and a 20 ns maximum step. Every staircase row in
-       CI runs on the chosen setting: 0.39, 0.49, 0.39 LSB at tt, ss_cold and
-       ff_hot, and 0.42 to 0.59 LSB over the five mismatch samples.
+       CI runs on the chosen setting: 0.49, 0.40, 0.39 LSB at tt, ss_cold and
+       ff_hot, and 0.33 to 0.50 LSB over the five mismatch samples.
    * - L2
      - No bench converted in scan mode, the product's way of working.
      - Minor
@@ -252,8 +253,8 @@ table.
      - The staircase bench runs ``benches/core_offset.sp`` beside its
        transient at each nominal corner (gear, reltol 3e-5, bypass off,
        within 0.035 mV of reltol 3e-6 at ss_cold in ``review/r3_kickback``):
-       trip points -0.494, -1.079, +0.649 mV. Sign-off row model_agreement: 0.000, 0.000, 0.006 LSB
-       at tt, ss_cold and ff_hot.
+       trip points -0.327, -0.991, +0.972 mV on the extracted core. Sign-off
+       row model_agreement: 0.007, 0.000, 0.000 LSB at tt, ss_cold and ff_hot.
    * - L6
      - 200 calibration samples with code-density DNL and per-sample
        comparator runs can outgrow CI.
@@ -264,11 +265,10 @@ table.
      - Calibration bench in CI: one array run a sample, the comparator
        noise from its discharge-path term, the model in Verilator (Icarus
        takes 1.04 ms a conversion, Verilator 0.017 ms), 64 normal hits a
-       code. In the CI run of commit 0d4c86d the 200 samples ran for 63
-       minutes in all, with sixteen runs sharing eight cores; a sample
-       alone takes 6.6 to 8.1 s, 25 CPU-minutes for the 200. CI took 43.7
-       minutes in all, over its 30-minute aim, because of the staircases
-       (design notes, section 6.8).
+       code. In the CI run of commit 39a1a6d the 200 samples ran for 21.5
+       minutes in all, 4.9 to 10.7 s each, with sixteen runs sharing eight
+       cores. CI took 14.3 wall minutes and 101.2 CPU-minutes (design notes,
+       section 6.10).
    * - L7
      - A circuit fault that calibration undoes (a 512 LSB bank short of one
        unit) fails no binding row.
@@ -277,8 +277,9 @@ table.
        model cannot undo, such as a 16 LSB bank of 16 units or the
        redundant halves on one reference.
      - Planted fault ``bank16_double`` (the 16 LSB bank of 16 units): in
-       CI calibrated_dnl_yield falls to 0, with a largest DNL of 7.3 to 7.5
-       LSB over the 200 samples. The fault check runs that row alone; a
+       CI calibrated_dnl_yield falls to 0, with a largest DNL of 7.26 to
+       7.41 LSB over the 200 samples. The patch sets the bank's unit count in
+       both the schematic and the layout's placement table. The fault check runs that row alone; a
        two-sample run of the bench by hand kept weight_match at 0.02 LSB,
        so the tester still solves the doubled bank. The other planted faults
        (``line_p_on_inn`` by LVS, ``input_switch_gate`` by column_change,
@@ -295,8 +296,8 @@ table.
        given the trip point that array prints, converts within 0.001 LSB of
        the same array with only the comparator's offset, and the ratio
        counted twice moves every level by 1.03 LSB. Sign-off row
-       model_agreement on the extracted array: @MODEL_AGREEMENT@ at tt,
-       ss_cold and ff_hot, with MSB ratio shifts of -0.098, -0.075 and
+       model_agreement on the extracted array: 0.007, 0.000 and 0.000 LSB
+       at tt, ss_cold and ff_hot, with MSB ratio shifts of -0.098, -0.075 and
        -0.128 mV.
    * - A1
      - Three leaf schematics held ideal wire capacitors that LVS refuses and
@@ -322,7 +323,13 @@ table.
      - The staircase on the extracted array was timed in CI with signoff at
        the core count and at twice it, and the faster setting that leaves
        every staircase a third under its time-out is kept.
-     - @TIMEOUT@
+     - With the staircase at reltol 1e-4 on the extracted core, CI of commit
+       39a1a6d took 14.3 wall minutes at twice the core count, its
+       staircases 10.8 to 11.3 minutes, 34 minutes (75 %) under their
+       45-minute time-out. At the core count the same commit took 19.1 wall
+       minutes, with staircases of 7.4 to 8.4 minutes and a fault tail of
+       6.0 minutes, so twice the core count stays (design notes, section
+       6.10).
    * - D1
      - First drawn array: bank tracks on metal2 between the rows, under no
        shield, coupled each unit to the top plate by an amount that

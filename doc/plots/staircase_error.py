@@ -53,7 +53,7 @@ def main():
     axes.set_xlabel("column voltage at the sampling instant (V)")
     axes.set_ylabel("error (LSB)")
     axes.set_ylim(-1.2, 1.2)
-    axes.set_title("Staircase error, transistors with the extracted comparator", fontsize=10)
+    axes.set_title("Staircase error, transistors with the extracted comparator and array", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right")
     figure.text(0.01, 0.01, "signoff run signoff/saflo.toml, bench staircase (build/signoff/saflo); "

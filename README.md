@@ -40,17 +40,17 @@ from the transient setting shown converged in the design notes (reltol
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
-| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.40 LSB | met | extracted core, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.40, 0.40, 0.49 LSB (tt, ss_cold, ff_hot) | met | extracted core, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.33 to 0.59 LSB | met | extracted core, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -0.19, +0.39, -1.85 mV (tt, ss_cold, ff_hot); -1.22 to +0.85 mV over 5 samples | printed | extracted core, staircase at each corner |
+| convert_tt: staircase, best-fit error at tt | 1 LSB | 0.49 LSB | met | extracted core, staircase at tt |
+| staircase: best-fit error at every corner | 1 LSB | 0.49, 0.40, 0.39 LSB (tt, ss_cold, ff_hot) | met | extracted core, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.33 to 0.50 LSB | met | extracted core, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.39, +0.39, -2.04 mV (tt, ss_cold, ff_hot); -1.22 to +0.76 mV over 5 samples | printed | extracted core, staircase at each corner |
 | power at tt, live column sink included, logic excluded | 100 uW | 65.7 uW | met | extracted core, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.000, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
-| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | @CAL_YIELD@ | met | model with weights from the extracted array, calibration |
-| weight_match: solved against injected weights, worst bit | 0.1 LSB | @WEIGHT_MATCH@ | met | model with weights from the extracted array, calibration |
-| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | @RAW_YIELD@ | met | model with weights from the extracted array, calibration |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.000 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.5 % | met | model with weights from the extracted array, calibration |
+| weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0095 LSB over 200 samples | met | model with weights from the extracted array, calibration |
+| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.5 % | met | model with weights from the extracted array, calibration |
 | logic_bench: bench around the model | 0 failures | 0 | met | RTL and model in Icarus, logic_bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 1.888 ns, 0.182 ns, 0 | met | routed layout, flow |
@@ -59,10 +59,10 @@ from the transient setting shown converged in the design notes (reltol
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit @COMMIT@ in a
-fresh clone on eight cores, which took @CI_WALL@ wall minutes and
-@CI_CPU@ CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took @STAIR_MIN@ minutes with sixteen runs sharing the cores
+Each figure comes from `signoff run` in the CI run of commit 39a1a6d in a
+fresh clone on eight cores, which took 14.3 wall minutes and
+101.2 CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took 10.8 to 11.3 minutes with sixteen runs sharing the cores
 (design notes, section 6.10). The datasheet, `doc/datasheet.rst`, gives
 every figure with its conditions and the plots. The staircase at the fast,
 hot, low-supply crossing (ff, 85 C, 1.62 V) read 0.39 LSB with an offset of
@@ -138,7 +138,7 @@ one per level).
 About half of that charge goes into the bottom-plate wiring of the drawn
 array (design notes, section 2.13). The staircase stays within its row with
 vrefp, vrefn and vcm each fed through 10 kOhm and no decoupling on the pins:
-0.57 LSB on the drawn array at tt (`review/staircase_convergence.toml`,
+0.57 LSB on the drawn array at tt and reltol 3e-4 (`review/staircase_convergence.toml`,
 bench `stair_source_10k`, recorded in `review/results/staircase_sources.txt`).
 Before the array was drawn, 1, 3 and 10 kOhm gave 0.39, 0.41 and 0.49 LSB.
 On the chip each pin should therefore see at most 10 kOhm, the highest

@@ -172,6 +172,18 @@ review-convergence: netlist
 	        build/signoff/convergence.$$setting.$$corner/spec/tracking_$$setting/$$corner/run.log >> $$out; \
 	    done < review/convergence.txt
 
+# Convergence table of a run list: every run at a corner against the first
+# run listed there. Arguments: list, run folder, table, target name.
+define convergence_table
+	@out=$(3); \
+	    echo "# Written by make $(4) (python3 -m saflo.convergence)" > $$out; \
+	    for corner in $$(awk '!/^#/ && NF {print $$2}' $(1) | uniq); do \
+	    logs=$$(awk -v c=$$corner '!/^#/ && $$2 == c {print $$1}' $(1) | \
+	        while read -r bench; do echo $(2)/$$bench.$$corner/spec/$$bench/$$corner/staircase_run.log; done); \
+	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
+	    done; cat $$out
+endef
+
 # Convergence of the staircase: each run of the list on one core, then every
 # run at a corner against the first run listed there
 STAIRCASE_RUNS := build/signoff/staircase_convergence
@@ -185,13 +197,7 @@ review-staircase-convergence: netlist logic layout
 	        --out $(STAIRCASE_RUNS)/$$bench.$$corner > review/results/staircase_convergence/$$bench.$$corner.txt 2>&1 \
 	        || echo "   FAILED, see review/results/staircase_convergence/$$bench.$$corner.txt"; \
 	    done < review/staircase_convergence.txt
-	@out=review/results/staircase_convergence.txt; \
-	    echo "# Written by make review-staircase-convergence (python3 -m saflo.convergence)" > $$out; \
-	    for corner in $$(awk '!/^#/ && NF {print $$2}' review/staircase_convergence.txt | uniq); do \
-	    logs=$$(awk -v c=$$corner '!/^#/ && $$2 == c {print $$1}' review/staircase_convergence.txt | \
-	        while read -r bench; do echo $(STAIRCASE_RUNS)/$$bench.$$corner/spec/$$bench/$$corner/staircase_run.log; done); \
-	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
-	    done; cat $$out
+	$(call convergence_table,review/staircase_convergence.txt,$(STAIRCASE_RUNS),review/results/staircase_convergence.txt,review-staircase-convergence)
 
 # The chosen setting against its reference on the drawn array, at the three
 # corners, every run at once on one core each
@@ -205,13 +211,7 @@ review-staircase-array-convergence: netlist logic layout model
 	        --out $(ARRAY_RUNS)/$$bench.$$corner > review/results/staircase_convergence_array/$$bench.$$corner.txt 2>&1 \
 	        || echo "   FAILED, see review/results/staircase_convergence_array/$$bench.$$corner.txt" ) & \
 	    done; wait; }
-	@out=review/results/staircase_convergence_array.txt; \
-	    echo "# Written by make review-staircase-array-convergence (python3 -m saflo.convergence)" > $$out; \
-	    for corner in $$(awk '!/^#/ && NF {print $$2}' review/staircase_convergence_array.txt | uniq); do \
-	    logs=$$(awk -v c=$$corner '!/^#/ && $$2 == c {print $$1}' review/staircase_convergence_array.txt | \
-	        while read -r bench; do echo $(ARRAY_RUNS)/$$bench.$$corner/spec/$$bench/$$corner/staircase_run.log; done); \
-	    echo "== $$corner" >> $$out; $(PYTHON) -m saflo.convergence $$logs >> $$out 2>&1 || echo "   FAILED at $$corner"; \
-	    done; cat $$out
+	$(call convergence_table,review/staircase_convergence_array.txt,$(ARRAY_RUNS),review/results/staircase_convergence_array.txt,review-staircase-array-convergence)
 
 # Datasheet plots from the last sign-off run in build/signoff
 plots:

@@ -293,6 +293,14 @@ and its fix, in the order in which it was found.
    staircase decks) now take the corner's supply as the token ``@VDD@``,
    which the bench fills from the run's supply before ngspice starts.
 
+4.10 Parallel review runs not waited for
+   The first target that starts the drawn array's convergence runs at once
+   read its list through a pipe and put each run in the background inside
+   the loop. The pipe runs the loop in a subshell, so ``wait`` in the
+   recipe had no children to wait for, and the table was written before any
+   run had finished ("cannot read" at every corner). ``wait`` now stands
+   inside the subshell with the loop.
+
 5. Simulation accuracy
 ----------------------
 

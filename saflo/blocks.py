@@ -172,7 +172,6 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
     ground in a drawn array.
     """
     transfers = {}
-    currents = {}
     total = None
     held = None
     for line in text.splitlines():
@@ -189,7 +188,6 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
             if plate in transfers:
                 raise BlockError(f"array: plate {plate} printed twice")
             transfers[plate] = float(match.group(2))
-            currents[plate] = float(match.group(3))
             continue
         match = _ALL.match(line)
         if match:

@@ -14,7 +14,8 @@ MODEL    := model/saflo_model_tb.sv model/saflo_core_model.sv rtl/saflo_sar.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist logic layout model plots staircase test pytest signoff pending review review-crossings \
-        review-convergence review-staircase-convergence review-staircase-array-convergence logic-check cosim-smoke clean
+        review-convergence review-staircase-convergence review-staircase-array-convergence \
+        review-staircase-setting logic-check cosim-smoke clean
 
 all: netlist logic layout model
 
@@ -212,6 +213,29 @@ review-staircase-array-convergence: netlist logic layout model
 	        || echo "   FAILED, see review/results/staircase_convergence_array/$$bench.$$corner.txt" ) & \
 	    done; wait; }
 	$(call convergence_table,review/staircase_convergence_array.txt,$(ARRAY_RUNS),review/results/staircase_convergence_array.txt,review-staircase-array-convergence)
+
+# The staircase as CI runs it, at the three corners at once, judged against
+# the recorded reltol 1e-5 runs of commit c5c6395 on continuous codes, with
+# every differing code placed against its transition
+SETTING_RUNS := build/signoff/staircase_setting
+YARDSTICK    := review/results/staircase_yardstick
+
+review-staircase-setting: netlist logic layout model
+	@mkdir -p $(SETTING_RUNS)
+	@for corner in tt ss_cold ff_hot; do \
+	    ( signoff sim signoff/saflo.toml staircase --corner $$corner --samples 0 -j 1 \
+	        --out $(SETTING_RUNS)/$$corner > $(SETTING_RUNS)/$$corner.txt 2>&1 \
+	        || echo "   FAILED, see $(SETTING_RUNS)/$$corner.txt" ) & \
+	    done; wait
+	@out=review/results/staircase_setting.txt; \
+	    echo "# Written by make review-staircase-setting (python3 -m saflo.convergence --codes)" > $$out; \
+	    for corner in tt ss_cold ff_hot; do \
+	    echo "== $$corner" >> $$out; \
+	    grep -h '^Staircase at\|^transient took' $(SETTING_RUNS)/$$corner/spec/staircase/$$corner/command.log >> $$out; \
+	    $(PYTHON) -m saflo.convergence --codes $(YARDSTICK)/stair_r5.$$corner.txt \
+	        $(SETTING_RUNS)/$$corner/spec/staircase/$$corner/staircase_run.log >> $$out 2>&1 \
+	        || echo "   FAILED at $$corner"; \
+	    done; cat $$out
 
 # Datasheet plots from the last sign-off run in build/signoff
 plots:

@@ -27,7 +27,7 @@ TRESET = 300e-9
 SUPPLIES = ("vdda", "vrefp", "vrefn", "vcm")
 
 # chosen by the convergence table in the design notes
-OPTIONS = "reltol=1e-4 bypass=0"
+OPTIONS = "reltol=1e-4 chgtol=1e-13 bypass=0"
 
 
 def environment(name):
@@ -213,6 +213,7 @@ def main():
         samples, currents = sc.read_log(output, supplies=SUPPLIES)
         currents["vpix"] = sc.live_pixel_supply(output)
         residues = [sc.continuous_code(trials, top) for trials, top in sc.read_residues(output)]
+        counts = sc.solver_counts(output)
     except sc.MeasurementError as error:
         sys.exit(f"staircase: {error}")
 
@@ -244,7 +245,8 @@ def main():
     for name in ("vrefp", "vrefn", "vcm"):
         charge = currents[name][1] * CYCLES * TCLK
         print(f"{name} delivers {1e12 * -charge:+.3f} pC per conversion")
-    print(f"transient took {elapsed / 60:.1f} min on one core")
+    print(f"transient took {elapsed / 60:.1f} min on one core, {counts['iterations']} Newton iterations, "
+          f"{counts['accepted']} accepted and {counts['rejected']} rejected time points")
 
     power = sc.power_uw({name: currents[name] for name in SUPPLIES + ("vpix",)})
     print(f"inl_lsb = {sc.inl_lsb(volts, codes):.4f}")

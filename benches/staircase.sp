@@ -106,6 +106,7 @@ set num_threads=1
 save @COLUMNS@ v(trk) v(valid) v(code) v(trial) v(residue)
 + i(vvdda) @PIXEL_SUPPLIES@ i(vvrefp) i(vvrefn) i(vvcm)
 tran 1n @TSTOP@ 0 5n
+rusage all
 
 let half = @VDD@/2
 let k = 1

@@ -204,6 +204,9 @@ _SAMPLE = re.compile(rf"^sample\s+(\d+)\s+t\s*=\s*({_NUMBER})\s+vcol\s*=\s*({_NU
 _TRIAL = re.compile(rf"^trial\s+(\d+)\s+(\d+)\s+level\s*=\s*({_NUMBER})\s+top\s*=\s*({_NUMBER})\s*$")
 _PIXEL = re.compile(rf"^pixel\s+(\d+)\s+v\s*=\s*({_NUMBER})\s+i\s*=\s*({_NUMBER})\s*$")
 _SUPPLY = re.compile(rf"^supply\s+(\w+)\s+v\s*=\s*({_NUMBER})\s+i\s*=\s*({_NUMBER})\s*$")
+_COUNT = re.compile(r"^(Transient iterations|Accepted timepoints|Rejected timepoints)\s*=\s*(\d+)\s*$")
+COUNTS = {"Transient iterations": "iterations", "Accepted timepoints": "accepted",
+          "Rejected timepoints": "rejected"}
 
 
 def read_log(text, conversions=LEVELS, supplies=()):
@@ -247,3 +250,18 @@ def read_log(text, conversions=LEVELS, supplies=()):
     if any(b <= a for a, b in zip(times, times[1:])):
         raise MeasurementError("sampling instants are not in order")
     return [samples[k] for k in range(1, conversions + 1)], currents
+
+
+def solver_counts(text):
+    """Newton iterations and accepted and rejected time points of the transient.
+
+    ngspice prints them after the transient when the deck asks for rusage.
+    """
+    found = _unique_matches(text, _COUNT, lambda m: COUNTS[m.group(1)], lambda k: f"the {k} count")
+    missing = [name for name in COUNTS.values() if name not in found]
+    if missing:
+        raise MeasurementError(f"the simulation printed no {', '.join(missing)} count")
+    counts = {name: int(match.group(2)) for name, match in found.items()}
+    if counts["iterations"] < counts["accepted"] or counts["accepted"] == 0:
+        raise MeasurementError(f"the solver counts do not add up: {counts}")
+    return counts

@@ -65,3 +65,122 @@ def test_a_flipped_code_is_listed_with_its_residue():
 def test_a_missing_log_fails():
     with pytest.raises(sc.MeasurementError, match="cannot read"):
         cv.read("/nonexistent/staircase_run.log")
+
+
+# ----------------------------------------------------------------------------
+# Codes judged against their transitions
+# ----------------------------------------------------------------------------
+
+def model_lines(values):
+    return "\n".join(f"model level {level} unquantized = {value:.3f}"
+                     for level, value in enumerate(values, 1))
+
+
+def model_table(values):
+    rows = ["level   column V   transistor code   model code   model unquantized   distance LSB"]
+    rows += [f"{level:5d}   0.300000   {int(value):15d}   {int(value):10d}   {value:17.3f}   {0:12.3f}"
+             for level, value in enumerate(values, 1)]
+    return "\n".join(rows) + "\nmodel took 0.54 ms per conversion"
+
+
+MODEL = [16.176, 162.431, 308.749, 455.007, 601.349, 747.605, 893.925, 1040.343]
+
+
+def test_model_codes_read_the_table_and_the_extract_alike():
+    table = cv.model_codes(model_table(MODEL))
+    lines = cv.model_codes(model_lines(MODEL))
+    assert list(table) == pytest.approx(MODEL, abs=1e-6)
+    assert list(lines) == pytest.approx(MODEL, abs=1e-6)
+
+
+def test_model_codes_are_none_without_a_model():
+    assert cv.model_codes(log()) is None
+
+
+def test_model_codes_refuse_a_missing_level():
+    with pytest.raises(sc.MeasurementError, match="cover levels"):
+        cv.model_codes(model_lines(MODEL[:7]))
+
+
+def test_model_codes_refuse_a_garbled_value():
+    with pytest.raises(sc.MeasurementError, match="not a number"):
+        cv.model_codes(model_lines(MODEL).replace("455.007", "455.0x7"))
+
+
+def test_transition_distance_in_both_orders():
+    assert cv.transition_distance(455.007, 454, 455) == pytest.approx(0.007)
+    assert cv.transition_distance(455.007, 455, 454) == pytest.approx(0.007)
+    assert cv.transition_distance(454.70, 454, 455) == pytest.approx(0.30)
+    assert cv.transition_distance(455.007, 453, 455) == float("inf")
+
+
+def code_in(level):
+    return (sc.target_levels()[level - 1] - sc.VREFN) / sc.LSB_V + 16 + 0.37
+
+
+def edge_pair(level, below, above):
+    """Shift lists that put a level just below and just above its next code edge."""
+    to_edge = 1 - code_in(level) % 1
+    under, over = [0.0] * 8, [0.0] * 8
+    under[level - 1] = to_edge - below
+    over[level - 1] = to_edge + above
+    return under, over
+
+
+def test_a_code_flipped_at_its_transition_holds():
+    under, over = edge_pair(4, 0.01, 0.01)
+    edge = int(code_in(4) + under[3]) + 1
+    model = list(MODEL)
+    model[3] = edge + 0.007
+    reference = cv.summary(log(under) + "\n" + model_lines(model))
+    result = cv.compare(reference, cv.summary(log(over)))
+    level, ref_code, code, _, distance, _ = result["differing_codes"][0]
+    assert (level, code - ref_code) == (4, 1)
+    assert distance == pytest.approx(0.007, abs=1e-6)
+    assert cv.holds(result, codes_judged=True)
+
+
+def test_a_code_flipped_far_from_its_transition_fails():
+    under, over = edge_pair(4, 0.01, 0.01)
+    edge = int(code_in(4) + under[3]) + 1
+    model = list(MODEL)
+    model[3] = edge - 0.30
+    reference = cv.summary(log(under) + "\n" + model_lines(model))
+    result = cv.compare(reference, cv.summary(log(over)))
+    assert result["differing_codes"][0][4] == pytest.approx(0.30, abs=1e-6)
+    assert cv.holds(result) and not cv.holds(result, codes_judged=True)
+
+
+def test_a_flipped_code_without_a_model_fails_when_codes_are_judged():
+    under, over = edge_pair(4, 0.01, 0.01)
+    result = cv.compare(cv.summary(log(under)), cv.summary(log(over)))
+    assert result["differing_codes"][0][4] is None
+    assert not cv.holds(result, codes_judged=True)
+
+
+def test_inl_change_of_a_flipped_code_is_that_of_the_flipped_staircase():
+    reference = cv.summary(log())
+    for step in (1.0, -1.0):
+        shifts = [0.0] * 8
+        shifts[7] = step
+        change = cv.compare(reference, cv.summary(log(shifts)))["differing_codes"][0][5]
+        flipped = reference["codes"].copy()
+        flipped[7] += int(step)
+        expected = sc.inl_lsb(reference["volts"], flipped) - sc.inl_lsb(reference["volts"], reference["codes"])
+        assert change == pytest.approx(expected, abs=1e-9)
+    ups = cv.compare(reference, cv.summary(log([0.0] * 7 + [1.0])))["differing_codes"][0][5]
+    downs = cv.compare(reference, cv.summary(log([0.0] * 7 + [-1.0])))["differing_codes"][0][5]
+    assert ups != pytest.approx(downs, abs=1e-3)
+
+
+def test_extract_keeps_what_a_comparison_needs():
+    text = cv.extract(log() + "\nsupply vdda v = 1.8 i = -1e-5\n", model_table(MODEL))
+    assert "supply" not in text
+    again = cv.summary(text)
+    assert list(again["codes"]) == list(cv.summary(log())["codes"])
+    assert list(again["model"]) == pytest.approx(MODEL, abs=1e-6)
+
+
+def test_extract_refuses_a_printout_without_a_model():
+    with pytest.raises(sc.MeasurementError, match="no model table"):
+        cv.extract(log(), "transient took 4.7 min on one core\n")

@@ -262,3 +262,43 @@ def test_live_pixel_supply_with_a_missing_conversion_fails():
     text = pixel_lines([-10e-6] * 7)
     with pytest.raises(sc.MeasurementError, match="conversion \\[8\\]"):
         sc.live_pixel_supply(text)
+
+
+# ----------------------------------------------------------------------------
+# Solver counts
+# ----------------------------------------------------------------------------
+
+RUSAGE = """Total iterations = 202400
+Transient iterations = 202336
+Transient iterations for the last time point = 0
+Transient timepoints = 48426
+Accepted timepoints = 34610
+Rejected timepoints = 13816
+"""
+
+
+def test_solver_counts_read_the_transient_lines():
+    counts = sc.solver_counts(RUSAGE)
+    assert counts == {"iterations": 202336, "accepted": 34610, "rejected": 13816}
+
+
+def test_solver_counts_keep_accepted_and_rejected_apart():
+    swapped = RUSAGE.replace("Accepted timepoints = 34610", "Accepted timepoints = 13816") \
+                    .replace("Rejected timepoints = 13816", "Rejected timepoints = 34610")
+    counts = sc.solver_counts(swapped)
+    assert counts["accepted"] == 13816 and counts["rejected"] == 34610
+
+
+def test_solver_counts_refuse_a_missing_line():
+    with pytest.raises(sc.MeasurementError, match="no rejected"):
+        sc.solver_counts(RUSAGE.replace("Rejected timepoints = 13816\n", ""))
+
+
+def test_solver_counts_refuse_a_line_printed_twice():
+    with pytest.raises(sc.MeasurementError, match="twice"):
+        sc.solver_counts(RUSAGE + "Accepted timepoints = 1\n")
+
+
+def test_solver_counts_refuse_fewer_iterations_than_points():
+    with pytest.raises(sc.MeasurementError, match="do not add up"):
+        sc.solver_counts(RUSAGE.replace("Transient iterations = 202336", "Transient iterations = 3461"))

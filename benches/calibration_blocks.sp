@@ -51,9 +51,10 @@ xcmp clk top vcm cmp rdy vdda 0 comparator
 * route from the array's top-plate port to the comparator, as in the core
 cwire_top top 0 10f
 
-* Top plate held at vcm for one run, so that the 512 bank's charge is read
-* where it reaches the top plate. Its source also charges the bank's tracks
-* to vssa, which would inflate every absolute capacitance.
+* Unit current into the top plate for the transfer run. The 1e15 path to
+* vcm holds no current in any run, but it moves the floating top plate's
+* operating point, and with it every transfer by about 2e-5, so it stays.
+itop_probe 0 top dc 0 ac 0
 vtop_reference top_reference 0 0.9
 rtop_hold top top_reference 1e15
 ccmp cmp 0 20f
@@ -75,16 +76,24 @@ set wr_singlescale
 set wr_vecnames
 shell rm -f @SPECTRUM@
 
-* each bottom plate alone, then every one together
+* Every bottom plate's transfer from one run. The array is reciprocal, so
+* with the bottom plates at AC ground, the current that a unit current into
+* the floating top plate drives into a plate's source is that plate's
+* transfer to the top plate. The same current per volt on the top plate is
+* the 512 bank's charging current into a top plate held at vcm, which leaves
+* out what its source spends on the bank's tracks to vssa.
+alter itop_probe acmag = 1
+ac lin 1 10k 10k
 foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
-  alter v$plate acmag = 1
-  ac lin 1 10k 10k
-  let transfer = real(v(top))
-  let current = abs(imag(i(v$plate)))
-  echo "plate $plate transfer = $&transfer current = $&current"
-  alter v$plate acmag = 0
-  destroy $curplot
+  let transfer = real(i(v$plate))
+  echo "plate $plate transfer = $&transfer"
 end
+let held = abs(imag(i(vb9) / v(top)))
+echo "held b9 current = $&held"
+alter itop_probe acmag = 0
+destroy $curplot
+
+* every plate driven together, as a check on the transfers
 foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
   alter v$plate acmag = 1
 end
@@ -95,16 +104,6 @@ destroy $curplot
 foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt brp brn
   alter v$plate acmag = 0
 end
-
-* 512 bank into the held top plate
-alter rtop_hold = 1e-3
-alter vb9 acmag = 1
-ac lin 1 10k 10k
-let held = abs(imag(i(vtop_reference)))
-echo "held b9 current = $&held"
-alter vb9 acmag = 0
-alter rtop_hold = 1e15
-destroy $curplot
 
 * line delay with the top plate held at vcm by its switch, 100 ps steps
 * (21.10 ns against 21.15 ns at 20 ps on one ss_cold mismatch sample)

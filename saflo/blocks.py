@@ -151,7 +151,7 @@ def attenuation(caps):
     return sampled_cap(caps) / total
 
 
-_PLATE = re.compile(rf"^plate\s+(\w+)\s+transfer\s*=\s*({_NUMBER})\s+current\s*=\s*({_NUMBER})\s*$")
+_PLATE = re.compile(rf"^plate\s+(\w+)\s+transfer\s*=\s*({_NUMBER})\s*$")
 _HELD = re.compile(rf"^held\s+b9\s+current\s*=\s*({_NUMBER})\s*$")
 
 # bottom plate of the calibration deck for every model capacitance
@@ -163,13 +163,14 @@ PLATE_WEIGHTS = {"b9": 512, "b8": 256, "b7": 128, "b6": 64, "b5": 32, "brp": 16,
 
 
 def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
-    """Model capacitances in fF from the calibration deck, one bottom plate at a time.
+    """Model capacitances in fF from the calibration deck's plate transfers.
 
-    As in array_capacitances, but every bottom plate has its own source, so
-    the halves of 32r and the termination are measured, not inferred. The
-    absolute scale comes from the 512 bank's current into the top plate held
-    at vcm, because its source current also charges the bank's wiring to
-    ground in a drawn array.
+    As in array_capacitances, but every bottom plate has its own transfer,
+    so the halves of 32r and the termination are measured, not inferred.
+    The absolute scale comes from the 512 bank's current into the top plate
+    held at vcm, because its source current also charges the bank's wiring
+    to ground in a drawn array. The transfer of every plate driven together
+    must equal the sum of the plates' own transfers.
     """
     transfers = {}
     total = None
@@ -207,11 +208,11 @@ def plate_capacitances(text, frequency=ARRAY_FREQUENCY):
         raise BlockError("array: a transfer or current is not a positive number")
     if not transfers["b9"] > 1.5 * max(v for plate, v in transfers.items() if plate != "b9"):
         raise BlockError("array: the 512 bank does not stand out from the others, "
-                         "so the plates were not driven one at a time")
+                         "so the plate transfers were not read one plate at a time")
     plates = sum(transfers.values())
     if not total < 1 or abs(plates - total) > 1e-4 * total:
         raise BlockError(f"array: every plate together moves the top plate by {total:.6f}, "
-                         f"the plates one at a time by {plates:.6f}")
+                         f"the plates' own transfers add up to {plates:.6f}")
 
     c_total = held / (2 * math.pi * frequency) / transfers["b9"]
     caps = {name: transfers[plate] * c_total * 1e15 for plate, name in PLATES.items()}

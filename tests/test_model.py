@@ -159,17 +159,14 @@ def test_array_log_missing_or_garbled_fails():
         blocks.array_capacitances("")
 
 
-def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None, wiring=0.0):
-    # each source also charges its bank's wiring to ground, wiring x C_bank
+def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None):
     weights = dict(blocks.PLATE_WEIGHTS)
     share = (1 - parasitic) / sum(weights.values())
     lines = []
     for plate, weight in weights.items():
         if plate == skip:
             continue
-        transfer = weight * share
-        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer + wiring)
-        lines.append(f"plate {plate} transfer = {transfer:.9e} current = {current:.9e}")
+        lines.append(f"plate {plate} transfer = {weight * share:.9e}")
     lines.append(f"all transfer = {1 - parasitic:.9e}")
     held = 2 * math.pi * 1e4 * 512 * share * c_total
     lines.append(f"held b9 current = {held:.9e}")
@@ -203,15 +200,18 @@ def test_plate_capacitances():
         blocks.plate_capacitances(plate_log() + "\nheld b9 current = 1e-9")
 
 
-def test_plate_capacitances_ignore_the_bank_wiring_to_ground():
-    # wiring to ground as large as half of each bank leaves every capacitance
-    # as it is; taken from the source current, the scale would read 1.5 times
-    plain = blocks.plate_capacitances(plate_log())
-    wired = blocks.plate_capacitances(plate_log(wiring=0.5))
-    for name, value in plain.items():
-        assert wired[name] == pytest.approx(value, rel=1e-6)
+def test_plate_transfers_must_add_up_to_every_plate_together():
     with pytest.raises(blocks.BlockError):
         blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 9.8"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 8.7"))
+    # the line of a deck that still drove one plate at a time is not read
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("plate b8 transfer = 2.133333333e-01",
+                                                      "plate b8 transfer = 2.133333333e-01 current = 3e-08"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("plate b3 transfer = 6.666666667e-03",
+                                                      "plate b3 transfer = -6.666666667e-03"))
 
 
 def test_core_offset_reader():

@@ -109,8 +109,13 @@ end
 * (21.10 ns against 21.15 ns at 20 ps on one ss_cold mismatch sample)
 alter vtopreset dc = @VDD@
 alter @vclock[pulse] = [ 0 @VDD@ 1n 1n 1n 47.8n 200n ]
-tran 100p 32n 0 100p
 let half = vdd_c / 2
+
+* The run stops at the first point past the line's crossing. Every point
+* before it, and so the delay, is that of the full 32 ns run.
+stop when v(xcmp.endp) > $&half
+tran 100p 32n 0 100p
+delete all
 meas tran t_clk when v(clk) = $&half rise = 1
 meas tran t_end when v(xcmp.endp) = $&half rise = 1
 let delay_ns = (t_end - t_clk) * 1e9

@@ -101,3 +101,17 @@ def test_plate_transfers_hold_with_a_comparator_that_is_not_reciprocal(tmp_path)
     total = float(re.search(r"^all transfer = (\S+)$", output, re.M).group(1))
     assert plates == pytest.approx(total, rel=1e-5)
 
+
+def test_line_delay_of_the_stopped_run_is_that_of_the_full_run(tmp_path):
+    stopped = blocks.path_noise_uv(run_deck(tmp_path / "stopped"), tmp_path / "stopped" / "noise_path.txt")
+
+    # the same deck without its stop runs to 32 ns
+    text = DECK.read_text()
+    full_deck = tmp_path / "full.sp"
+    full_deck.write_text(re.sub(r"^stop when .*\n", "", text, flags=re.M))
+    assert full_deck.read_text() != text
+    full = blocks.path_noise_uv(run_deck(tmp_path / "full", deck=full_deck), tmp_path / "full" / "noise_path.txt")
+    assert stopped == full
+
+    # 10 ns RC behind a 1 ns clock edge: ln 2 x 10 ns from the edge's middle
+    assert stopped[1] == pytest.approx(6.93, abs=0.05)

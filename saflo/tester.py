@@ -9,7 +9,9 @@ is a ramp, the second holds inputs stepped across one code.
 """
 
 import argparse
+import io
 import math
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -95,12 +97,36 @@ def parse_line(fields, number):
     return conversion, vin, code, bits
 
 
-def read_record(path):
-    """Arrays of a raw record, with the forced position of every conversion."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: record file is missing")
+# A record line exactly as the model writes it. Every field of such a line
+# reads the same in numpy's text reader as in int() and float().
+_MODEL_LINE = re.compile(rb"conversion \d+ vin -?\d+\.\d+ code \d+ raw [01]{11}\n")
+_MODEL_FIELDS = [("conversion", "S10"), ("number", "i8"), ("vin_key", "S3"), ("vin", "f8"),
+                 ("code_key", "S4"), ("code", "i8"), ("raw_key", "S3"), ("raw", "S11")]
 
+
+def model_fields(path):
+    """Numbers, inputs, codes and decisions of a record written by the model, or None.
+
+    A record with any other line, a blank or a comment included, returns
+    None and is left to read_lines, which also names the first bad line.
+    """
+    data = path.read_bytes()
+    if not data or _MODEL_LINE.sub(b"", data):
+        return None
+    try:
+        table = np.loadtxt(io.BytesIO(data), dtype=_MODEL_FIELDS, comments=None, ndmin=1)
+    except (ValueError, OverflowError):
+        return None
+    numbers = table["number"]
+    vin = np.array(table["vin"])
+    if np.any(np.diff(numbers) != 1) or not np.all(np.isfinite(vin)):
+        return None
+    raw = np.ascontiguousarray(table["raw"]).view(np.uint8).reshape(-1, DECISIONS) - ord("0")
+    return numbers, vin, np.array(table["code"]), raw.astype(int)
+
+
+def read_lines(path):
+    """Numbers, inputs, codes and decisions of a record, line by line."""
     numbers, vins, codes, raws = [], [], [], []
     with path.open() as lines:
         for number, line in enumerate(lines, start=1):
@@ -121,10 +147,19 @@ def read_record(path):
     if not numbers:
         raise RecordError(f"{path}: record holds no conversions")
 
-    vin = np.array(vins)
-    code = np.array(codes)
     # one conversion of the whole field, since a record holds 10^5 lines
     raw = (np.frombuffer("".join(raws).encode(), dtype=np.uint8) - ord("0")).reshape(-1, DECISIONS).astype(int)
+    return numbers, np.array(vins), np.array(codes), raw
+
+
+def read_record(path):
+    """Arrays of a raw record, with the forced position of every conversion."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: record file is missing")
+
+    fields = model_fields(path)
+    numbers, vin, code, raw = fields if fields is not None else read_lines(path)
     forced = np.arange(len(vin)) % 2 == 1
 
     # Consistency with the logic

@@ -313,6 +313,58 @@ def test_garbled_line(tmp_path, line, message):
         tester.read_record(path)
 
 
+def model_record(path, conversions=40):
+    """A record with no header, every line as the model writes it."""
+    converter = SyntheticConverter(MISMATCHED, offset=1.3, sigma=0.25, seed=3)
+    x = np.linspace(-300.0, 1060.0, conversions)
+    raw, _ = converter.test_mode(x)
+    return write_record(path, x, raw, first=17, header=False)
+
+
+def test_model_record_reads_as_it_does_line_by_line(tmp_path):
+    path = model_record(tmp_path / "model.txt")
+    assert "vin -0." in path.read_text()
+    fields = tester.model_fields(path)
+    assert fields is not None
+    for quick, lines in zip(fields, tester.read_lines(path)):
+        assert np.array_equal(quick, lines)
+    record = tester.read_record(path)
+    assert np.array_equal(record.vin, fields[1])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "# header\n" + text,
+    lambda text: text.replace("\n", "\n\n", 1),
+    lambda text: text.replace(" vin ", "  vin ", 1),
+    lambda text: text.replace(" code ", "\tcode ", 1),
+    lambda text: text.rstrip("\n"),
+    lambda text: text.replace("conversion 17 ", "conversion +17 ", 1),
+])
+def test_other_layouts_are_read_line_by_line(tmp_path, edit):
+    path = model_record(tmp_path / "model.txt")
+    expected = tester.read_record(path)
+    path.write_text(edit(path.read_text()))
+    assert tester.model_fields(path) is None
+    record = tester.read_record(path)
+    for name in ("vin", "code", "raw", "forced"):
+        assert np.array_equal(getattr(record, name), getattr(expected, name))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("conversion 19 vin 0.37207031 code 77 raw 00010001101 # note", "line 3: expected 'conversion N"),
+    ("conversion 19 vin 0.37207031 code 77 raw 000100011011", "line 3: raw '000100011011' holds 12 decisions"),
+    ("conversion 21 vin 0.37207031 code 77 raw 00010001101", "line 3: conversion 21 follows conversion 18"),
+    ("conversion 19 vin " + "9" * 400 + ".0 code 77 raw 00010001101", "line 3: vin .* is not finite"),
+    ("conversion 19 vin 0.37207031 code " + "9" * 30 + " raw 00010001101", "conversion 19: code 9+ does not"),
+    ("conversion 19 vin 0.37207031 code 77 raw 0001000110l", "line 3: raw .* other than 0 and 1"),
+])
+def test_garbled_model_record(tmp_path, line, message):
+    path = model_record(tmp_path / "model.txt")
+    replace_line(path, 2, line)
+    with pytest.raises(tester.RecordError, match=message):
+        tester.read_record(path)
+
+
 def test_code_that_does_not_match_its_decisions(tmp_path):
     path = short_record(tmp_path / "code.txt")
     replace_line(path, 3, "conversion 19 vin 0.37207031 code 78 raw 00010001101")

@@ -42,7 +42,8 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
         raise ModelError("a model parameter is not a number")
 
     stimulus = folder / f"{name}_inputs.txt"
-    np.savetxt(stimulus, np.asarray(inputs, dtype=float), fmt="%.9f")
+    values = np.asarray(inputs, dtype=float).ravel().tolist()
+    stimulus.write_text("".join(f"{value:.9f}\n" for value in values))
     record = folder / f"{name}_record.txt"
     command = [str(binary), f"+inputs={stimulus}", f"+seed={int(seed)}"]
     command += [f"+{key}={parameters[key]:.9g}" for key in PARAMETERS]
@@ -55,12 +56,18 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
     command += [f"+col_hold={int(col_hold)}", f"+col_addr={int(col_addr)}"]
 
     (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "saflo_model_tb:" not in result.stdout:
-        raise ModelError(f"the model run {name} failed (exit {result.returncode}), "
-                         f"see {folder / (name + '.log')}")
-    return result.stdout, record if test_mode else None
+
+    # A ramp prints megabytes, so stdout goes straight to the log, stderr after it
+    log = folder / f"{name}.log"
+    with log.open("w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.PIPE, text=True, cwd=folder)
+    output = log.read_text()
+    if result.stderr:
+        with log.open("a") as stream:
+            stream.write(result.stderr)
+    if result.returncode != 0 or "saflo_model_tb:" not in output:
+        raise ModelError(f"the model run {name} failed (exit {result.returncode}), see {log}")
+    return output, record if test_mode else None
 
 
 _CONVERSION = re.compile(r"^conversion\s+(\d+)\s+vin\s+(\S+)\s+code\s+(\d+)\s+column\s+(\d+)\s*$")

@@ -329,6 +329,15 @@ def test_model_noise_spreads_codes_as_injected(tmp_path):
     assert np.mean(codes != 400) == pytest.approx(0.317, abs=0.035)
 
 
+def test_model_inputs_are_written_to_the_nanovolt(tmp_path):
+    inputs = [0.3, 0.3000000006, -0.0123456784, 1.4999999994]
+    output, _ = model.run(tmp_path, "inputs", inputs, nominal_parameters(), seed=1, noiseless=True)
+    written = ["0.300000000", "0.300000001", "-0.012345678", "1.499999999"]
+    assert (tmp_path / "inputs_inputs.txt").read_text() == "".join(f"{value}\n" for value in written)
+    assert [vin for vin, _, _ in model.conversions(output)] == [float(value) for value in written]
+    assert (tmp_path / "inputs.log").read_text().startswith(output)
+
+
 def test_model_is_repeatable_from_its_seed(tmp_path):
     parameters = nominal_parameters(noise_uv=300.0)
     inputs = volts(np.linspace(100, 900, 50))

@@ -7,11 +7,20 @@
 // Runs the unchanged saflo_sar on saflo_core_model and converts one input
 // voltage per conversion, read from +inputs=FILE, on every column at once.
 // Each result goes to stdout; in test mode the raw record goes to +record=FILE.
+// The Verilator build takes clk from saflo_model_main.cpp, which toggles it
+// every HALF_PERIOD as the clock below does in Icarus, because Verilator's
+// timing scheduler spent a third of a ramp on the clock's delay.
+`ifdef VERILATOR
+module saflo_model_tb (input logic clk);
+`else
 module saflo_model_tb;
+`endif
 
     localparam realtime HALF_PERIOD = 48.828125ns;
 
+`ifndef VERILATOR
     logic        clk = 1'b0;
+`endif
     logic        rst_n = 1'b0;
     logic        test_mode;
     logic        col_hold;
@@ -34,7 +43,9 @@ module saflo_model_tb;
     saflo_sar sar (.*);
     saflo_core_model core (.*);
 
+`ifndef VERILATOR
     always #(HALF_PERIOD) clk = ~clk;
+`endif
 
     // ------------------------------------------------------------------------
     // Options and inputs

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -336,6 +338,30 @@ def test_model_inputs_are_written_to_the_nanovolt(tmp_path):
     assert (tmp_path / "inputs_inputs.txt").read_text() == "".join(f"{value}\n" for value in written)
     assert [vin for vin, _, _ in model.conversions(output)] == [float(value) for value in written]
     assert (tmp_path / "inputs.log").read_text().startswith(output)
+
+
+@pytest.mark.parametrize("decision_ns, codes", [(48.8279, [100, 377, 655, 932]), (48.8281, [0, 0, 0, 0])])
+def test_verilator_and_icarus_models_convert_alike(tmp_path, decision_ns, codes):
+    # The Verilator build takes its clock from its own main, Icarus from the
+    # testbench. A decision time either side of the 48.828 ns half period
+    # tells a clock that is one picosecond off.
+    if shutil.which("vvp") is None:
+        pytest.fail("vvp is not on the PATH")
+    parameters = nominal_parameters(noise_uv=100.0, decision_ns=decision_ns)
+    inputs = volts(np.linspace(100.5, 932.5, 4))
+    output, record = model.run(tmp_path, "verilator", inputs, parameters, seed=5, test_mode=True,
+                               col_hold=True, trace=True)
+    command = (tmp_path / "verilator.cmd").read_text().replace("verilator_record", "icarus_record").split()
+    icarus = subprocess.run(["vvp", "-n", str(model.BINARY.with_suffix(".vvp"))] + command[1:],
+                            capture_output=True, text=True, cwd=tmp_path, check=True).stdout
+
+    def printed(text):
+        return [line for line in text.splitlines() if line.startswith(("conversion", "trial", "saflo_model_tb"))]
+
+    assert [code for _, code, _ in model.conversions(output)] == codes
+    assert len(printed(output)) > 4 * 11
+    assert printed(icarus) == printed(output)
+    assert (tmp_path / "icarus_record.txt").read_text() == record.read_text()
 
 
 def test_model_is_repeatable_from_its_seed(tmp_path):

@@ -63,12 +63,14 @@ build/saflo_sar.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # The mux bus of the model holds its charge when no column is selected (LATCH).
-# Verilator's model runs under its own main, which drives the clock.
+# Verilator's model runs under its own main, which drives the clock, and is
+# linked with link-time optimization (8 % off a ramp, the same records).
 model: build/model/saflo_model build/model/saflo_model.vvp
 
 build/model/saflo_model: $(MODEL) model/saflo_model_main.cpp
 	@mkdir -p build/model
-	verilator --cc --exe --build --timing -O3 --x-assign fast --x-initial fast -CFLAGS -O2 -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+	verilator --cc --exe --build --timing -O3 --x-assign fast --x-initial fast -CFLAGS '-O2 -flto' -LDFLAGS '-O2 -flto' \
+	    -Wno-LATCH -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
 	    --top-module saflo_model_tb -Mdir build/model/obj -o saflo_model $(MODEL) model/saflo_model_main.cpp \
 	    > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/saflo_model $@

@@ -51,9 +51,9 @@ xcmp clk top vcm cmp rdy vdda 0 comparator
 * route from the array's top-plate port to the comparator, as in the core
 cwire_top top 0 10f
 
-* Unit current into the top plate for the transfer run. The 1e15 path to
-* vcm holds no current in any run, but it moves the floating top plate's
-* operating point, and with it every transfer by about 2e-5, so it stays.
+* Unit current into the top plate for the transfer run. rtop_hold no longer
+* holds the top plate in any run, but it still sets part of the floating top
+* plate's operating point, and every transfer moves by about 2e-5 without it.
 itop_probe 0 top dc 0 ac 0
 vtop_reference top_reference 0 0.9
 rtop_hold top top_reference 1e15

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -159,17 +161,14 @@ def test_array_log_missing_or_garbled_fails():
         blocks.array_capacitances("")
 
 
-def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None, wiring=0.0):
-    # each source also charges its bank's wiring to ground, wiring x C_bank
+def plate_log(c_total=1.6e-12, parasitic=0.12, skip=None):
     weights = dict(blocks.PLATE_WEIGHTS)
     share = (1 - parasitic) / sum(weights.values())
     lines = []
     for plate, weight in weights.items():
         if plate == skip:
             continue
-        transfer = weight * share
-        current = 2 * math.pi * 1e4 * transfer * c_total * (1 - transfer + wiring)
-        lines.append(f"plate {plate} transfer = {transfer:.9e} current = {current:.9e}")
+        lines.append(f"plate {plate} transfer = {weight * share:.9e}")
     lines.append(f"all transfer = {1 - parasitic:.9e}")
     held = 2 * math.pi * 1e4 * 512 * share * c_total
     lines.append(f"held b9 current = {held:.9e}")
@@ -203,15 +202,18 @@ def test_plate_capacitances():
         blocks.plate_capacitances(plate_log() + "\nheld b9 current = 1e-9")
 
 
-def test_plate_capacitances_ignore_the_bank_wiring_to_ground():
-    # wiring to ground as large as half of each bank leaves every capacitance
-    # as it is; taken from the source current, the scale would read 1.5 times
-    plain = blocks.plate_capacitances(plate_log())
-    wired = blocks.plate_capacitances(plate_log(wiring=0.5))
-    for name, value in plain.items():
-        assert wired[name] == pytest.approx(value, rel=1e-6)
+def test_plate_transfers_must_add_up_to_every_plate_together():
     with pytest.raises(blocks.BlockError):
         blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 9.8"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("all transfer = 8.8", "all transfer = 8.7"))
+    # the line of a deck that still drove one plate at a time is not read
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("plate b8 transfer = 2.133333333e-01",
+                                                      "plate b8 transfer = 2.133333333e-01 current = 3e-08"))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_capacitances(plate_log().replace("plate b3 transfer = 6.666666667e-03",
+                                                      "plate b3 transfer = -6.666666667e-03"))
 
 
 def test_core_offset_reader():
@@ -327,6 +329,39 @@ def test_model_noise_spreads_codes_as_injected(tmp_path):
                           col_hold=True)
     codes = np.array([code for _, code, _ in model.conversions(output)])
     assert np.mean(codes != 400) == pytest.approx(0.317, abs=0.035)
+
+
+def test_model_inputs_are_written_to_the_nanovolt(tmp_path):
+    inputs = [0.3, 0.3000000006, -0.0123456784, 1.4999999994]
+    output, _ = model.run(tmp_path, "inputs", inputs, nominal_parameters(), seed=1, noiseless=True)
+    written = ["0.300000000", "0.300000001", "-0.012345678", "1.499999999"]
+    assert (tmp_path / "inputs_inputs.txt").read_text() == "".join(f"{value}\n" for value in written)
+    assert [vin for vin, _, _ in model.conversions(output)] == [float(value) for value in written]
+    assert (tmp_path / "inputs.log").read_text().startswith(output)
+
+
+@pytest.mark.parametrize("decision_ns, codes", [(48.8279, [100, 377, 655, 932]), (48.8281, [0, 0, 0, 0])])
+def test_verilator_and_icarus_models_convert_alike(tmp_path, decision_ns, codes):
+    # The Verilator build takes its clock from its own main, Icarus from the
+    # testbench. A decision time either side of the 48.828 ns half period
+    # tells a clock that is one picosecond off.
+    if shutil.which("vvp") is None:
+        pytest.fail("vvp is not on the PATH")
+    parameters = nominal_parameters(noise_uv=100.0, decision_ns=decision_ns)
+    inputs = volts(np.linspace(100.5, 932.5, 4))
+    output, record = model.run(tmp_path, "verilator", inputs, parameters, seed=5, test_mode=True,
+                               col_hold=True, trace=True)
+    command = (tmp_path / "verilator.cmd").read_text().replace("verilator_record", "icarus_record").split()
+    icarus = subprocess.run(["vvp", "-n", str(model.BINARY.with_suffix(".vvp"))] + command[1:],
+                            capture_output=True, text=True, cwd=tmp_path, check=True).stdout
+
+    def printed(text):
+        return [line for line in text.splitlines() if line.startswith(("conversion", "trial", "saflo_model_tb"))]
+
+    assert [code for _, code, _ in model.conversions(output)] == codes
+    assert len(printed(output)) > 4 * 11
+    assert printed(icarus) == printed(output)
+    assert (tmp_path / "icarus_record.txt").read_text() == record.read_text()
 
 
 def test_model_is_repeatable_from_its_seed(tmp_path):

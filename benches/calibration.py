@@ -135,7 +135,7 @@ def main():
     try:
         start = time.monotonic()
         _, record = model.run(folder, "ramp", volts(ramp()), parameters, seed=seed + 1,
-                              test_mode=True, col_hold=True)
+                              test_mode=True, col_hold=True, quiet=True)
         ramp_time = time.monotonic() - start
         data = tester.read_record(record)
         normal = ~data.forced

@@ -54,6 +54,7 @@ module saflo_model_tb;
     real    inputs [$];
     real    pending [$];
     int     trace;
+    int     quiet;
     int     record;
     string  path;
 
@@ -82,6 +83,7 @@ module saflo_model_tb;
         col_hold  = hold_value != 0;
         col_addr  = address[3:0];
         trace     = $test$plusargs("trace");
+        quiet     = $test$plusargs("quiet");
 
         record = 0;
         if (test_mode) begin
@@ -154,7 +156,8 @@ module saflo_model_tb;
             vin = pending.pop_front();
             conversions++;
             decisions = 0;
-            $display("conversion %0d vin %.9f code %0d column %0d", conversions, vin, code, code_col);
+            if (!quiet)
+                $display("conversion %0d vin %.9f code %0d column %0d", conversions, vin, code, code_col);
             if (test_mode && raw_ready) begin
                 $fdisplay(record, "conversion %0d vin %.9f code %0d raw %b", conversions, vin, code,
                           raw_done);

@@ -28,8 +28,14 @@ class ModelError(Exception):
 # ----------------------------------------------------------------------------
 
 def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False,
-        col_hold=False, col_addr=0, trace=False, binary=BINARY):
-    """Convert one input voltage per conversion; returns stdout and the record path."""
+        col_hold=False, col_addr=0, trace=False, quiet=False, binary=BINARY):
+    """Convert one input voltage per conversion; returns stdout and the record path.
+
+    A quiet run prints no line per conversion, for a test-mode run whose
+    record holds them.
+    """
+    if quiet and not test_mode:
+        raise ModelError("a quiet run must write a record")
     folder = Path(folder)
     binary = Path(binary)
     if not binary.is_file():
@@ -51,6 +57,8 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
         command.append("+noiseless")
     if trace:
         command.append("+trace")
+    if quiet:
+        command.append("+quiet")
     if test_mode:
         command += ["+test_mode=1", f"+record={record}"]
     command += [f"+col_hold={int(col_hold)}", f"+col_addr={int(col_addr)}"]

@@ -393,3 +393,23 @@ def test_decision_after_the_half_cycle_is_lost(tmp_path):
     output, _ = model.run(tmp_path, "late", inputs, nominal_parameters(decision_ns=49.5),
                           seed=1, noiseless=True)
     assert [code for _, code, _ in model.conversions(output)] == [0, 0]
+
+
+def test_quiet_run_writes_the_same_record_and_no_conversion_lines(tmp_path):
+    parameters = nominal_parameters(noise_uv=200.0)
+    inputs = volts(np.linspace(20.5, 1030.5, 40))
+    loud, loud_record = model.run(tmp_path, "loud", inputs, parameters, seed=3, test_mode=True,
+                                  col_hold=True)
+    quiet, quiet_record = model.run(tmp_path, "quiet", inputs, parameters, seed=3, test_mode=True,
+                                    col_hold=True, quiet=True)
+    assert len(model.conversions(loud)) == 40
+    assert not [line for line in quiet.splitlines() if line.startswith("conversion")]
+    assert "saflo_model_tb: 40 conversions" in quiet
+    assert quiet_record.read_text() == loud_record.read_text()
+    # the raw frame of the first conversion is streamed during the second
+    assert len(quiet_record.read_text().splitlines()) == 39
+
+
+def test_quiet_run_without_a_record_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="record"):
+        model.run(tmp_path, "quiet", volts([100.5]), nominal_parameters(), seed=1, quiet=True)

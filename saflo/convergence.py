@@ -68,11 +68,13 @@ def summary(text):
     samples, _ = sc.read_log(text)
     volts = np.array([s[1] for s in samples])
     codes = np.array([s[2] for s in samples])
-    continuous, last = [], []
+    continuous, last, trial_levels, residues = [], [], [], []
     for trials, top in sc.read_residues(text):
-        value, _ = sc.continuous_code(trials, top)
+        value, step = sc.continuous_code(trials, top)
         continuous.append(value)
         last.append(value - trials[-1])
+        trial_levels.append(list(trials))
+        residues.append([-volts_on_top / step for volts_on_top in top])
     continuous = np.array(continuous)
     slope, _ = sc.best_fit(volts, continuous)
     return {
@@ -80,11 +82,41 @@ def summary(text):
         "codes": codes,
         "continuous": continuous,
         "last_residue": np.array(last),
+        "trials": trial_levels,
+        "residues": np.array(residues),
         "offset_lsb": sc.offset_mv(volts, continuous - 0.5) / (1e3 * sc.LSB_V),
         "gain_codes": slope * (sc.VREFP - sc.VREFN),
         "model": model_codes(text),
         "counts": sc.solver_counts(text) if "Accepted timepoints" in text else None,
     }
+
+
+def parting_decision(reference_trials, candidate_trials):
+    """The decision at which two conversions of one level first decide apart.
+
+    Each trial level follows from the decisions before it, so the first
+    trial that differs names the decision before it; with every trial
+    alike the runs part at the last decision.
+    """
+    for number, (mine, theirs) in enumerate(zip(reference_trials, candidate_trials), 1):
+        if mine != theirs:
+            if number == 1:
+                raise sc.MeasurementError("the two runs start a conversion at different trial levels")
+            return number - 1
+    return len(reference_trials)
+
+
+def transition_bracket(reference, candidate, level):
+    """How far a level whose code differs can lie from its transition, in LSB.
+
+    At the decision where the runs part, one run decided each way, so the
+    comparator's threshold lies between the two inputs that it weighed
+    there, each in LSB from its trial level. The bracket is their distance
+    apart, the comparator being taken as the same in both runs.
+    """
+    decision = parting_decision(reference["trials"][level - 1], candidate["trials"][level - 1])
+    gap = abs(reference["residues"][level - 1][decision - 1] - candidate["residues"][level - 1][decision - 1])
+    return decision, float(gap)
 
 
 def transition_distance(model_code, reference_code, candidate_code):
@@ -119,13 +151,18 @@ def compare(reference, candidate):
         code = int(candidate["codes"][level - 1])
         if code == ref_code:
             continue
-        distance = None
+        model = None
         if reference["model"] is not None:
-            distance = transition_distance(reference["model"][level - 1], ref_code, code)
+            model = transition_distance(reference["model"][level - 1], ref_code, code)
+        decision, bracket = transition_bracket(reference, candidate, level)
         flipped = reference["codes"].copy()
         flipped[level - 1] = code
-        differing.append((level, ref_code, code, float(reference["last_residue"][level - 1]),
-                          distance, sc.inl_lsb(reference["volts"], flipped) - inl))
+        differing.append({
+            "level": level, "reference_code": ref_code, "code": code,
+            "decision": decision, "bracket_lsb": bracket, "model_lsb": model,
+            "residue_lsb": float(reference["residues"][level - 1][decision - 1]),
+            "inl_change_lsb": sc.inl_lsb(reference["volts"], flipped) - inl,
+        })
     return {
         "level_shift_lsb": float(np.max(np.abs(moved))),
         "offset_shift_lsb": float(candidate["offset_lsb"] - reference["offset_lsb"]),
@@ -142,8 +179,7 @@ def holds(result, tolerance=TOLERANCE_LSB, codes_judged=False):
                   and abs(result["gain_shift_lsb"]) <= tolerance)
     if not codes_judged:
         return continuous
-    return continuous and all(entry[4] is not None and entry[4] <= tolerance
-                              for entry in result["differing_codes"])
+    return continuous and all(entry["bracket_lsb"] <= tolerance for entry in result["differing_codes"])
 
 
 def read(path):
@@ -189,12 +225,13 @@ def main(arguments):
             print(f"  {counts_text(candidate)}")
             print(f"  largest level shift {result['level_shift_lsb']:.4f} LSB, "
                   f"offset {result['offset_shift_lsb']:+.4f} LSB, span {result['gain_shift_lsb']:+.4f} LSB")
-            for level, ref_code, code, residue, distance, inl_change in result["differing_codes"]:
-                where = "no model code to place it" if distance is None else \
-                    f"{distance:.3f} LSB from the transition by the model"
-                print(f"  level {level}: code {code} against {ref_code}, {where}, "
-                      f"reference residue {residue:+.3f} LSB from its last trial, "
-                      f"inl_lsb {inl_change:+.3f} LSB")
+            for entry in result["differing_codes"]:
+                model = "no model code" if entry["model_lsb"] is None else \
+                    f"the model puts it {entry['model_lsb']:.3f} LSB from the transition"
+                print(f"  level {entry['level']}: code {entry['code']} against {entry['reference_code']}, "
+                      f"the runs part at decision {entry['decision']}, where the reference weighs "
+                      f"{entry['residue_lsb']:+.3f} LSB from its trial and the transition lies within "
+                      f"{entry['bracket_lsb']:.3f} LSB ({model}); inl_lsb {entry['inl_change_lsb']:+.3f} LSB")
     except sc.MeasurementError as error:
         sys.exit(f"convergence: {error}")
 

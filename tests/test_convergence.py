@@ -59,7 +59,7 @@ def test_a_flipped_code_is_listed_with_its_residue():
     shifts = [0.0] * 8
     shifts[0] = 0.7
     result = cv.compare(cv.summary(log()), cv.summary(log(shifts)))
-    assert [entry[0] for entry in result["differing_codes"]] == [1]
+    assert [entry["level"] for entry in result["differing_codes"]] == [1]
 
 
 def test_a_missing_log_fails():
@@ -129,48 +129,74 @@ def edge_pair(level, below, above):
 
 def test_a_code_flipped_at_its_transition_holds():
     under, over = edge_pair(4, 0.01, 0.01)
+    result = cv.compare(cv.summary(log(under)), cv.summary(log(over)))
+    entry = result["differing_codes"][0]
+    assert (entry["level"], entry["code"] - entry["reference_code"]) == (4, 1)
+    assert entry["bracket_lsb"] == pytest.approx(0.02, abs=1e-4)
+    assert entry["residue_lsb"] == pytest.approx(-0.01, abs=1e-4)
+    assert cv.holds(result, codes_judged=True)
+
+
+def test_the_parting_decision_is_the_one_that_weighs_the_edge():
+    # 455 is first weighed at the fifth trial of 454.99 (512 256 128 64 ...)
+    under, over = edge_pair(4, 0.01, 0.01)
+    reference, candidate = cv.summary(log(under)), cv.summary(log(over))
+    decision = cv.parting_decision(reference["trials"][3], candidate["trials"][3])
+    edge = int(code_in(4) + under[3]) + 1
+    assert reference["trials"][3][decision - 1] == edge
+    assert reference["trials"][3][:decision] == candidate["trials"][3][:decision]
+
+
+def test_parting_decision_of_alike_trials_is_the_last():
+    trials = [512, 256, 384, 448, 480, 480, 464, 456, 452, 454, 455]
+    assert cv.parting_decision(trials, list(trials)) == 11
+    other = trials[:4] + [416] + trials[5:]
+    assert cv.parting_decision(trials, other) == 4
+    with pytest.raises(sc.MeasurementError, match="different trial levels"):
+        cv.parting_decision(trials, [256] + trials[1:])
+
+
+def test_a_code_flipped_far_from_its_transition_fails():
+    # the candidate weighed the edge 0.2 LSB away from where the reference did
+    under, over = edge_pair(4, 0.01, 0.01)
+    reference = cv.summary(log(under))
+    text = log(over)
+    decision = cv.parting_decision(reference["trials"][3], cv.summary(text)["trials"][3])
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith(f"trial 4 {decision} "):
+            head, value = line.rsplit("= ", 1)
+            lines[number] = f"{head}= {float(value) - 0.2e-3:.9e}"
+    result = cv.compare(reference, cv.summary("\n".join(lines)))
+    assert result["differing_codes"][0]["bracket_lsb"] == pytest.approx(0.22, abs=2e-3)
+    assert cv.holds(result) and not cv.holds(result, codes_judged=True)
+
+
+def test_model_distance_is_printed_beside_the_bracket():
+    under, over = edge_pair(4, 0.01, 0.01)
     edge = int(code_in(4) + under[3]) + 1
     model = list(MODEL)
     model[3] = edge + 0.007
     reference = cv.summary(log(under) + "\n" + model_lines(model))
-    result = cv.compare(reference, cv.summary(log(over)))
-    level, ref_code, code, _, distance, _ = result["differing_codes"][0]
-    assert (level, code - ref_code) == (4, 1)
-    assert distance == pytest.approx(0.007, abs=1e-6)
-    assert cv.holds(result, codes_judged=True)
-
-
-def test_a_code_flipped_far_from_its_transition_fails():
-    under, over = edge_pair(4, 0.01, 0.01)
-    edge = int(code_in(4) + under[3]) + 1
-    model = list(MODEL)
-    model[3] = edge - 0.30
-    reference = cv.summary(log(under) + "\n" + model_lines(model))
-    result = cv.compare(reference, cv.summary(log(over)))
-    assert result["differing_codes"][0][4] == pytest.approx(0.30, abs=1e-6)
-    assert cv.holds(result) and not cv.holds(result, codes_judged=True)
-
-
-def test_a_flipped_code_without_a_model_fails_when_codes_are_judged():
-    under, over = edge_pair(4, 0.01, 0.01)
-    result = cv.compare(cv.summary(log(under)), cv.summary(log(over)))
-    assert result["differing_codes"][0][4] is None
-    assert not cv.holds(result, codes_judged=True)
+    entry = cv.compare(reference, cv.summary(log(over)))["differing_codes"][0]
+    assert entry["model_lsb"] == pytest.approx(0.007, abs=1e-6)
+    without = cv.compare(cv.summary(log(under)), cv.summary(log(over)))["differing_codes"][0]
+    assert without["model_lsb"] is None
 
 
 def test_inl_change_of_a_flipped_code_is_that_of_the_flipped_staircase():
     reference = cv.summary(log())
+    changes = []
     for step in (1.0, -1.0):
         shifts = [0.0] * 8
         shifts[7] = step
-        change = cv.compare(reference, cv.summary(log(shifts)))["differing_codes"][0][5]
+        change = cv.compare(reference, cv.summary(log(shifts)))["differing_codes"][0]["inl_change_lsb"]
         flipped = reference["codes"].copy()
         flipped[7] += int(step)
         expected = sc.inl_lsb(reference["volts"], flipped) - sc.inl_lsb(reference["volts"], reference["codes"])
         assert change == pytest.approx(expected, abs=1e-9)
-    ups = cv.compare(reference, cv.summary(log([0.0] * 7 + [1.0])))["differing_codes"][0][5]
-    downs = cv.compare(reference, cv.summary(log([0.0] * 7 + [-1.0])))["differing_codes"][0][5]
-    assert ups != pytest.approx(downs, abs=1e-3)
+        changes.append(change)
+    assert changes[0] != pytest.approx(changes[1], abs=1e-3)
 
 
 def test_extract_keeps_what_a_comparison_needs():

@@ -94,17 +94,21 @@ while $step lt 10
   let mid = ($low + $high)/2
   alterparam vin = $&mid
   reset
-  tran 0.1n 620n 0 0.5n
+  tran 0.1n 620n 0 2n
   let late = (time gt 580n) and (time lt 585n)
   let cmp_late = mean(late * v(cmp)) / mean(late)
-  let decided = (time gt 538n) and (v(rdy) gt 0.5 * vdd_c)
-  let t_rdy = vecmin(decided * time + (1 - decided) * 620n)
+  let half = 0.5 * vdd_c
+
+  * Both edges are interpolated, so the 2 ns maximum step does not round
+  * them. A run with no edge leaves the name unset and the reader fails.
+  unlet t_rdy t_release race hold
+  unset race_ns hold_ns
+  meas tran t_rdy when v(rdy) = $&half rise = 1 td = 538n
   let race = (t_rdy - 537.2n) * 1e9
   set race_ns = "$&race"
 
   * cmp_clk falls at 586.0 ns; rdy must hold past that edge
-  let released = (time gt 586.1n) and (v(rdy) lt 0.5 * vdd_c)
-  let t_release = vecmin(released * time + (1 - released) * 620n)
+  meas tran t_release when v(rdy) = $&half fall = 1 td = 586.1n
   let hold = (t_release - 586.1n) * 1e9
   set hold_ns = "$&hold"
   if cmp_late gt 0.5

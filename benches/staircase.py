@@ -27,7 +27,7 @@ TRESET = 300e-9
 SUPPLIES = ("vdda", "vrefp", "vrefn", "vcm")
 
 # chosen by the convergence table in the design notes
-OPTIONS = "reltol=1e-4 chgtol=1e-13 bypass=0"
+OPTIONS = "reltol=1e-4 chgtol=1e-13 bypass=0 klu"
 
 
 def environment(name):

@@ -429,6 +429,92 @@ and its fix, in the order in which it was found.
    within 0.035 mV of a run at 3e-6 at ss_cold
    (``review/results/r3_kickback.tt,ss_cold,ff_hot.txt``).
 
+5.4 Charge tolerance of the staircase
+   The staircase's time step is set by the truncation error of the
+   devices' charges, whose tolerance is reltol times the larger of the
+   charge and chgtol. The stage and latch nodes hold a few femtocoulombs,
+   below the default chgtol of 1e-14 C, so chgtol sets the step there.
+   Neither trtol nor itl4 changed a single count on this deck (trtol 1, 7
+   and 20, itl4 4, 10 and 30 over the first 3.2 us at tt), so the step is not
+   limited by failed Newton runs. A looser chgtol with reltol kept at 1e-4
+   keeps each Newton solve as tight as before and lets the step grow.
+
+   The settings tried are listed in the following table. Each row is the
+   whole staircase deck at one corner, run alone on one core without
+   signoff's init file, and judged by ``python3 -m saflo.convergence --codes``
+   against the reltol 1e-5 runs of commit c5c6395
+   (``review/results/staircase_yardstick``). Counts are ngspice's transient
+   Newton iterations and accepted and rejected time points.
+
+   ============================  =========  ============================  ==========  ==========  =====  =======
+   Options (bypass off)          Corner     Iterations, accepted, rej.    Level LSB   Offset LSB  Codes  Verdict
+   ============================  =========  ============================  ==========  ==========  =====  =======
+   reltol 1e-4 (c5c6395)         tt         342,574  69,489  27,264       0.011       -0.010      same   holds
+   reltol 1e-4 (c5c6395)         ss_cold    358,421  70,604  28,810       0.010       -0.007      same   holds
+   reltol 1e-4 (c5c6395)         ff_hot     327,593  66,931  25,941       0.012       -0.013      same   holds
+   chgtol 1e-13 (chosen)         tt         202,301  34,610  13,816       0.006       -0.003      same   holds
+   chgtol 1e-13 (chosen)         ss_cold    206,216  34,777  14,328       0.006       -0.004      same   holds
+   chgtol 1e-13 (chosen)         ff_hot     189,837  33,023  12,765       0.007       +0.000      same   holds
+   chgtol 3e-13                  tt         135,676  22,221   7,911       0.169       -0.029      5      fails
+   chgtol 3e-13                  ss_cold    136,461  22,282   7,985       0.145       -0.019      8      fails
+   chgtol 3e-13                  ff_hot     126,438  21,516   7,153       0.086       -0.009      3      fails
+   chgtol 1e-12                  tt         116,126  14,275   3,294       0.133       +0.040      8      fails
+   chgtol 1e-12                  ss_cold    101,404  13,452   2,950       0.134       +0.110      7      fails
+   chgtol 1e-12                  ff_hot     112,091  14,205   3,374       0.117       +0.036      6      fails
+   reltol 2e-4, chgtol 1e-13     tt         151,838  25,942   9,704       0.057       +0.011      5      fails
+   reltol 2e-4, chgtol 1e-13     ss_cold    159,740  26,733  10,200       0.052       -0.004      4      fails
+   reltol 2e-4, chgtol 1e-13     ff_hot     146,907  25,294   9,223       0.073       -0.007      3      fails
+   chgtol 1e-13, bypass on       tt         202,981  34,615  13,783       0.126       -0.113      same   fails
+   chgtol 1e-13, bypass on       ss_cold    207,654  34,814  14,327       0.088       -0.085      1      fails
+   chgtol 1e-13, bypass on       ff_hot     190,083  33,021  12,804       0.147       -0.123      1      fails
+   ============================  =========  ============================  ==========  ==========  =====  =======
+
+   chgtol 1e-13 halves the time points and takes 41 % of the iterations
+   away, and its levels lie closer to the reference than those of the
+   setting it replaces. Three times looser already moves the levels by
+   0.09 to 0.17 LSB, so the setting sits a factor of two to three inside
+   the edge. Device bypass saves device evaluations but not iterations, and
+   it moves the offset by 0.09 to 0.12 LSB, as it did at the first landing.
+   KLU gives the same counts and codes and takes about a tenth off the
+   time (factor and solve 29 s against 43 s of 227 s at tt), so the staircase
+   runs at reltol 1e-4, chgtol 1e-13, bypass off, with KLU.
+
+   The bench itself at that setting (``make review-staircase-setting``,
+   ``review/results/staircase_setting.txt``) holds at all three corners,
+   with levels within 0.0058, 0.0045 and 0.0135 LSB of the reference at
+   tt, ss_cold and ff_hot. Level 8 at ff_hot reads 1038 where the
+   reference reads 1039. Both runs part only at its last decision, where
+   the reference weighed the input 0.014 LSB below the trial level, and
+   the two runs weighed inputs 0.013 LSB apart on either side of the
+   comparator's threshold, so the level lies within 0.013 LSB of that
+   transition. The flip raises inl_lsb at ff_hot from 0.394 to 0.490 LSB.
+   The model puts the same level 0.086 LSB above the transition, because
+   it applies the trip point of the first decision to the last. The
+   reltol 3e-4 run of commit 91d1740 flipped the same level.
+
+5.5 Deck runs outside the bench
+   The first runs of 5.4 were made on copies of the bench's deck, started
+   by hand. They read 1039 at level 8 at ff_hot, and the bench read 1038
+   with the same deck, netlist and header, and the same run by hand was
+   repeatable to the last iteration. ngspice under signoff reads an init
+   file (``SPICE_USERINIT_DIR``) that sets, among others,
+   ``ngbehavior=hsa``, and with that file the run by hand gives the bench's
+   counts and codes exactly. The chosen setting is therefore judged on the
+   bench run through signoff, and the runs by hand of the table in 5.4
+   only rank the settings against each other.
+
+5.6 Maximum step of the core-level trip run
+   The trip run's 0.5 ns maximum step forced 1,240 of its 2,500 points a
+   bisection step, most of them in the 490 ns of tracking. At 2 ns the
+   trip points are unchanged at all three corners (-0.327, -0.991 and
+   +0.972 mV), with 24 % fewer iterations (75,185 to 57,105 at tt over the
+   ten steps). The race and hold times were read as the first stored
+   point past each edge, so the coarser step would round them up by as
+   much as 2 ns, and they are now interpolated by ``meas``. The race at
+   ss_cold moved from 23.14 to 24.05 ns, which is the last bisection step's
+   race a few microvolts from the trip point, where the race time depends
+   steeply on that distance.
+
 6. Model and calibration
 ------------------------
 
@@ -551,6 +637,43 @@ and its fix, in the order in which it was found.
    planted calibration fault's 200 samples run on the few cores that
    signoff gives it. Its slowest staircase, 11.3 minutes, lies 33.7 minutes
    (75 %) under the 45-minute time-out.
+
+6.11 Cost of a calibration sample
+   A calibration sample took about 3.05 s of CPU alone: 1.32 s of ngspice,
+   0.95 s of model ramp, 0.22 s to read its record and the rest in Python.
+   It now takes about 1.9 s, and every printed figure of the 200 samples
+   at ss_cold, and of the 200 samples of the planted fault
+   ``bank16_double``, equals that of commit c5c6395 (injected and solved
+   weights, injected noise, DNL and both DNL flags). The attempts are
+   listed below.
+
+   - Kept: every plate transfer from one AC run of a unit current into the
+     floating top plate, the bottom plates at AC ground. By reciprocity
+     the current into a plate's source is that plate's transfer, and the
+     same run gives the 512 bank's current into a held top plate. Fifteen
+     AC runs became two (the run with every plate driven stays as a check),
+     and the operating-point iterations fell from 511 to 68. The transfers
+     agree with the one-plate runs to 11 digits.
+   - Not kept: removing ``rtop_hold``. It sets part of the floating top
+     plate's operating point, and every transfer moved by 1.6e-5 without it.
+   - Kept: the line-delay transient stops at the first point past the
+     line's crossing (334 to 240 points, the same 21.0778 ns on seed 1).
+   - Not kept: a larger maximum step in that transient. At 150, 200 and
+     300 ps the delay moved to 21.069, 21.025 and 20.965 ns.
+   - Kept: the Verilator model takes its clock from its own main
+     (``model/saflo_model_main.cpp``) instead of a delay coroutine, and is
+     linked with link-time optimization. The ramp went from 0.95 to 0.61 s
+     with identical records, and a test holds Verilator and Icarus to the
+     same output with decision times either side of the half period.
+   - Kept: the ramp runs quiet, because its record holds every conversion,
+     which leaves out 137,215 printed lines (7 MB a sample) and about
+     0.2 s.
+   - Kept: the tester reads a record in the model's own format in one pass
+     of numpy's reader (0.22 to 0.10 s), and the model's inputs are
+     written with one format call a value (0.145 to 0.045 s).
+   - Not kept: formatting the model's printed lines differently, within
+     the run-to-run spread. Loading the kit's models and expanding the
+     cells cost about 0.45 s of the ngspice run, and stay.
 
 7. Open
 -------

@@ -241,7 +241,10 @@ table.
        to a transition.
      - ``saflo.convergence`` with its tests (a level moved by 0.1 LSB fails,
        an offset of 0.03 LSB keeps its sign in both orders, a missing log
-       fails), and the table in the design notes.
+       fails, a flipped code is placed by the two runs' residues where they
+       part and fails 0.2 LSB from its transition), and the table in the
+       design notes. The staircase's setting is judged
+       this way in ``review/results/staircase_setting.txt``.
    * - L5
      - A model offset from a source-driven bisection misses the core's own
        trip point (-1.1 to -1.3 mV on the schematic), so the model is off by

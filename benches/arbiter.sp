@@ -6,9 +6,8 @@ SAFLO arbiter bench
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-.param vdiff      = 0
 .param tedge      = 1n
-.param trise      = 5n
+.param trise      = 1n
 .param thigh      = 48.8n
 .param thigh_flat = {thigh - tedge}
 .csparam vdd_c    = {vdd}
@@ -25,7 +24,7 @@ rvcm vcm_source inn 100
 
 * The top plate floats during a decision. 1 Mohm with the array is 1.4 us,
 * so the kickback stays on inp for the whole half cycle as it would on chip.
-vtop top_source 0 {0.9 + vdiff}
+vtop top_source 0 0.9
 rtop top_source inp 1meg
 carray inp 0 1.4p
 
@@ -44,25 +43,58 @@ crdy rdy 0 20f
 .control
 set num_threads=1
 
+let high = 0.9 * vdd_c
+let low = 0.1 * vdd_c
+set high = "$&high"
+set low = "$&low"
+
+* Every run sets vtop with alter in place of alterparam, which needs a reset
+* that reloads the netlist. The rusage counts therefore add up over all runs.
+
 * ----------------------------------------------------------------------------
 * Trip point by bisection
 * ----------------------------------------------------------------------------
-* cmp = 1 means line N won, so inp sits below the trip point. A bisection
-* run ends as cmp_clk starts to fall and reads cmp over the 2 ns before.
-set lo = -20m
-set hi = 20m
+* cmp = 1 means line N won, so inp sits below the trip point. A run reads cmp
+* over the 2 ns before its read time, which is 1 ns before cmp_clk starts to
+* fall, or 3 ns after cmp and rdy reach a rail if that comes first. Up to its
+* stop a run has exactly the time points of the whole half cycle, so the
+* decision is the same.
+*
+* The +/-10 mV bracket is more than 7 sigma of the offset. An end that no
+* run moved was never shown to lie beyond the trip point, and fails the bench.
+set lo = -10m
+set hi = 10m
 set hung = 0
 set step = 0
 let t_read = trise_c + thigh_c - 1n
 let t_bisect = trise_c + thigh_c
 set t_read = "$&t_read"
 set t_bisect = "$&t_bisect"
-while $step lt 11
+while $step lt 10
   let mid = ($lo + $hi) / 2
-  alterparam vdiff = $&mid
-  reset
+  set vdiff = "$&mid"
+  let top = 0.9 + $vdiff
+  alter vtop dc = top
+
+  stop when v(rdy) gt $high when v(cmp) gt $high
+  stop when v(rdy) gt $high when v(cmp) lt $low
   tran 20p $t_bisect 0 50p
-  let late = (time gt $t_read - 2n) and (time lt $t_read)
+  delete all
+
+  * early stop: run on to the read time
+  set read = $t_read
+  let t_stop = time[length(time) - 1]
+  if t_stop lt $t_read
+    let t_early = t_stop + 3n
+    if t_early lt $t_read
+      set read = "$&t_early"
+      stop when time gt $read
+    end
+    resume
+    delete all
+  end
+
+  let late = (time gt $read - 2n) and (time lt $read)
   let cmp_late = mean(late * v(cmp)) / mean(late)
   let rdy_late = mean(late * v(rdy)) / mean(late)
   if rdy_late lt 0.9 * vdd_c
@@ -79,6 +111,11 @@ while $step lt 11
 end
 let trip = ($lo + $hi) / 2
 set trip = "$&trip"
+set outside = 0
+if ($lo le -10m) or ($hi ge 10m)
+  set outside = 1
+end
+rusage all
 
 * ----------------------------------------------------------------------------
 * Decisions at trip + 0.3 mV and trip - 0.3 mV
@@ -90,11 +127,14 @@ set t_valid = 0
 set t_hold = 1
 set wrong = 0
 set kick = 0
+let t_final = trise_c + thigh_c + 21.2n
+set t_final = "$&t_final"
 foreach side 1 -1
   let vin = $trip + $side * 0.3m
-  alterparam vdiff = $&vin
-  reset
-  tran 10p 75n 0 10p
+  set vdiff = "$&vin"
+  let top = 0.9 + $vdiff
+  alter vtop dc = top
+  tran 10p $t_final 0 10p
   let tstop = time[length(time) - 1]
 
   * clock edges at the comparator pin
@@ -150,14 +190,16 @@ foreach side 1 -1
   end
   destroy $curplot
 end
+rusage all
+
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-if ($hung gt 0) or ($wrong gt 0)
+if ($hung gt 0) or ($outside gt 0) or ($wrong gt 0)
   let valid = thigh_c
   set t_valid = "$&valid"
-  echo "decision failed: no decision in bisection ($hung) or wrong, late or missing edge ($wrong)"
+  echo "decision failed: no decision in bisection ($hung), trip point outside the bracket ($outside) or wrong, late or missing edge ($wrong)"
 end
 let t_valid_ns = $t_valid * 1e9
 let cmp_hold_ns = $t_hold * 1e9

@@ -43,6 +43,7 @@ crdy rdy 0 20f
 .control
 set num_threads=1
 
+let half = 0.5 * vdd_c
 let high = 0.9 * vdd_c
 let low = 0.1 * vdd_c
 set high = "$&high"
@@ -120,43 +121,87 @@ rusage all
 * ----------------------------------------------------------------------------
 * Decisions at trip + 0.3 mV and trip - 0.3 mV
 * ----------------------------------------------------------------------------
-* Every time comes from vector arithmetic on the run's own plot, so nothing
-* survives from an earlier run. An input that is never valid, a wrong
-* polarity or a missing edge leaves the whole half cycle as its time.
+* Every time is a crossing interpolated between the run's own points, so
+* nothing survives from an earlier run. An input that is never valid, a
+* wrong polarity or a missing edge leaves the whole half cycle as its time.
+*
+* The kick needs reltol 1e-4 and the hold time a 40 ps maximum step. With
+* both, the largest deviation of each figure over six samples from runs at
+* reltol 1e-5 with a 2 ps step is below that of a forced 10 ps step at
+* reltol 1e-3.
 set t_valid = 0
 set t_hold = 1
 set wrong = 0
 set kick = 0
 let t_final = trise_c + thigh_c + 21.2n
 set t_final = "$&t_final"
+option reltol=1e-4
 foreach side 1 -1
   let vin = $trip + $side * 0.3m
   set vdiff = "$&vin"
   let top = 0.9 + $vdiff
   alter vtop dc = top
-  tran 10p $t_final 0 10p
-  let tstop = time[length(time) - 1]
+  tran 10p $t_final 0 40p
+  let n = length(time)
+  let index = vector(n)
+  let tstop = time[n - 1]
 
   * clock edges at the comparator pin
-  let clk_hi = (v(clk) gt 0.5 * vdd_c) and (time lt trise_c + 10n)
-  let t_clk = vecmin(clk_hi * time + (1 - clk_hi) * tstop)
-  let clk_lo = (v(clk) lt 0.5 * vdd_c) and (time gt trise_c + 10n)
-  let t_clkf = vecmin(clk_lo * time + (1 - clk_lo) * tstop)
+  let hit = (v(clk) ge half) and (time lt trise_c + 10n)
+  let i = vecmin(hit * index + (1 - hit) * n)
+  let t_clk = tstop
+  if (i gt 0) and (i lt n)
+    let t_clk = time[i] + (half - v(clk)[i]) * (time[i] - time[i - 1]) / (v(clk)[i] - v(clk)[i - 1])
+  end
+  let hit = (v(clk) lt half) and (time gt trise_c + 10n)
+  let i = vecmin(hit * index + (1 - hit) * n)
+  let t_clkf = tstop
+  if i lt n
+    let t_clkf = time[i]
+    if v(clk)[i - 1] ge half
+      let t_clkf = time[i] + (half - v(clk)[i]) * (time[i] - time[i - 1]) / (v(clk)[i] - v(clk)[i - 1])
+    end
+  end
   if (t_clk gt trise_c + 3n) or (t_clkf gt trise_c + thigh_c + 3n)
     set wrong = 1
   end
 
   * expected cmp: 0 when inp is above its trip (line P first)
   if $side gt 0
-    let cmp_bad = v(cmp) gt 0.1 * vdd_c
+    let cmp_bad = v(cmp) gt low
+    let cmp_edge = low
   else
-    let cmp_bad = v(cmp) lt 0.9 * vdd_c
+    let cmp_bad = v(cmp) lt high
+    let cmp_edge = high
   end
-  let rdy_bad = v(rdy) lt 0.9 * vdd_c
+  let rdy_bad = v(rdy) lt high
   let window = (time ge t_clk) and (time lt t_clkf)
+
+  * last crossing of cmp and of rdy from bad to good in the window
+  let t_cmp = t_clk
+  let bad = window * cmp_bad
+  if vecmax(bad) gt 0
+    let j = vecmax(bad * index)
+    let t_cmp = t_clkf
+    if j lt n - 1
+      if window[j + 1] gt 0
+        let t_cmp = time[j] + (cmp_edge - v(cmp)[j]) * (time[j + 1] - time[j]) / (v(cmp)[j + 1] - v(cmp)[j])
+      end
+    end
+  end
+  let t_rdy = t_clk
+  let bad = window * rdy_bad
+  if vecmax(bad) gt 0
+    let j = vecmax(bad * index)
+    let t_rdy = t_clkf
+    if j lt n - 1
+      if window[j + 1] gt 0
+        let t_rdy = time[j] + (high - v(rdy)[j]) * (time[j + 1] - time[j]) / (v(rdy)[j + 1] - v(rdy)[j])
+      end
+    end
+  end
+  let valid = (t_cmp gt t_rdy) * t_cmp + (t_cmp le t_rdy) * t_rdy - t_clk
   let bad = window * ((cmp_bad + rdy_bad) gt 0)
-  let t_last = vecmax(bad * time)
-  let valid = t_last - t_clk
   let late = window * (time gt t_clkf - 1n)
   if vecmax(late * bad) gt 0
     let valid = thigh_c
@@ -168,15 +213,29 @@ foreach side 1 -1
 
   * hold after the falling edge
   let gone = (time gt t_clkf) * cmp_bad
-  let hold = vecmin(gone * time + (1 - gone) * tstop) - t_clkf
+  let i = vecmin(gone * index + (1 - gone) * n)
+  let hold = tstop - t_clkf
+  if i lt n
+    let hold = time[i] - t_clkf
+    if cmp_bad[i - 1] eq 0
+      let hold = time[i] + (cmp_edge - v(cmp)[i]) * (time[i] - time[i - 1]) / (v(cmp)[i] - v(cmp)[i - 1]) - t_clkf
+    end
+  end
   if hold lt $t_hold
     set t_hold = "$&hold"
   end
 
   * kickback on inp while line P runs
   if $side gt 0
-    let end_p = (v(xdut.endp) gt 0.5 * vdd_c) and (time gt t_clk)
-    let t_endp = vecmin(end_p * time + (1 - end_p) * tstop)
+    let hit = (v(xdut.endp) ge half) and (time gt t_clk)
+    let i = vecmin(hit * index + (1 - hit) * n)
+    let t_endp = tstop
+    if i lt n
+      let t_endp = time[i]
+      if v(xdut.endp)[i - 1] lt half
+        let t_endp = time[i] + (half - v(xdut.endp)[i]) * (time[i] - time[i - 1]) / (v(xdut.endp)[i] - v(xdut.endp)[i - 1])
+      end
+    end
     set span = ( "$&t_clk" "$&t_endp" "$&vin" )
     linearize v(inp)
     let run = (time gt $span[1]) and (time lt $span[2])
@@ -191,7 +250,6 @@ foreach side 1 -1
   destroy $curplot
 end
 rusage all
-
 
 * ----------------------------------------------------------------------------
 * Figures

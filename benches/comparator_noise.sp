@@ -18,17 +18,16 @@ SAFLO comparator noise bench
 * ----------------------------------------------------------------------------
 * Timing: whole comparator
 * ----------------------------------------------------------------------------
-.param vdiff = 0
 .csparam vdd_c = {vdd}
 
 vsupply vdda 0 {vdd}
 
 vvcm vcm_source 0 0.9
 rvcm vcm_source inn 100
-vtop top_source 0 {0.9 + vdiff}
+vtop top_source 0 0.9
 rtop top_source inp 100
 
-vclock clock_source 0 pulse(0 {vdd} 5n 1n 1n 47.8n 200n)
+vclock clock_source 0 pulse(0 {vdd} 1n 1n 1n 47.8n 200n)
 rclock clock_source clk 100
 
 xdut clk inp inn cmp rdy vdda 0 comparator
@@ -76,36 +75,72 @@ echo "stages 8" > timing.txt
 * ----------------------------------------------------------------------------
 * Trip points
 * ----------------------------------------------------------------------------
-* Sweeps run from 0 in 1 mV steps, so a trip point is its index in mV.
-* A missing crossing indexes past the end of its vector, an error that
-* voids the run.
-dc vtrip 0 $&vdd_c 1m
+* A sweep from 0 in 40 mV steps finds the step that holds a trip point, and
+* a sweep over that step in 1 mV steps finds the point itself, the last one
+* above half vdd. One sweep from 0 in 1 mV steps gives the same point at 20
+* times the cost. A trip point outside 0 to vdd stops the run.
+dc vtrip 0 $&vdd_c 40m
 let n = length(v(sense_out))
 let index = vector(n)
 let hit = v(sense_out) lt 0.5 * vdd_c
 let i = vecmin(hit * index + (1 - hit) * n)
-let j = i - 1
-let trip_x = j * 1m
+if (i eq 0) or (i eq n)
+  echo "no trip point of the sense inverter between 0 and vdd"
+  quit 1
+end
+let first = (i - 1) * 40m
+let last = i * 40m
+set first = "$&first"
+set last = "$&last"
+destroy $curplot
+
+dc vtrip $first $last 1m
+let n = length(v(sense_out))
+let index = vector(n)
+let hit = v(sense_out) lt 0.5 * vdd_c
+let i = vecmin(hit * index + (1 - hit) * n)
+let trip_x = $first + (i - 1) * 1m
 set trip_x = "$&trip_x"
 destroy $curplot
 
-dc vend 0 $&vdd_c 1m
+dc vend 0 $&vdd_c 40m
 let n = length(v(xarb.latp))
 let index = vector(n)
 let hit = v(xarb.latp) lt 0.5 * vdd_c
 let i = vecmin(hit * index + (1 - hit) * n)
-let j = i - 1
-let trip_end = j * 1m
+if (i eq 0) or (i eq n)
+  echo "no trip point of the arbiter input between 0 and vdd"
+  quit 1
+end
+let first = (i - 1) * 40m
+let last = i * 40m
+set first = "$&first"
+set last = "$&last"
+destroy $curplot
+
+dc vend $first $last 1m
+let n = length(v(xarb.latp))
+let index = vector(n)
+let hit = v(xarb.latp) lt 0.5 * vdd_c
+let i = vecmin(hit * index + (1 - hit) * n)
+let trip_end = $first + (i - 1) * 1m
 set trip_end = "$&trip_end"
 destroy $curplot
 
 * ----------------------------------------------------------------------------
 * Line timing at vcm and at vcm -/+ 2 mV
 * ----------------------------------------------------------------------------
+* Each run stops once endp passes 90 % of vdd, after the last level read
+* from it. A missing crossing leaves a division by zero, an error that voids
+* the run.
+let line_end = 0.9 * vdd_c
+set line_end = "$&line_end"
 foreach step 0 -2m 2m
-  alterparam vdiff = $step
-  reset
+  let top = 0.9 + $step
+  alter vtop dc = top
+  stop when v(xdut.endp) gt $line_end
   tran 5p 45n 0 5p
+  delete all
   let n = length(time)
   let index = vector(n)
 
@@ -152,11 +187,12 @@ foreach step 0 -2m 2m
 end
 let dtdv = ($delay_low - $delay_high) / 4m
 echo "dtdv_s_per_v $&dtdv" >> timing.txt
+rusage all
 
 * ----------------------------------------------------------------------------
 * Spectra
 * ----------------------------------------------------------------------------
-* reset in the timing runs restored the netlist, so the trip points go back on
+* bias at the trip points, which the sweeps left at their netlist levels
 alter vtrip dc = $trip_x
 alter vend dc = $trip_end
 
@@ -174,5 +210,6 @@ wrdata noise_arbiter.txt onoise_spectrum inoise_spectrum
 
 let delay_ns = $delay_mid * 1e9
 echo "td_ns = $&delay_ns"
+rusage all
 .endc
 .end

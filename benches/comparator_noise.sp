@@ -131,15 +131,20 @@ destroy $curplot
 * Line timing at vcm and at vcm -/+ 2 mV
 * ----------------------------------------------------------------------------
 * Each run stops once endp passes 90 % of vdd, after the last level read
-* from it. A missing crossing leaves a division by zero, an error that voids
-* the run.
+* from it. Every time is a crossing interpolated between the run's points. A
+* missing crossing leaves a division by zero, an error that voids the run.
+*
+* reltol 1e-4 with a 10 ps maximum step keeps vn within 0.002 % of runs at
+* reltol 1e-5 with a 1 ps step at every corner. The spectra below are taken
+* at the default reltol of 1e-3.
+option reltol=1e-4
 let line_end = 0.9 * vdd_c
 set line_end = "$&line_end"
 foreach step 0 -2m 2m
   let top = 0.9 + $step
   alter vtop dc = top
   stop when v(xdut.endp) gt $line_end
-  tran 5p 45n 0 5p
+  tran 10p 45n 0 10p
   delete all
   let n = length(time)
   let index = vector(n)
@@ -159,19 +164,31 @@ foreach step 0 -2m 2m
   if $step eq 0
     set delay_mid = "$&delay"
 
-    * slope of x at the sense trip, fourth stage of line P
-    let hit = v(xdut.xp4.x) le $trip_x + 50m
+    * slope of x over +/-50 mV about the sense trip, fourth stage of line P
+    let level = $trip_x + 50m
+    let hit = v(xdut.xp4.x) le level
     let i = vecmin(hit * index + (1 - hit) * n)
-    let hit = v(xdut.xp4.x) le $trip_x - 50m
-    let k = vecmin(hit * index + (1 - hit) * n)
-    let slope_x = (v(xdut.xp4.x)[$&i] - v(xdut.xp4.x)[$&k]) / (time[$&k] - time[$&i])
+    let j = i - 1
+    let t_upper = time[$&j] + (level - v(xdut.xp4.x)[$&j]) * (time[$&i] - time[$&j]) / (v(xdut.xp4.x)[$&i] - v(xdut.xp4.x)[$&j])
+    let level = $trip_x - 50m
+    let hit = v(xdut.xp4.x) le level
+    let i = vecmin(hit * index + (1 - hit) * n)
+    let j = i - 1
+    let t_lower = time[$&j] + (level - v(xdut.xp4.x)[$&j]) * (time[$&i] - time[$&j]) / (v(xdut.xp4.x)[$&i] - v(xdut.xp4.x)[$&j])
+    let slope_x = 100m / (t_lower - t_upper)
 
-    * slope of the line end at the arbiter trip
-    let hit = v(xdut.endp) ge $trip_end - 0.1 * vdd_c
+    * slope of the line end over +/-10 % of vdd about the arbiter trip
+    let level = $trip_end - 0.1 * vdd_c
+    let hit = v(xdut.endp) ge level
     let i = vecmin(hit * index + (1 - hit) * n)
-    let hit = v(xdut.endp) ge $trip_end + 0.1 * vdd_c
-    let k = vecmin(hit * index + (1 - hit) * n)
-    let slope_end = (v(xdut.endp)[$&k] - v(xdut.endp)[$&i]) / (time[$&k] - time[$&i])
+    let j = i - 1
+    let t_lower = time[$&j] + (level - v(xdut.endp)[$&j]) * (time[$&i] - time[$&j]) / (v(xdut.endp)[$&i] - v(xdut.endp)[$&j])
+    let level = $trip_end + 0.1 * vdd_c
+    let hit = v(xdut.endp) ge level
+    let i = vecmin(hit * index + (1 - hit) * n)
+    let j = i - 1
+    let t_upper = time[$&j] + (level - v(xdut.endp)[$&j]) * (time[$&i] - time[$&j]) / (v(xdut.endp)[$&i] - v(xdut.endp)[$&j])
+    let slope_end = 0.2 * vdd_c / (t_upper - t_lower)
 
     echo "line_delay_s $&delay" >> timing.txt
     echo "slope_x_v_per_s $&slope_x" >> timing.txt
@@ -187,6 +204,7 @@ foreach step 0 -2m 2m
 end
 let dtdv = ($delay_low - $delay_high) / 4m
 echo "dtdv_s_per_v $&dtdv" >> timing.txt
+option reltol=1e-3
 rusage all
 
 * ----------------------------------------------------------------------------

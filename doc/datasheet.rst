@@ -156,9 +156,9 @@ resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.
 The comparator and the capacitor array are simulated from their extracted
 layouts (capacitance only) in every bench, and the other analog blocks from
 their schematics with estimated wire loads. A figure marked "extracted
-core" comes from that netlist. Staircase transients run at reltol 1e-4 with
-device bypass off, a setting shown converged on the drawn array (design
-notes, section 5.1).
+core" comes from that netlist. Staircase transients run at reltol 1e-4 and
+chgtol 1e-13 with device bypass off and KLU, a setting shown converged on
+the drawn array (design notes, sections 5.1 and 5.4).
 
 4.1 Conversion
    The rows of the specification on the whole converter are listed in the
@@ -178,20 +178,20 @@ notes, section 5.1).
           (convert_tt, staircase)
         - 1 LSB
         - 0.49 LSB
-        - 0.49 LSB at tt
+        - 0.49 LSB at tt and ff_hot
         - extracted core
         - staircase
       * - The same with fixed-seed mismatch, 5 samples at tt
           (staircase_mismatch)
         - 1 LSB
         - 
-        - 0.33 to 0.50 LSB
+        - 0.33 to 0.59 LSB
         - extracted core
         - staircase
       * - Offset at the 0.3 V end, untrimmed (stretch)
         - none
         - -0.39 mV
-        - -2.04 to +0.76 mV over corners and samples
+        - -1.85 to +0.76 mV over corners and samples
         - extracted core
         - staircase
       * - Power at 640 kS/s, live column sink included, logic excluded
@@ -293,7 +293,7 @@ notes, section 5.1).
           from each transistor code's bin (model_agreement)
         - 0.5 LSB
         - 0.007 LSB
-        - 0.007 LSB at tt
+        - 0.086 LSB at ff_hot
         - model and extracted core
         - staircase
       * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
@@ -330,16 +330,24 @@ notes, section 5.1).
    ratio, which the model's capacitances already carry, so the model's
    offset is the rest: -0.229, -0.916 and +1.100 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 0.41 to 0.78 ms a
-   conversion, process start included, against 72 to 76 s for the
-   transistors, with sixteen runs sharing the eight cores.
+   nominal corners. In the CI run the model took 0.32 to 1.16 ms a
+   conversion, process start included, against 52 to 54 s for the
+   transistors, with sixteen runs sharing the eight cores. At ff_hot the
+   transistors read 1038 at the 1.5 V level, where the model's
+   unquantized code is 1039.086. The transistors' own residues put that
+   level within 0.013 LSB of the last decision's threshold (design notes,
+   section 5.4), and the model applies the trip point of the first
+   decision to every decision, so it misses the threshold there by
+   0.086 LSB.
 
-   In the calibration bench each sample's array run drives the bottom plates
-   of the extracted array, with its own mismatch draw for every unit, from
-   sources with the comparator input and the top-plate switch on the top
-   plate, and gives the injected weights. The absolute scale comes from the
-   512 bank's charge into the top plate held at vcm, because its source
-   also charges the bank's tracks. The comparator noise comes from the
+   In the calibration bench each sample's array run drives a unit current
+   into the top plate of the extracted array, with its own mismatch draw for
+   every unit, the comparator input and the top-plate switch on the top
+   plate, and every bottom plate at AC ground on its own source. By
+   reciprocity each source's current is that plate's transfer, which gives
+   the injected weights. The absolute scale comes from the 512 bank's
+   charge into the top plate held at vcm, because its source also charges
+   the bank's tracks. The comparator noise comes from the
    discharge-path term of the .noise estimate alone, which carries all but
    1 % of its power (182.8 against 183.7 uV at ss_cold), over the band of a
    line-delay transient in the same deck. The model converts a ramp of
@@ -347,7 +355,7 @@ notes, section 5.1).
    procedure (section 6) solves the weights and measures both DNLs. The
    noise that the tester measures was 0.179 to 0.201 LSB against 0.188 to
    0.190 LSB injected (comparator and kT/C, referred to the input). A sample
-   took 4.9 to 10.7 s in CI, where sixteen runs shared the eight cores.
+   took 2.9 to 5.4 s in CI, where sixteen runs shared the eight cores.
    Figure 3 shows the DNL before and after calibration.
 
    With the array drawn, both DNL yields fell from 99.5 % to 97.5 %. The

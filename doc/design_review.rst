@@ -371,6 +371,49 @@ table.
        each bank leaves every capacitance unchanged. Calibration at ss_cold:
        top-plate parasitic 296.8 fF, kT/C 39.2 uV on the top plate.
 
+   * - G1
+     - CI cannot land on every machine this project may get. On an
+       eight-core review machine ``.ci/run`` of commit c5c6395 took 33.3
+       wall minutes and 245 CPU-minutes, and on two of its cores 128.2
+       minutes with its ss_cold staircase 21 s inside its time-out.
+     - Serious
+     - The staircase runs at chgtol 1e-13 with KLU (41 % fewer Newton
+       iterations, half the time points), the calibration sample reads
+       every plate from one AC run and its ramp runs faster and quiet, the
+       core-level trip run takes a 2 ns step, and the arbiter and noise
+       benches stop forcing their steps. Each change holds against the
+       figures it replaced (design notes, sections 5.4 to 5.6, 6.11, 7).
+     - @G1_RUN@
+   * - A6
+     - A convergence table whose reference reruns on the changed bench
+       passes any structural change.
+     - Minor
+     - The yardstick is the reltol 1e-5 run of commit c5c6395, rerun at
+       that commit with its own recipe, equal to its record in every
+       printed code, offset and span, and kept as
+       ``review/results/staircase_yardstick``. Differing codes are placed
+       against their transitions, and calibration changes are judged seed
+       by seed.
+     - ``make review-staircase-setting``
+       (``review/results/staircase_setting.txt``): the staircase holds at
+       tt, ss_cold and ff_hot, levels within 0.0058, 0.0045 and
+       0.0135 LSB, one code moved (level 8 at ff_hot, within 0.013 LSB of
+       its transition). Calibration: all 200 samples and the 200 samples of
+       ``bank16_double`` print the same figures as c5c6395.
+   * - A7
+     - A cost ratio from a fast machine can pass while two cores of a slow
+       one still miss 120 minutes.
+     - Minor
+     - The two-core wall time is scaled to the slowest machine seen by the
+       ratio of the base commit's CPU-minutes, and every time-out is held
+       at twice its scaled run.
+     - @A7_RUN@
+   * - A8
+     - CPU-minutes of equal runs vary by a fifth on one machine.
+     - Minor
+     - Two runs of each commit, alone and alternating, and their medians.
+     - @A8_RUN@
+
 2. Open findings
 ----------------
 

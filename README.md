@@ -36,18 +36,18 @@ simulated from their extracted layouts (capacitance only) in every bench,
 and the other blocks from their schematics with estimated wire loads.
 "Extracted core" below means that netlist. Every staircase figure comes
 from the transient setting shown converged in the design notes (reltol
-1e-4, device bypass off).
+1e-4, chgtol 1e-13, device bypass off, KLU; section 5.4).
 
 | Row | Limit | Result | Status | From |
 |---|---|---|---|---|
 | convert_tt: staircase, best-fit error at tt | 1 LSB | 0.49 LSB | met | extracted core, staircase at tt |
-| staircase: best-fit error at every corner | 1 LSB | 0.49, 0.40, 0.39 LSB (tt, ss_cold, ff_hot) | met | extracted core, staircase at each corner |
-| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.33 to 0.50 LSB | met | extracted core, staircase at tt, 5 samples |
-| offset at the 0.3 V end (stretch) | none | -0.39, +0.39, -2.04 mV (tt, ss_cold, ff_hot); -1.22 to +0.76 mV over 5 samples | printed | extracted core, staircase at each corner |
+| staircase: best-fit error at every corner | 1 LSB | 0.49, 0.40, 0.49 LSB (tt, ss_cold, ff_hot) | met | extracted core, staircase at each corner |
+| staircase_mismatch: 5 fixed-seed samples at tt | 1 LSB | 0.33 to 0.59 LSB | met | extracted core, staircase at tt, 5 samples |
+| offset at the 0.3 V end (stretch) | none | -0.39, +0.39, -1.85 mV (tt, ss_cold, ff_hot); -1.22 to +0.76 mV over 5 samples | printed | extracted core, staircase at each corner |
 | power at tt, live column sink included, logic excluded | 100 uW | 65.7 uW | met | extracted core, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.000 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
 | calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.5 % | met | model with weights from the extracted array, calibration |
 | weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0095 LSB over 200 samples | met | model with weights from the extracted array, calibration |
 | raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.5 % | met | model with weights from the extracted array, calibration |
@@ -164,7 +164,9 @@ source resistance tried.
 ## 6. Building and testing
 
 `make staircase` runs the main job, the staircase on the whole converter at
-the typical corner. `make test` runs the tests and the sign-off.
+the typical corner, in 3.5 wall minutes and 4.4 CPU-minutes on an eight-core
+design machine (6.1 and 7.3 at commit c5c6395, run beside it). `make test`
+runs the tests and the sign-off.
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and
 d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with `read_slang`,
@@ -184,6 +186,7 @@ SIGNOFF PASS is signed off.
 | `make review-convergence` | Convergence table of the tracking bench |
 | `make review-staircase-convergence` | Convergence table of the staircase (several CPU-hours) |
 | `make review-staircase-array-convergence` | The staircase's setting against its reference on the drawn array, at three corners |
+| `make review-staircase-setting` | The staircase as CI runs it, judged against the recorded reltol 1e-5 runs at three corners |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 

@@ -149,7 +149,7 @@ finished.
 
 Every figure in this section comes from ``signoff run signoff/saflo.toml``,
 ``signoff run signoff/comparator.toml`` and ``signoff run
-signoff/cdac_array.toml`` in the CI run of commit 39a1a6d, whose logs lie in
+signoff/cdac_array.toml`` in the CI run of commit 2b5ee4c, whose logs lie in
 ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.

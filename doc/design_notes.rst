@@ -301,6 +301,55 @@ and its fix, in the order in which it was found.
    run had finished ("cannot read" at every corner). ``wait`` now stands
    inside the subshell with the loop.
 
+4.11 Cost of the arbiter and noise benches
+   An arbiter sample took about 17.8 s of CPU alone, in eleven bisection
+   runs of 1,091 points each, every point forced by the 50 ps maximum
+   step, and two decision runs of 7,520 points at a forced 10 ps. Each run
+   reset the circuit, which loads the netlist again. A noise corner took 57
+   to 79 s, most of it in two fine DC sweeps for the trip points and 5 ps
+   timing runs. An arbiter sample now takes 7.5 s and a noise corner 9 to
+   12 s. Over the 30 samples at ss_cold the offsets are the same to the
+   last digit, t_valid moves by at most 0.009 ns, the hold by 0.005 ns and
+   the kick by 0.005 mV, and the noise reads 217.27 against 217.28 uV at
+   tt and the same at the other corners. Against a tight run (reltol 1e-5,
+   2 ps forced step, itself within 0.0001 ns of reltol 1e-6) on samples 1
+   to 6, the largest deviations fell from 0.010 to 0.003 ns (t_valid),
+   0.004 to 0.003 ns (hold) and 0.0044 to 0.0007 mV (kick). Sample by
+   sample the new hold lies up to 0.0016 ns further from the tight run on
+   four samples. The attempts are listed below.
+
+   - Kept: a bisection run stops 3 ns after ``cmp`` and ``rdy`` stand at a
+     rail, and reads ``cmp`` over its last 2 ns. Up to the stop it has the
+     full run's points, so every decision is the same (about 550 points).
+   - Kept: ``alter`` on the top-plate source in place of ``alterparam`` and
+     ``reset``, which saves reloading the netlist thirteen times.
+   - Kept: the clock starts at 1 ns in place of 5 ns.
+   - Kept: a bisection over +/-10 mV in ten steps, on the same grid as
+     before. An end that no run moved fails the bench, where a trip point
+     beyond the old +/-20 mV bracket used to pass unnoticed. The largest
+     offset today is 3.13 mV.
+   - Not kept: a 100 ps step in the bisection, which moved trip points by
+     up to 16 uV against a 19.5 uV grid.
+   - Kept: the decision runs at reltol 1e-4 with a 40 ps maximum step, the
+     valid, hold and line-end times read as interpolated crossings.
+   - Not kept: 50 ps at reltol 1e-3 (hold and kick further from the tight
+     run than before), 100 and 200 ps (t_valid off by 0.04 and 0.09 ns),
+     1 ns (wrong decisions), error-controlled steps at trtol 1 with gear or
+     reltol 1e-5 (t_valid off by 0.03 to 0.14 ns), and a forced 25 ps at
+     reltol 1e-3 (kick 0.005 mV off).
+   - Kept: the noise bench finds each trip point with a 40 mV sweep and
+     then a 1 mV sweep over the step that holds it, and a trip outside 0 V
+     to vdd stops the run with an error. Its timing runs stop as line P
+     ends, run at reltol 1e-4 with a 10 ps step, and take their slopes from
+     interpolated crossings. The old point-based slopes depended on the
+     step by up to 0.85 %. A 20 ps step left the noise further from the
+     tight run at ss_cold.
+
+   A crossing that never comes clamps ngspice's vector index silently to
+   the last point, and the run then fails through a division by zero, as
+   the noise deck's comment now says. Both decks are tested on behavioural
+   comparators (``tests/test_arbiter_deck.py``, ``tests/test_noise_deck.py``).
+
 5. Simulation accuracy
 ----------------------
 
@@ -417,7 +466,9 @@ and its fix, in the order in which it was found.
 5.2 Staircase run time
    At the chosen setting one staircase transient took 11 to 14 minutes on
    one core in the runs of this revision, with four to seven runs sharing
-   the machine, against 5.2 minutes for the setting as landed.
+   the machine, against 5.2 minutes for the setting as landed. At the
+   setting of 5.4 it takes 3.4 minutes alone on the current design machine,
+   and 5.5 to 5.8 minutes in CI with sixteen runs sharing eight cores.
 
 5.3 Trip point of the kickback run
    The core-level kickback run bisects the trip point of the MSB decision
@@ -491,6 +542,14 @@ and its fix, in the order in which it was found.
    The model puts the same level 0.086 LSB above the transition, because
    it applies the trip point of the first decision to the last. The
    reltol 3e-4 run of commit 91d1740 flipped the same level.
+
+   The five mismatch samples have no reltol 1e-5 run, so each was judged
+   in the first CI run of the new setting against its own run in CI of
+   commit c5c6395 (reltol 1e-4). All five hold, with levels within 0.012 to
+   0.018 LSB. Sample 4 reads 894 for 895 at level 7, where the two runs
+   part at the last decision with inputs 0.006 LSB apart on either side of
+   that sample's threshold, which its comparator offset puts 1.26 LSB from
+   the trial level. Its best-fit error rises from 0.36 to 0.59 LSB.
 
 5.5 Deck runs outside the bench
    The first runs of 5.4 were made on copies of the bench's deck, started
@@ -641,11 +700,11 @@ and its fix, in the order in which it was found.
 6.11 Cost of a calibration sample
    A calibration sample took about 3.05 s of CPU alone: 1.32 s of ngspice,
    0.95 s of model ramp, 0.22 s to read its record and the rest in Python.
-   It now takes about 1.9 s, and every printed figure of the 200 samples
-   at ss_cold, and of the 200 samples of the planted fault
-   ``bank16_double``, equals that of commit c5c6395 (injected and solved
-   weights, injected noise, DNL and both DNL flags). The attempts are
-   listed below.
+   It took 2.1 s alone before the ramp ran quiet, and every printed figure
+   of the 200 samples at ss_cold, and of the 200 samples of the planted
+   fault ``bank16_double``, equals that of commit c5c6395 (injected and
+   solved weights, injected noise, DNL and both DNL flags) in both CI runs
+   of section 7.3. The attempts are listed below.
 
    - Kept: every plate transfer from one AC run of a unit current into the
      floating top plate, the bottom plates at AC ground. By reciprocity
@@ -666,8 +725,8 @@ and its fix, in the order in which it was found.
      with identical records, and a test holds Verilator and Icarus to the
      same output with decision times either side of the half period.
    - Kept: the ramp runs quiet, because its record holds every conversion,
-     which leaves out 137,215 printed lines (7 MB a sample) and about
-     0.2 s.
+     which leaves out 137,215 printed lines (7 MB a sample, 2.8 GB over the
+     row and the fault). Printing was about a third of the 0.61 s ramp.
    - Kept: the tester reads a record in the model's own format in one pass
      of numpy's reader (0.22 to 0.10 s), and the model's inputs are
      written with one format call a value (0.145 to 0.045 s).
@@ -675,10 +734,81 @@ and its fix, in the order in which it was found.
      the run-to-run spread. Loading the kit's models and expanding the
      cells cost about 0.45 s of the ngspice run, and stay.
 
-7. Open
+7. CI cost
+----------
+
+7.1 Where the time went
+   A review machine ran ``.ci/run`` of commit c5c6395 in 33.3 wall minutes
+   and 245 CPU-minutes on eight cores, and in 128.2 minutes on two of
+   them, with its ss_cold staircase 21 s inside its 45-minute time-out.
+   Measured alone on the design machine, one bench at a time, the CPU of
+   that commit went to the eight staircase transients (285 to 317 s each),
+   the 400 calibration samples of the row and of the planted fault
+   ``bank16_double`` (about 3 s each), the 30 arbiter samples (about 18 s
+   each), the three core-level trip runs (70 to 80 s each) and the three
+   noise corners (57 to 79 s each). The flow, the tracking bench, the drawn
+   cells' checks, the build and pytest took under 3 CPU-minutes together.
+
+7.2 Counts before and after
+   The changes of sections 4.11, 5.4, 5.6 and 6.11 gave the counts in the
+   following table, each for one run of one bench alone.
+
+   ================================  ===============================  ===============================
+   Run                               Commit c5c6395                   Now
+   ================================  ===============================  ===============================
+   Staircase transient, tt           342,574 iterations, 69,489       202,510 iterations, 34,612
+                                     accepted, 27,264 rejected        accepted, 13,829 rejected
+   Core-level trip run, tt           75,185 iterations                57,105 iterations
+   Calibration sample, ngspice       17 operating points,             4 operating points,
+                                     1.32 s                           0.93 s
+   Calibration ramp                  0.95 s                           0.61 s, then quiet
+   Arbiter sample                    about 72,300 iterations,         28,164 iterations,
+                                     27,041 points                    9,158 points
+   Noise corner, tt                  64,057 transient iterations,     16,785 transient iterations,
+                                     27,042 points                    5,617 points
+   ================================  ===============================  ===============================
+
+7.3 CI runs
+   Each commit's ``.ci/run`` was run twice in a fresh clone with the
+   shared folder beside it, an empty HOME and CI=true, alone on the
+   eight-core design machine and alternating between the commits. The CPU
+   figure is the user and system time of ``.ci/run``. The runs are listed
+   in the following table, in the order in which they ran.
+
+   ==========  ==========  ========  =========
+   Commit      CPU-min     Wall min  Result
+   ==========  ==========  ========  =========
+   c5c6395     111.6       15.9      green
+   2b5ee4c     53.9        7.8       green
+   c5c6395     99.4        14.0      green
+   2b5ee4c     49.3        7.2       green
+   ==========  ==========  ========  =========
+
+   The medians are 105.5 and 51.6 CPU-minutes, so CI now costs 49 % of
+   commit c5c6395 on the same machine. Every figure of the two runs of
+   2b5ee4c is the same, and every calibration sample of the row and of
+   ``bank16_double`` prints the same figures as in the first run of
+   c5c6395.
+
+   On two cores of the same machine (``taskset -c 0,1``, so that ``nproc``
+   reads 2 and signoff runs four jobs), ``.ci/run`` of 2b5ee4c was green in
+   30.9 wall minutes and 53.5 CPU-minutes, with the crossing runs of the
+   review on other cores of the machine. The review machine ran commit
+   c5c6395 at 245 CPU-minutes against the median of 105.5 here, so the
+   slowest machine seen is taken as 2.32 times slower, and the two-core
+   run scales to 71.9 minutes there, inside CI's 120. Its longest
+   staircase took 9.1 minutes (21.2 scaled), the flow 1.5 minutes (3.5),
+   a calibration sample at most 5 s, an arbiter sample 17 s and a noise
+   corner 24 s, and the planted faults' reruns 7.3 minutes in all. The
+   staircase's time-out is now 60 minutes, over twice its scaled run,
+   and every other bench's time-out is several times its own. The checks
+   of the drawn cells took seconds, well inside signoff's own tool
+   time-outs.
+
+8. Open
 -------
 
-7.1 Kickback of the drawn comparator
+8.1 Kickback of the drawn comparator
    The layout about doubles the top-plate kick at ss_cold (-0.85 to
    -0.75 mV over 30 samples, against -0.41 to -0.33 mV on the schematic),
    mainly through about 0.30 fF of ``clk_b`` to ``inp`` coupling in the
@@ -686,7 +816,7 @@ and its fix, in the order in which it was found.
    kickback devices keep their schematic size (1.1/2), and a smaller one
    (about 1.0 um wide) is not yet tried.
 
-7.2 Arbiter wiring not symmetric
+8.2 Arbiter wiring not symmetric
    In the drawn arbiter ``latn`` has 2.16 fF to vssa against 3.20 fF on
    ``latp``, and ``held`` couples 0.92 fF to ``latn`` against 0.39 fF to
    ``latp``. Its effect is part of the 30-sample offset of the extracted

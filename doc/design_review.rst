@@ -11,7 +11,8 @@ finding below gives the failing case they showed. A second reading of the plan
 later added three cases (S1 to S3), and a review of the first landing added
 L1 to L7. A review of the model, the calibration and the drawn comparator
 added C1 to C5, F1 to F6 and A1 to A5, and drawing the capacitor array found
-D1 to D4. The table gives each finding with its severity, the fix now in the
+D1 to D4. A review of the drawn array added G1 and G2, and a reading of the
+work that followed added A6 to A10. The table gives each finding with its severity, the fix now in the
 design, and the run that covers it with its result. Runs named ``review/...``
 are design-review runs outside CI, recorded in ``review/results``. Sign-off
 rows run in CI at every landing. Figures come from the schematic with
@@ -383,7 +384,13 @@ table.
        core-level trip run takes a 2 ns step, and the arbiter and noise
        benches stop forcing their steps. Each change holds against the
        figures it replaced (design notes, sections 5.4 to 5.6, 6.11, 7).
-     - @G1_RUN@
+     - Fresh-clone ``.ci/run`` on the eight-core design machine: commit
+       2b5ee4c took 53.9 and 49.3 CPU-minutes against 111.6 and 99.4 for
+       c5c6395 (medians 51.6 and 105.5, 49 %), and 7.8 and 7.2 wall minutes.
+       On two of its cores (``taskset -c 0,1``) 2b5ee4c was green in 30.9
+       wall minutes, 71.9 scaled by 245 / 105.5 (design notes, section 7.3).
+       Every figure of those runs equals the others, and the staircase holds
+       against the c5c6395 reference (``review/results/staircase_setting.txt``).
    * - A6
      - A convergence table whose reference reruns on the changed bench
        passes any structural change.
@@ -407,20 +414,27 @@ table.
      - The two-core wall time is scaled to the slowest machine seen by the
        ratio of the base commit's CPU-minutes, and every time-out is held
        at twice its scaled run.
-     - @A7_RUN@
+     - Two-core run of 2b5ee4c: 30.9 wall minutes, 71.9 scaled against 90.
+       Longest staircase 9.1 minutes, 21.2 scaled, under a 60-minute
+       time-out. The flow took 1.5 minutes (3.5 scaled, 20-minute
+       time-out) and the faults' reruns 7.3 minutes in all.
    * - A8
      - CPU-minutes of equal runs vary by a fifth on one machine.
      - Minor
      - Two runs of each commit, alone and alternating, and their medians.
-     - @A8_RUN@
+     - Fresh-clone runs of ``.ci/run`` on the design machine, in this order:
+       c5c6395 111.6, 2b5ee4c 53.9, c5c6395 99.4 and 2b5ee4c 49.3
+       CPU-minutes, medians 105.5 and 51.6 (design notes, section 7.3).
 
 2. Open findings
 ----------------
 
 C1 to C5 (comparator layout), F1 to F4 and F6 (tester procedure and model
-agreement), A3 and A5 are not yet addressed. Of these F1, F3 and F6 are
-serious, and no test or run covers them yet: F1 needs a recorded run in
-which raw DNL fails and calibration repairs it, F3 a continuous agreement
-row with a test that a 0.7 LSB gain error fails it, and F6 a solve that
-refuses a record its weights do not explain, with tests on converters it
-must refuse and ones it must still solve.
+agreement), G2 (calibration that makes a converter worse), A3, A5, A9 and
+A10 are not yet addressed. Of these F1, F3, F6 and G2 are serious, and no
+test or run covers them yet: F1 needs a recorded run in which raw DNL fails
+and calibration repairs it, F3 a continuous agreement row with a test that
+a 0.7 LSB gain error fails it, F6 a solve that refuses a record its weights
+do not explain, with tests on converters it must refuse and ones it must
+still solve, and G2 code boundaries that never leave a converter worse than
+its nominal code, with a test on seed 187's solved weights.

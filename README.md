@@ -59,16 +59,16 @@ from the transient setting shown converged in the design notes (reltol
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit 39a1a6d in a
-fresh clone on eight cores, which took 14.3 wall minutes and
-101.2 CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took 10.8 to 11.3 minutes with sixteen runs sharing the cores
-(design notes, section 6.10). The datasheet, `doc/datasheet.rst`, gives
-every figure with its conditions and the plots. The staircase at the fast,
-hot, low-supply crossing (ff, 85 C, 1.62 V) read 0.39 LSB with an offset of
--2.66 mV before the array was drawn, and the comparator's noise estimate is
-highest there, 269 uV (`review/results/crossings.rst`). The crossings have
-not been rerun on the drawn array.
+Each figure comes from `signoff run` in the CI run of commit 2b5ee4c in a
+fresh clone on eight cores, which took 7.8 wall minutes and
+53.9 CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took 5.5 to 5.8 minutes with sixteen runs sharing the cores
+(design notes, section 7). The datasheet, `doc/datasheet.rst`, gives
+every figure with its conditions and the plots. The crossings of the
+specification's ranges were rerun on the drawn array at the staircase's
+current setting (`review/results/crossings.rst`). The staircase at the fast,
+hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.54 LSB with an offset of
+-3.06 mV, and the comparator's noise estimate is highest there, 269 uV.
 The comparator's own figures at ss_cold, from its extracted layout, are a line
 delay of 21.2 ns, a hold of `cmp` of at least 15.0 ns after `cmp_clk` falls,
 and an offset of 1.25 mV sigma (3.8 mV at 3 sigma) over 30 samples. Its
@@ -191,4 +191,6 @@ SIGNOFF PASS is signed off.
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 
 CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
-the test command, `make test`.
+the test command, `make test`. On the eight-core design machine it takes
+7.2 to 7.8 wall minutes and 49 to 54 CPU-minutes, and on two of its cores
+30.9 wall minutes (design notes, section 7.3).

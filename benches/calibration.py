@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -24,7 +25,10 @@ LSB_V = 1.2 / 1024
 
 # Ramp from 8 LSB below code 0 to 8 LSB above code 1055, in four sweeps of
 # 1/32 LSB steps, each shifted by 1/128 LSB. Normal and forced conversions
-# alternate, so every code gets 64 normal hits. Both densities take the
+# alternate, so every code gets 64 normal hits. A sweep has an odd number of
+# steps, so that each sweep starts on the other kind and every step gets
+# two conversions of each kind; with an even number every sweep would put
+# the normal conversions on the same steps. Both DNL densities take the
 # normal conversions only, because a forced conversion that reaches the top
 # of its lower bits cannot be told from a saturated one and is dropped,
 # which would starve every code just below a multiple of 64.
@@ -58,7 +62,8 @@ def volts(code_units):
 
 
 def ramp():
-    steps = np.arange(RAMP_LOW, RAMP_HIGH, RAMP_STEP)
+    count = int(round((RAMP_HIGH - RAMP_LOW) / RAMP_STEP))
+    steps = RAMP_LOW + RAMP_STEP * np.arange(count + 1 - count % 2)
     return np.concatenate([steps + sweep * RAMP_STEP / SWEEPS for sweep in range(SWEEPS)])
 
 
@@ -95,6 +100,69 @@ def span_codes(vin, codes):
     if ends[1] - ends[0] < 2:
         raise tester.MeasurementError(f"the span reaches calibrated codes {ends[0]} to {ends[1]} only")
     return ends[0], ends[1]
+
+
+def tester_figures(data, held_vin, held_codes):
+    """The tester procedure on a ramp record and the codes of held inputs.
+
+    A solve that the tester refuses is a result: the sample then has no
+    solved weights and no calibrated DNL, and it counts as failing.
+    """
+    normal = ~data.forced
+    result = {"raw_dnl": tester.code_density_dnl(data.code[normal]),
+              "noise": tester.noise_sigma(held_vin, held_codes),
+              "refusal": None}
+    try:
+        weights, offset = tester.solve_weights(data.vin, data.raw, data.forced)
+    except tester.Refusal as refusal:
+        result["refusal"] = str(refusal)
+        return result
+    calibrated = tester.calibrated_code(data.raw[normal], weights, offset)
+    first, last = span_codes(data.vin[normal], calibrated)
+    result.update(weights=weights, offset=offset, first=first, last=last,
+                  dnl=tester.code_density_dnl(calibrated, first, last))
+    return result
+
+
+def figures(result, injected):
+    """Figures of one sample, in the order printed; a refused sample has no
+    weight error and no calibrated DNL, and its dnl_ok is 0."""
+    raw_dnl_max = float(np.max(np.abs(result["raw_dnl"])))
+    lines = {}
+    if result["refusal"] is None:
+        dnl_max = float(np.max(np.abs(result["dnl"])))
+        lines["weight_err_lsb"] = f"{float(np.max(np.abs(result['weights'] - injected))):.4f}"
+        lines["dnl_max_lsb"] = f"{dnl_max:.4f}"
+        lines["dnl_ok"] = str(int(dnl_max <= 0.5))
+    else:
+        lines["dnl_ok"] = "0"
+    lines["refused"] = str(int(result["refusal"] is not None))
+    lines["raw_dnl_max_lsb"] = f"{raw_dnl_max:.4f}"
+    lines["raw_dnl_ok"] = str(int(raw_dnl_max <= 0.5))
+    return lines
+
+
+def git_commit():
+    """The project's commit, marked dirty where its files differ from it."""
+    try:
+        # no optional index lock, since the samples run side by side
+        found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=30,
+                               env=dict(os.environ, GIT_OPTIONAL_LOCKS="0"))
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown (git did not run)"
+    return found.stdout.strip() if found.returncode == 0 else "unknown (not a git work tree)"
+
+
+def write_solution(path, corner, seed, injected, weights, offset):
+    """Injected and solved weights and the solved offset, at full precision."""
+    lines = ["# Solved weights of one calibration sample, written by benches/calibration.py",
+             f"# corner {corner}, seed {seed}, commit {git_commit()}",
+             "# decision, injected and solved weight in input LSB; last line the solved offset"]
+    for (_, name, _), value, solved in zip(blocks.BANKS, injected, weights):
+        lines.append(f"{name[4:]} {float(value)!r} {float(solved)!r}")
+    lines.append(f"offset - {float(offset)!r}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -147,47 +215,45 @@ def main():
 
     # Tester procedure
     try:
-        weights, offset = tester.solve_weights(data.vin, data.raw, data.forced)
-        raw_dnl = tester.code_density_dnl(data.code[normal])
-        calibrated = tester.calibrated_code(data.raw[normal], weights, offset)
-        first, last = span_codes(data.vin[normal], calibrated)
-        dnl = tester.code_density_dnl(calibrated, first, last)
-        measured_noise_lsb = tester.noise_sigma(np.array([v for v, _, _ in held]),
-                                                np.array([k for _, k, _ in held]))
+        result = tester_figures(data, np.array([v for v, _, _ in held]),
+                                np.array([k for _, k, _ in held]))
     except (tester.RecordError, tester.MeasurementError) as error:
         sys.exit(f"calibration: {error}")
 
-    errors = weights - injected
-    print(f"Calibration at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed or 'nominal'}")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"Calibration at {corner}, seed {seed or 'nominal'}")
     print(f"array: attenuation {gain:.4f}, top-plate parasitic {caps['cap_parasitic']:.1f} fF; "
           f"comparator noise {noise_uv:.1f} uV (discharge path, line delay {line_delay_ns:.2f} ns), "
           f"kT/C {ktc_uv:.1f} uV on the top plate")
     print(f"ramp: {len(data.vin)} test-mode conversions, {int(np.sum(normal))} normal ones "
           f"for the densities, {np.sum(normal) / (RAMP_HIGH - RAMP_LOW):.1f} hits a code")
-    print("bit   injected LSB   solved LSB   error LSB")
-    for (_, name, _), value, solved, error in zip(blocks.BANKS, injected, weights, errors):
-        print(f"{name[4:]:>4}   {value:12.4f}   {solved:10.4f}   {error:+9.4f}")
-    print(f"solved offset {offset:+.3f} LSB; calibrated DNL over codes {first} to {last}")
-    print(f"noise injected {injected_noise_lsb:.4f} LSB, measured by the tester {measured_noise_lsb:.4f} LSB")
+    if result["refusal"] is None:
+        weights, offset = result["weights"], result["offset"]
+        print("bit   injected LSB   solved LSB   error LSB")
+        for (_, name, _), value, solved in zip(blocks.BANKS, injected, weights):
+            print(f"{name[4:]:>4}   {value:12.4f}   {solved:10.4f}   {solved - value:+9.4f}")
+        print(f"solved offset {offset:+.3f} LSB; calibrated DNL over codes "
+              f"{result['first']} to {result['last']}")
+        write_solution(folder / "solved_weights.txt", corner, seed, injected, weights, offset)
+    else:
+        print(f"refused by the tester: {result['refusal']}; the sample counts as failing")
+    print(f"noise injected {injected_noise_lsb:.4f} LSB, measured by the tester {result['noise']:.4f} LSB")
     print(f"block runs {block_time:.1f} s, ramp {ramp_time:.1f} s, "
           f"whole sample {time.monotonic() - started:.1f} s")
 
     # per-code DNL for the datasheet's plot
     codes = np.arange(tester.FIRST_CODE, tester.LAST_CODE + 1)
-    np.savetxt(folder / "dnl_raw.txt", np.column_stack([codes, raw_dnl]), fmt="%d %.5f",
+    np.savetxt(folder / "dnl_raw.txt", np.column_stack([codes, result["raw_dnl"]]), fmt="%d %.5f",
                header="code dnl_lsb")
-    np.savetxt(folder / "dnl_calibrated.txt", np.column_stack([np.arange(first, last + 1), dnl]),
-               fmt="%d %.5f", header="code dnl_lsb")
+    if result["refusal"] is None:
+        np.savetxt(folder / "dnl_calibrated.txt",
+                   np.column_stack([np.arange(result["first"], result["last"] + 1), result["dnl"]]),
+                   fmt="%d %.5f", header="code dnl_lsb")
 
-    dnl_max = float(np.max(np.abs(dnl)))
-    raw_dnl_max = float(np.max(np.abs(raw_dnl)))
-    print(f"weight_err_lsb = {float(np.max(np.abs(errors))):.4f}")
-    print(f"dnl_max_lsb = {dnl_max:.4f}")
-    print(f"dnl_ok = {int(dnl_max <= 0.5)}")
-    print(f"raw_dnl_max_lsb = {raw_dnl_max:.4f}")
-    print(f"raw_dnl_ok = {int(raw_dnl_max <= 0.5)}")
+    for name, value in figures(result, injected).items():
+        print(f"{name} = {value}")
     print(f"noise_injected_lsb = {injected_noise_lsb:.4f}")
-    print(f"noise_measured_lsb = {measured_noise_lsb:.4f}")
+    print(f"noise_measured_lsb = {result['noise']:.4f}")
 
 
 if __name__ == "__main__":

@@ -734,6 +734,65 @@ and its fix, in the order in which it was found.
      the run-to-run spread. Loading the kit's models and expanding the
      cells cost about 0.45 s of the ngspice run, and stay.
 
+6.12 Weight-solve density with holes in it
+   The solve took each pattern's conversion density from the kept
+   conversions of its kind. The forced conversions dropped as saturated
+   leave a hole 1 LSB wide below every multiple of 64 and all the way above
+   the top forced pattern, so the density read low beside them and those
+   patterns came out wide: 0.09 LSB of error near a multiple of 64 and
+   0.68 LSB at the top forced pattern, noiseless (design review, F2). It
+   did not show in the solved weights, since a few rows of some 2,000 were
+   off, but it was most of the largest residual of a good fit. The density
+   now counts every conversion of the kind, and the error is 0.005 LSB.
+
+6.13 The slowest admitted ramp refused
+   With the hole gone, a ramp at exactly the least density was still
+   refused, reading 7.9 against 8 per LSB: a window of a fixed width holds
+   a whole number of conversions, one fewer on some phases of the grid.
+   The density is now the number of intervals between the first and last
+   conversion of the window over their span, exact on an even grid, and
+   the check allows one conversion of the window on a grid whose kinds are
+   unevenly spaced. Its message gives the sparsest density and the whole
+   ramp's.
+
+6.14 A residual rule under noise
+   A first refusal rule on the largest residual, 0.5 LSB, refused good
+   converters at the least density then admitted (8 of each kind per LSB):
+   at 0.3 LSB of noise the largest residual of eight seeded records reached
+   0.52 to 0.60 LSB. The transitions scatter by sqrt(sigma / (d sqrt(pi)))
+   rms, which the records followed within 5 %. The least density is now
+   32 of each kind per LSB (0.073 LSB rms), whose largest residual over 40
+   records was 0.386 LSB.
+
+6.15 Comparator memory under the residual rule
+   A comparator that leans 0.1 LSB towards its last decision moved the
+   solved 2 LSB weight by 0.10 LSB, over the weight-match limit, while no
+   pattern lay more than 0.40 LSB off, so the residual rule passed it. Least
+   squares absorbs what any weight can take up, but not an error that
+   hangs on a pair of decisions. Means over the patterns that share their
+   first or last three decisions, one kind at a time, show it at 0.12 LSB,
+   where good records stay under 0.02 LSB, and a class mean over 0.05 LSB
+   is now refused.
+
+6.16 Seed 187 under the new code table
+   The code table now chooses its boundaries over the span for the least
+   largest width error (design review, G2). On seed 187's solved weights at
+   full precision it takes the same merge of codes 511 and 512 as the
+   greedy grouping before it: code 511 alone is 0.496 steps wide (-0.504)
+   and merged 1.498 (+0.498), the only choices there, since codes are made
+   of whole patterns. The converter's own transfer is at the DNL limit, and
+   its measured DNL falls either side of 0.5 LSB with the ramp's count
+   noise, about 0.06 LSB rms a code at 64 hits: -0.39 raw and +0.56
+   calibrated at c5c6395, 0.42 and 0.53 with the odd-length ramp. The test
+   meant to show the greedy grouping worse there is a listed miss, and a
+   constructed case shows the difference instead. On the 200 solved
+   transfers of that run, from the weights as printed to four decimals,
+   the nominal codes rise over the span in every sample and the new table
+   is never worse than them. It is better in 31 samples, and better than
+   the greedy grouping in 12 of those by 0.001 or more, by up to 0.14
+   (seed 54, 0.36 to 0.22); the greedy grouping was never worse than the
+   nominal code.
+
 7. CI cost
 ----------
 

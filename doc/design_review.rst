@@ -281,11 +281,13 @@ table.
        model cannot undo, such as a 16 LSB bank of 16 units or the
        redundant halves on one reference.
      - Planted fault ``bank16_double`` (the 16 LSB bank of 16 units): in
-       CI calibrated_dnl_yield falls to 0, with a largest DNL of 7.26 to
-       7.41 LSB over the 200 samples. The patch sets the bank's unit count in
-       both the schematic and the layout's placement table. The fault check runs that row alone; a
-       two-sample run of the bench by hand kept weight_match at 0.02 LSB,
-       so the tester still solves the doubled bank. The other planted faults
+       CI calibrated_dnl_yield falls to 0. Up to commit 08431ef the tester
+       solved the doubled bank and the largest calibrated DNL read 7.26 to
+       7.41 LSB over the 200 samples; the tester now refuses every sample
+       for its gap of about 15.6 steps (finding F6), and a refused sample
+       counts as failing. The patch sets the bank's unit count in both the
+       schematic and the layout's placement table, and the fault check runs
+       that row alone. The other planted faults
        (``line_p_on_inn`` by LVS, ``input_switch_gate`` by column_change,
        ``code_32r_as_16`` by logic_bench) are caught in CI too.
    * - F5
@@ -303,6 +305,59 @@ table.
        model_agreement on the extracted array: 0.007, 0.000 and 0.000 LSB
        at tt, ss_cold and ff_hot, with MSB ratio shifts of -0.098, -0.075 and
        -0.128 mV.
+   * - F2
+     - The code-density estimate is biased where saturated forced
+       conversions are dropped: 0.09 LSB near multiples of 64 and about
+       0.4 LSB at the top forced pattern, and the slowest ramp that the
+       procedure admitted was refused with a false density.
+     - Minor
+     - The density of each kind counts every conversion of that kind, the
+       dropped ones too, since it describes the ramp, and it is read as the
+       intervals between the first and last input of the window over their
+       span. The rate check allows one conversion of the window's count and
+       prints the sparsest and the whole ramp's density (tester procedure,
+       section 4.2).
+     - ``tests/test_tester.py``: a known converter, noiseless, with 32
+       forced conversions per LSB, has every forced pattern just below a
+       multiple of 64 and the top forced pattern within 0.02 LSB of its
+       transition and its density within 0.2 of 32; the slowest admitted
+       ramp is solved, and a ramp of 24 of each kind per LSB is refused
+       with 24.00 over the whole ramp in the message.
+   * - F4
+     - Sweeps of even length put the normal conversions on the same ramp
+       steps in every sweep, 1/32 LSB below the forced ones.
+     - Minor
+     - A sweep has an odd number of steps (34,305 in the calibration
+       bench), so the kinds swap from one sweep to the next and every step
+       gets two conversions of each kind.
+     - ``tests/test_calibration_bench.py``: every step of the bench's ramp
+       has two forced conversions of four, both kinds' mean inputs agree
+       within 1/1000 of a step, and the even ramp of before is shown 1/32 LSB
+       apart.
+   * - F6
+     - The tester answered silently for converters it cannot solve well
+       (2 and 4 LSB weights of 1.8 and 2.6; every weight 2 LSB off).
+     - Serious
+     - ``check_solution`` refuses a solve (``tester.Refusal``) on any of
+       three rules: a pattern's transition more than 0.5 LSB from the
+       weights' prediction, a class of patterns sharing their first or last
+       three decisions more than 0.05 LSB off on average, or a pattern over
+       1.5 steps wide (a gap over half an LSB). A rank below full is a
+       refusal too. The slowest admitted ramp rose from 8 to 32 conversions
+       of each kind per LSB, so that noise alone stays 6.8 rms below the
+       first rule at 0.3 LSB of noise. The calibration bench counts a
+       refused sample as failing, prints ``refused = 1`` and exits 0.
+     - ``tests/test_tester.py``: 1.8 and 2.6 LSB, and every weight 2 LSB
+       high, refused as gaps of 2.6 and 2.9 steps; comparator memory of 0.1
+       and 0.2 LSB refused; one transition moved 0.8 LSB either way
+       refused; the 512 bank one unit short, a 16 bit 0.05 over the bits
+       after it and seed 187's injected weights solved within 0.03 LSB.
+       ``tests/test_calibration_bench.py``: the doubled 16 LSB bank is
+       refused with ``dnl_ok = 0`` and ``refused = 1``. Calibration run at
+       ss_cold: 0 of 200 samples refused; the 200 ramp records of the CI
+       run of c5c6395 read at most 0.208 LSB on the first rule, 0.012 on
+       the second and 0.082 steps of gap. Planted fault ``bank16_double``:
+       every sample refused, so calibrated_dnl_yield fails as a figure.
    * - A1
      - Three leaf schematics held ideal wire capacitors that LVS refuses and
        that the core's own wire loads count a second time.
@@ -391,6 +446,32 @@ table.
        wall minutes, 71.9 scaled by 245 / 105.5 (design notes, section 7.3).
        Every figure of those runs equals the others, and the staircase holds
        against the c5c6395 reference (``review/results/staircase_setting.txt``).
+   * - G2
+     - Seed 187 went from a raw DNL of -0.39 LSB at code 511 to a
+       calibrated +0.56 LSB at code 512 in the CI run of c5c6395: the
+       greedy grouping of patterns into codes merged a narrow code 511
+       into 512.
+     - Serious
+     - Over the patterns of the 0.3 to 1.5 V span, the code boundaries
+       minimise the largest code-width error against one step and then the
+       sum of the squared errors (``minimax_groups``), over whole
+       contiguous patterns with the code count free. Where the nominal
+       codes rise over the span they are one such grouping, so the
+       calibrated codes are never worse on the solved transfer. The claim
+       is for the solved transfer; the ramp's measured DNL also holds its
+       count noise.
+     - ``tests/test_tester.py`` on seed 187's solved weights and offset at
+       full precision (``tests/cases/calibration_seed187_ss_cold.txt``,
+       written by the calibration bench of c5c6395 with the writer added):
+       nominal codes rise over the span, largest width error nominal 0.504,
+       calibrated 0.498. The greedy grouping also gives 0.498 there, so
+       this case does not tell the two apart and its test is a listed
+       miss; a constructed case (a 0.6 code before a code split into two
+       0.5 patterns) does, 0.5 greedy against 0.4. Ten drawn converters at
+       0.6 LSB rms on the 512 and the 512 bank one unit short (nominal 1.0,
+       calibrated below 0.002) are never worse. Calibration run at ss_cold:
+       seed 187 reads 0.42 raw and 0.53 calibrated, the only sample whose
+       measured calibrated DNL exceeds its raw one.
    * - A6
      - A convergence table whose reference reruns on the changed bench
        passes any structural change.
@@ -426,15 +507,31 @@ table.
        c5c6395 111.6, 2b5ee4c 53.9, c5c6395 99.4 and 2b5ee4c 49.3
        CPU-minutes, medians 105.5 and 51.6 (design notes, section 7.3).
 
+   * - A9
+     - A minimax over the whole solved transfer is set by its end patterns,
+       several steps wide, so every inner grouping ties.
+     - Minor
+     - The boundaries are chosen over the span's patterns alone (those
+       whose interval has its middle in 0.3 to 1.5 V); outside it the
+       patterns are grouped in turn outward, which only numbers the codes.
+       One width function (``code_widths``) serves nominal and calibrated
+       codes.
+     - As for G2.
+   * - A10
+     - A refusal on any weight over what the redundancy allows would refuse
+       about half of the good samples, whose 16 LSB bit is a few hundredths
+       over the bits after it.
+     - Minor
+     - The gap rule refuses a pattern over 1.5 steps wide, half an LSB of
+       gap, with the reason in the procedure.
+     - As for F6: no sample of the calibration run is refused, and the
+       largest gap in the 200 ramp records of c5c6395 is 0.082 steps.
+
 2. Open findings
 ----------------
 
-C1 to C5 (comparator layout), F1 to F4 and F6 (tester procedure and model
-agreement), G2 (calibration that makes a converter worse), A3, A5, A9 and
-A10 are not yet addressed. Of these F1, F3, F6 and G2 are serious, and no
-test or run covers them yet: F1 needs a recorded run in which raw DNL fails
-and calibration repairs it, F3 a continuous agreement row with a test that
-a 0.7 LSB gain error fails it, F6 a solve that refuses a record its weights
-do not explain, with tests on converters it must refuse and ones it must
-still solve, and G2 code boundaries that never leave a converter worse than
-its nominal code, with a test on seed 187's solved weights.
+C1 to C5 (comparator layout), F1 and F3 (calibration shown to repair,
+continuous model agreement), A3 and A5 are not yet addressed. F1 and F3
+are serious, and no test or run covers them yet: F1 needs a recorded run in
+which raw DNL fails and calibration repairs it, and F3 a continuous
+agreement row with a test that a 0.7 LSB gain error fails it.

@@ -36,14 +36,27 @@ LAST_CODE          = 1039
 DENSITY_WINDOW     = 4.0
 END_MARGIN         = 1.0
 MINIMUM_WIDTH      = 0.5
-MINIMUM_DENSITY    = 8.0
+MINIMUM_DENSITY    = 32.0
+
+# Refusal of a solve, in input LSB and steps (see solve_weights)
+MAXIMUM_RESIDUAL   = 0.5
+MAXIMUM_CLASS_BIAS = 0.05
+CLASS_DECISIONS    = 3
+MINIMUM_CLASS      = 32
+MAXIMUM_GAP        = 0.5
+
+# Calibrated codes: the 0.3 V to 1.5 V span in input LSB, and the widest
+# group of patterns that the code boundaries try, in steps
+SPAN_LOW           = CODE_AT_VREFN
+SPAN_HIGH          = CODE_AT_VREFN + 1024
+WIDEST_GROUP       = 2.5
 
 # Noise fit
 MINIMUM_LEVELS      = 8
 MINIMUM_CONVERSIONS = 50
 
 Record = namedtuple("Record", "vin code raw forced")
-Transitions = namedtuple("Transitions", "rows values hits forced dropped")
+Transitions = namedtuple("Transitions", "rows values hits forced dropped density")
 
 
 class RecordError(Exception):
@@ -52,6 +65,10 @@ class RecordError(Exception):
 
 class MeasurementError(Exception):
     pass
+
+
+class Refusal(MeasurementError):
+    """A record whose weights the solve does not give: a result, not a fault of the record."""
 
 
 def input_lsb(vin):
@@ -206,6 +223,12 @@ def lower_transitions(vin, raw, forced):
         raise MeasurementError(f"raw decisions must be N x {DECISIONS} with one input and "
                                f"one forced flag a conversion")
 
+    # The density counts every conversion of a kind, the saturated ones too:
+    # it describes the ramp, and a hole where those were dropped would read
+    # as a slower ramp and widen the patterns beside it.
+    inputs = {kind: np.sort(x[forced == kind]) for kind in (False, True)}
+    start, stop = x.min(), x.max()
+
     kept = ~saturated(raw, forced)
     dropped = int(np.count_nonzero(~kept))
     x, raw, forced = x[kept], raw[kept], forced[kept]
@@ -226,28 +249,38 @@ def lower_transitions(vin, raw, forced):
     # Samples per LSB of the same kind around each pattern
     density = np.zeros(len(groups))
     for kind in (False, True):
-        inputs = np.sort(x[forced == kind])
         members = group_forced == kind
-        above = np.searchsorted(inputs, mean[members] + DENSITY_WINDOW, side="right")
-        below = np.searchsorted(inputs, mean[members] - DENSITY_WINDOW, side="left")
-        density[members] = (above - below) / (2 * DENSITY_WINDOW)
+        above = np.searchsorted(inputs[kind], mean[members] + DENSITY_WINDOW, side="right")
+        below = np.searchsorted(inputs[kind], mean[members] - DENSITY_WINDOW, side="left")
+        # intervals between the first and last input of the window over its
+        # span, which a uniform ramp gives exactly whatever the grid's phase
+        first = np.clip(below, 0, len(inputs[kind]) - 1)
+        last = np.clip(above - 1, 0, len(inputs[kind]) - 1)
+        span = inputs[kind][last] - inputs[kind][first]
+        density[members] = np.where(span > 0, (last - first) / np.where(span > 0, span, 1), 0.0)
 
     width = hits / np.maximum(density, 1e-12)
     values = mean - width / 2
 
     # Patterns cut by the ramp ends, and rare ones
-    start, stop = x.min(), x.max()
     usable = ((mean - DENSITY_WINDOW >= start) & (mean + DENSITY_WINDOW <= stop)
               & (low > start + END_MARGIN) & (high < stop - END_MARGIN)
               & (width >= MINIMUM_WIDTH))
     if not np.any(usable):
         raise MeasurementError("no raw pattern lies clear of the ramp ends")
-    sparse = np.min(density[usable])
-    if sparse < MINIMUM_DENSITY:
-        raise MeasurementError(f"ramp too fast: {sparse:.1f} conversions of one kind per LSB, "
-                               f"at least {MINIMUM_DENSITY:.0f} needed")
+    # A window holds a whole number of conversions, so on an even ramp the
+    # local density reads up to one conversion in the window's span low.
+    sparsest = int(np.argmin(np.where(usable, density, np.inf)))
+    sparse = density[sparsest]
+    if sparse < MINIMUM_DENSITY - 1 / (2 * DENSITY_WINDOW):
+        kind = bool(group_forced[sparsest])
+        mean = (len(inputs[kind]) - 1) / (inputs[kind][-1] - inputs[kind][0])
+        raise MeasurementError(f"ramp too fast: {sparse:.2f} {'forced' if kind else 'normal'} "
+                               f"conversions per LSB where sparsest, {mean:.2f} over the whole "
+                               f"ramp, at least {MINIMUM_DENSITY:.0f} of each kind needed")
 
-    return Transitions(rows[usable], values[usable], hits[usable], group_forced[usable], dropped)
+    return Transitions(rows[usable], values[usable], hits[usable], group_forced[usable], dropped,
+                       density[usable])
 
 
 def least_squares(rows, targets, offset=True):
@@ -260,16 +293,112 @@ def least_squares(rows, targets, offset=True):
         never = [DECISION_NAMES[index] for index in range(rows.shape[1])
                  if np.all(rows[:, index] == rows[0, index])]
         detail = f" (decisions {', '.join(never)} never change)" if never else ""
-        raise MeasurementError(f"weights not solvable: rank {rank} of {matrix.shape[1]}{detail}")
+        raise Refusal(f"weights not solvable: rank {rank} of {matrix.shape[1]}{detail}")
     if offset:
         return solution[:-1], float(solution[-1])
     return solution, 0.0
 
 
+def worst_residual(transitions, weights, offset):
+    """Largest distance, with its sign and pattern, between a measured lower
+    transition and the one the weights put it at."""
+    residual = transitions.values - calibrated_value(transitions.rows, weights, offset)
+    index = int(np.argmax(np.abs(residual)))
+    pattern = "".join(str(bit) for bit in transitions.rows[index])
+    kind = "forced" if transitions.forced[index] else "normal"
+    return float(residual[index]), pattern, kind
+
+
+def worst_class_bias(transitions, weights, offset):
+    """Largest mean residual over the patterns of one kind that share their
+    first or their last CLASS_DECISIONS decisions, with the class.
+
+    Least squares leaves the residuals uncorrelated with every decision on
+    its own, so a misfit that a weight could take up never shows here; one
+    that hangs on a combination of decisions (a comparator that leans
+    towards its last decision, a threshold that moves with the level) does,
+    in every pattern of the class alike, while the noise averages out over
+    the class.
+    """
+    residual = transitions.values - calibrated_value(transitions.rows, weights, offset)
+    rows = np.asarray(transitions.rows, dtype=int)
+    powers = 1 << np.arange(CLASS_DECISIONS - 1, -1, -1)
+    worst = (0.0, "none", 0)
+    for where, decisions in (("first", rows[:, :CLASS_DECISIONS]), ("last", rows[:, -CLASS_DECISIONS:])):
+        key = (decisions @ powers) * 2 + np.asarray(transitions.forced, dtype=int)
+        classes, inverse, members = np.unique(key, return_inverse=True, return_counts=True)
+        mean = np.bincount(inverse, weights=residual) / members
+        mean[members < MINIMUM_CLASS] = 0.0
+        index = int(np.argmax(np.abs(mean)))
+        if abs(mean[index]) > abs(worst[0]):
+            bits = format(int(classes[index] // 2), f"0{CLASS_DECISIONS}b")
+            kind = "forced" if classes[index] % 2 else "normal"
+            worst = (float(mean[index]), f"{kind} patterns with {where} decisions {bits}",
+                     int(members[index]))
+    return worst
+
+
+def widest_gap(weights, offset):
+    """Width over one step of the widest pattern in the span, and that pattern.
+
+    A bit that outweighs the bits after it by more than a step leaves the
+    pattern just below its threshold wider than a step. No code holds less
+    than a whole pattern, so that excess is a DNL that no choice of codes
+    removes.
+    """
+    patterns, lows, highs = transfer(weights, offset)
+    inside = span_patterns(lows, highs)
+    step = step_of(weights)
+    widths = (highs[inside] - lows[inside]) / step
+    index = int(np.argmax(widths))
+    return float(widths[index] - 1), format(int(patterns[inside][index]), f"0{DECISIONS}b")
+
+
+def check_solution(transitions, weights, offset):
+    """Refuse weights that do not explain the record, or leave a gap.
+
+    Three rules, each in input LSB or steps:
+
+    - A transition more than MAXIMUM_RESIDUAL (half an LSB) from where the
+      weights put it moves a calibrated code edge by the DNL limit on its
+      own. On a converter that the weights describe, the transitions
+      scatter about the fit by the noise of the estimate,
+      sqrt(sigma / (d sqrt(pi))) LSB rms for noise sigma and d conversions
+      of a kind per LSB: 0.073 LSB at the slowest ramp (32 of each kind)
+      and the largest noise (0.3 LSB) that the procedure admits, so half an
+      LSB is 6.8 times that.
+    - A class of patterns whose transitions lie more than
+      MAXIMUM_CLASS_BIAS (0.05 LSB, half the weight-match limit) off on
+      average (worst_class_bias). Its noise is the above over the root of
+      the class size, under 0.01 LSB at 32 members and more.
+    - A gap: a pattern more than MAXIMUM_GAP (half a step) over one step
+      wide (widest_gap). The bits after 32r have no redundancy, so a 16 LSB
+      bit a few hundredths over the bits after it is normal.
+
+    A rank below full is refused by least_squares.
+    """
+    residual, pattern, kind = worst_residual(transitions, weights, offset)
+    if abs(residual) > MAXIMUM_RESIDUAL:
+        raise Refusal(f"the solved weights do not explain the record: the {kind} pattern "
+                      f"{pattern} has its lower transition {residual:+.3f} LSB from theirs, "
+                      f"more than {MAXIMUM_RESIDUAL} LSB")
+    bias, members, count = worst_class_bias(transitions, weights, offset)
+    if abs(bias) > MAXIMUM_CLASS_BIAS:
+        raise Refusal(f"the solved weights do not explain the record: the {count} {members} "
+                      f"have their lower transitions {bias:+.3f} LSB from theirs on average, "
+                      f"more than {MAXIMUM_CLASS_BIAS} LSB")
+    gap, pattern = widest_gap(weights, offset)
+    if gap > MAXIMUM_GAP:
+        raise Refusal(f"the solved weights leave a gap: pattern {pattern} is {gap + 1:.3f} steps "
+                      f"wide, more than {1 + MAXIMUM_GAP}, and no code can be narrower than its pattern")
+
+
 def solve_weights(vin, raw, forced):
-    """Weights and offset in input LSB from a ramp record."""
+    """Weights and offset in input LSB from a ramp record, or Refusal."""
     transitions = lower_transitions(vin, raw, forced)
-    return least_squares(transitions.rows, transitions.values)
+    weights, offset = least_squares(transitions.rows, transitions.values)
+    check_solution(transitions, weights, offset)
+    return weights, offset
 
 
 # ----------------------------------------------------------------------------
@@ -309,21 +438,29 @@ def transfer(weights, offset):
     return np.array(patterns), np.array(lows), np.array(highs)
 
 
-def code_table(weights, offset):
-    """Calibrated code of every pattern that a noiseless conversion reaches.
+def step_of(weights):
+    """One step of the converter: the sum of the weights over 1055 codes."""
+    return float(np.sum(weights)) / NOMINAL_WEIGHTS.sum()
 
-    Patterns are taken in rising order and each joins the code being built
-    while that brings the code's width closer to one step of the converter
-    (its mean weight per nominal code). Rounding the calibrated value instead
-    returns the nominal code wherever the weight errors are below half a
-    step, and where the value sits near a half step the LSB mismatch makes
-    neighbouring patterns round apart, which reads as a missing code.
-    """
-    patterns, lows, highs = transfer(weights, offset)
-    step = np.sum(weights) / NOMINAL_WEIGHTS.sum()
-    widths = (highs - lows) / step
 
-    groups = np.zeros(len(patterns), dtype=int)
+def span_patterns(lows, highs):
+    """Patterns whose interval has its middle in the 0.3 V to 1.5 V span."""
+    middle = (np.asarray(lows) + np.asarray(highs)) / 2
+    return (middle >= SPAN_LOW) & (middle < SPAN_HIGH)
+
+
+def code_widths(labels, widths):
+    """Width of every code from the first label to the last, from the widths
+    of the patterns that carry each label; a label that no pattern carries
+    is a code of width 0."""
+    labels = np.asarray(labels, dtype=int)
+    return np.bincount(labels - labels.min(), weights=np.asarray(widths, dtype=float))
+
+
+def greedy_groups(widths):
+    """Groups in turn, each pattern joining the group being built while that
+    brings the group's width closer to one (widths in steps)."""
+    groups = np.zeros(len(widths), dtype=int)
     group, filled = 0, 0.0
     for index, width in enumerate(widths):
         if filled > 0 and abs(filled + width - 1) >= abs(filled - 1):
@@ -331,10 +468,95 @@ def code_table(weights, offset):
             filled = 0.0
         groups[index] = group
         filled += width
+    return groups
 
-    # Numbered on the nominal code's scale
+
+def minimax_groups(widths):
+    """Groups of whole contiguous patterns, their count free, that minimise
+    the largest |group width - 1| and then the sum of the squares of those
+    errors (widths in steps).
+
+    Two passes of dynamic programming over the patterns in turn: the first
+    finds the least largest error M over every grouping of the patterns up
+    to each one; the second, among the groupings whose every error stays
+    within M, the one of least sum of squares. A group wider than
+    WIDEST_GROUP steps is tried only as a single pattern, since splitting it
+    would lower its error.
+    """
+    widths = np.asarray(widths, dtype=float)
+    count = len(widths)
+    ends = np.concatenate([[0.0], np.cumsum(widths)])
+
+    def starts(last):
+        first = last
+        while first > 0 and ends[last + 1] - ends[first - 1] <= WIDEST_GROUP:
+            first -= 1
+        return range(first, last + 1)
+
+    def error(first, last):
+        return abs(ends[last + 1] - ends[first] - 1)
+
+    largest = np.full(count + 1, np.inf)
+    largest[0] = 0.0
+    for last in range(count):
+        largest[last + 1] = min(max(largest[first], error(first, last)) for first in starts(last))
+    bound = largest[count] + 1e-12
+
+    squares = np.full(count + 1, np.inf)
+    squares[0] = 0.0
+    begins = np.zeros(count + 1, dtype=int)
+    for last in range(count):
+        for first in starts(last):
+            size = error(first, last)
+            if size <= bound and squares[first] + size ** 2 < squares[last + 1]:
+                squares[last + 1] = squares[first] + size ** 2
+                begins[last + 1] = first
+
+    groups = np.zeros(count, dtype=int)
+    last, group = count, 0
+    while last > 0:
+        groups[begins[last]:last] = group
+        last = begins[last]
+        group -= 1
+    return groups - groups.min()
+
+
+def code_table(weights, offset):
+    """Calibrated code of every pattern that a noiseless conversion reaches.
+
+    A code is a run of whole patterns in rising order. Over the 0.3 V to
+    1.5 V span the runs are chosen to minimise the largest error of a code's
+    width against one step, and then the sum of the squared errors
+    (minimax_groups). The grouping by nominal code is one such choice
+    wherever the nominal codes rise over the span, so the calibrated codes
+    are then never worse than the nominal ones on the solved transfer. The
+    transfer's end patterns, bounded by the offset and by the full sum of
+    the weights, are several steps wide and lie outside the span; taken in,
+    they alone would set the largest error and leave every inner choice
+    tied. Outside the span the patterns are grouped in turn outward from it
+    (greedy_groups), which only numbers the codes there. Rounding the
+    calibrated value instead returns the nominal code wherever the weight
+    errors are below half a step, and where the value sits near a half
+    step the LSB mismatch makes neighbouring patterns round apart, which
+    reads as a missing code.
+    """
+    patterns, lows, highs = transfer(weights, offset)
+    widths = (highs - lows) / step_of(weights)
+    inside = np.flatnonzero(span_patterns(lows, highs))
+    if len(inside) == 0:
+        raise MeasurementError(f"the solved transfer has no pattern in the span, offset {offset:.3f} LSB")
+    first, last = inside[0], inside[-1] + 1
+
+    below = greedy_groups(widths[:first][::-1])[::-1]
+    span = minimax_groups(widths[first:last])
+    above = greedy_groups(widths[last:])
+    below_count = below.max() + 1 if first else 0
+    groups = np.concatenate([below_count - 1 - below, below_count + span,
+                             below_count + span.max() + 1 + above]).astype(int)
+
+    # Numbered on the nominal code's scale over the span
     bits = (patterns[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
-    shift = int(np.round(np.median(nominal_code(bits) - groups)))
+    shift = int(np.round(np.median(nominal_code(bits[first:last]) - groups[first:last])))
     return patterns, groups + shift, lows
 
 
@@ -509,13 +731,18 @@ def main(argv=None):
                         help="raw record of held inputs stepped across one code")
     arguments = parser.parse_args(argv)
 
+    refusal = None
     try:
         record = read_record(arguments.record)
-        transitions = lower_transitions(record.vin, record.raw, record.forced)
-        weights, offset = least_squares(transitions.rows, transitions.values)
         normal = ~record.forced
         raw_dnl = code_density_dnl(record.code[normal])
-        calibrated_dnl = code_density_dnl(calibrated_code(record.raw[normal], weights, offset))
+        transitions = lower_transitions(record.vin, record.raw, record.forced)
+        try:
+            weights, offset = least_squares(transitions.rows, transitions.values)
+            check_solution(transitions, weights, offset)
+            calibrated_dnl = code_density_dnl(calibrated_code(record.raw[normal], weights, offset))
+        except Refusal as error:
+            refusal = error
         noise = None
         if arguments.noise:
             held = read_record(arguments.noise)
@@ -526,19 +753,24 @@ def main(argv=None):
 
     print(f"Weights from {arguments.record}: {len(record.vin)} conversions, "
           f"{transitions.dropped} saturated dropped, {len(transitions.values)} patterns")
-    print(f"{'decision':<10}{'nominal':>9}{'solved':>10}")
-    for name, nominal, weight in zip(DECISION_NAMES, NOMINAL_WEIGHTS, weights):
-        print(f"{name:<10}{nominal:>9d}{weight:>10.3f}")
+    if refusal is None:
+        print(f"{'decision':<10}{'nominal':>9}{'solved':>10}")
+        for name, nominal, weight in zip(DECISION_NAMES, NOMINAL_WEIGHTS, weights):
+            print(f"{name:<10}{nominal:>9d}{weight:>10.3f}")
+    else:
+        print(f"refused: {refusal}")
     raw_worst_code, raw_worst = largest_dnl(raw_dnl)
-    calibrated_worst_code, calibrated_worst = largest_dnl(calibrated_dnl)
     span = (record.code >= FIRST_CODE) & (record.code <= LAST_CODE) & normal
     hits = np.count_nonzero(span) / (LAST_CODE - FIRST_CODE + 1)
-    print(f"offset_lsb = {offset:.3f}")
+    if refusal is None:
+        print(f"offset_lsb = {offset:.3f}")
     print(f"dnl_raw_lsb = {raw_worst:.3f}  (code {raw_worst_code}, {hits:.0f} hits a code)")
-    print(f"dnl_calibrated_lsb = {calibrated_worst:.3f}  (code {calibrated_worst_code})")
+    if refusal is None:
+        calibrated_worst_code, calibrated_worst = largest_dnl(calibrated_dnl)
+        print(f"dnl_calibrated_lsb = {calibrated_worst:.3f}  (code {calibrated_worst_code})")
     if noise is not None:
         print(f"noise_lsb = {noise:.4f}")
-    return 0
+    return 0 if refusal is None else 2
 
 
 if __name__ == "__main__":

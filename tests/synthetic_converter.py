@@ -14,14 +14,18 @@ class SyntheticConverter:
 
     The comparator says 1 when the input plus its noise reaches the offset
     plus the weights already set plus the weight on trial. In a forced
-    conversion the 32 LSB decision is 0 whatever the comparator says.
+    conversion the 32 LSB decision is 0 whatever the comparator says. With
+    memory, every decision after the first has its threshold moved by that
+    many LSB towards the decision before it, which no set of weights
+    describes.
     """
 
-    def __init__(self, weights=NOMINAL, offset=0.0, sigma=0.25, seed=1, forcing=True):
+    def __init__(self, weights=NOMINAL, offset=0.0, sigma=0.25, seed=1, forcing=True, memory=0.0):
         self.weights = np.asarray(weights, dtype=float)
         self.offset = float(offset)
         self.sigma = float(sigma)
         self.forcing = forcing
+        self.memory = float(memory)
         self.generator = np.random.default_rng(seed)
 
     def convert(self, x, forced):
@@ -29,13 +33,17 @@ class SyntheticConverter:
         forced = np.asarray(forced, dtype=bool) & self.forcing
         raw = np.zeros((len(x), tester.DECISIONS), dtype=int)
         level = np.full(len(x), self.offset)
+        previous = np.zeros(len(x), dtype=bool)
         for index, weight in enumerate(self.weights):
             noise = self.sigma * self.generator.standard_normal(len(x))
-            decision = x + noise >= level + weight
+            # a comparator with memory leans towards its last decision
+            lean = self.memory * (2 * previous - 1) if index else 0.0
+            decision = x + noise + lean >= level + weight
             if index == tester.FORCED_DECISION:
                 decision &= ~forced
             raw[:, index] = decision
             level += weight * decision
+            previous = decision
         return raw
 
     def test_mode(self, x):
@@ -55,11 +63,16 @@ class SyntheticConverter:
 # ----------------------------------------------------------------------------
 
 def ramp(sweeps=4, per_lsb=16, low=0.29, high=1.51):
-    """Input in LSB for rising sweeps, each started a fraction of a step later."""
+    """Input in LSB for rising sweeps, each started a fraction of a step later.
+
+    A sweep has an odd number of steps, so that the kinds swap from one
+    sweep to the next.
+    """
     start = tester.input_lsb(low)
     stop = tester.input_lsb(high)
     step = 1.0 / per_lsb
     points = int((stop - start) / step)
+    points += 1 - points % 2
     grid = start + step * np.arange(points)
     return np.concatenate([grid + step * sweep / sweeps for sweep in range(sweeps)])
 

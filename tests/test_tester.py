@@ -2,6 +2,9 @@
 # test_tester.py    Tester procedure against a synthetic converter
 # ============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +12,7 @@ from saflo import tester
 from synthetic_converter import (NOMINAL, SyntheticConverter, ramp, record_lines,
                                  staircase_codes, volts, write_record)
 
+CASES = Path(__file__).resolve().parent / "cases"
 MISMATCHED = np.array([512.35, 255.78, 128.22, 63.86, 32.14, 31.83, 16.07, 7.96, 4.03, 1.98, 1.01])
 REDUNDANT = tester.REDUNDANT_DECISION
 
@@ -130,6 +134,135 @@ def test_ramp_too_fast_is_refused():
 
 
 # ----------------------------------------------------------------------------
+# Density where saturated forced conversions are dropped
+# ----------------------------------------------------------------------------
+
+def forced_edges(weights, offset):
+    """Forced patterns next to a multiple of 64 (lower decisions 111110) and
+    the top forced pattern below full scale, with their true lower transitions."""
+    converter = SyntheticConverter(weights, offset=offset, sigma=0.0)
+    x = ramp()
+    raw, forced = converter.test_mode(x)
+    transitions = tester.lower_transitions(volts(x), raw, forced)
+    truth = transitions.rows @ np.asarray(weights) + offset
+    below_64 = transitions.forced & np.all(transitions.rows[:, 5:] == [1, 1, 1, 1, 1, 0], axis=1)
+    top = transitions.forced & np.all(transitions.rows[:, :4] == 1, axis=1)
+    top &= transitions.values == np.max(transitions.values[top])
+    return transitions, truth, below_64, top
+
+
+def test_density_beside_dropped_conversions_is_the_ramps():
+    # The ramp has 32 forced conversions per LSB everywhere, and the forced
+    # conversions within 1 LSB below each multiple of 64, and all of them
+    # above the top forced pattern, saturate and are dropped.
+    transitions, truth, below_64, top = forced_edges(NOMINAL, 0.4)
+    assert np.count_nonzero(below_64) >= 14 and np.count_nonzero(top) == 1
+    for chosen in (below_64, top):
+        assert np.all(np.abs(transitions.density[chosen] - 32) < 0.2)
+        assert np.max(np.abs(transitions.values[chosen] - truth[chosen])) < 0.02
+
+
+def test_density_beside_dropped_conversions_with_mismatch():
+    transitions, truth, below_64, top = forced_edges(MISMATCHED, 1.3)
+    for chosen in (below_64, top):
+        assert np.max(np.abs(transitions.values[chosen] - truth[chosen])) < 0.03
+
+
+def test_slowest_admitted_ramp_is_solved():
+    # 4 sweeps of 16 per LSB: 32 conversions of each kind per LSB, the least
+    # that the solve takes, with 1 LSB of dropped forced ones below every 64
+    vin, raw, forced = ramp_run(MISMATCHED, sweeps=4, per_lsb=16, sigma=0.0)
+    transitions = tester.lower_transitions(vin, raw, forced)
+    assert np.min(transitions.density) == pytest.approx(32, abs=0.13)
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert np.max(np.abs(solved - MISMATCHED)) < 0.03
+
+
+def test_slower_ramp_is_refused_with_its_true_density():
+    vin, raw, forced = ramp_run(MISMATCHED, sweeps=3, per_lsb=16)
+    with pytest.raises(tester.MeasurementError,
+                       match=r"ramp too fast: 2[34]\.\d\d .* 24\.0\d over the whole ramp, at least 32"):
+        tester.solve_weights(vin, raw, forced)
+
+
+# ----------------------------------------------------------------------------
+# Refusal of what the weights do not explain
+# ----------------------------------------------------------------------------
+
+def gapped_weights():
+    """2.6 LSB for the 4 and 1.8 for the 2: the 8 outweighs the bits after it
+    by 2.6, leaving a pattern 2.6 steps wide."""
+    weights = NOMINAL.copy()
+    weights[[8, 9]] = [2.6, 1.8]
+    return weights
+
+
+@pytest.mark.parametrize("weights, width", [(gapped_weights(), 2.6), (NOMINAL + 2, 3.0)],
+                         ids=["1.8 and 2.6", "every weight 2 LSB high"])
+def test_gap_is_refused(weights, width):
+    vin, raw, forced = ramp_run(weights, seed=21)
+    with pytest.raises(tester.Refusal, match=r"leave a gap: pattern [01]{11} is (\d\.\d+) steps wide") as refusal:
+        tester.solve_weights(vin, raw, forced)
+    steps = float(re.search(r"is (\d\.\d+) steps", str(refusal.value)).group(1))
+    assert steps == pytest.approx(width / (np.sum(weights) / 1055), abs=0.05)
+
+
+@pytest.mark.parametrize("memory", [0.1, 0.2])
+def test_comparator_memory_is_refused(memory):
+    # A threshold that leans 0.1 LSB towards the decision before it moves
+    # the solved 2 LSB weight by 0.1 LSB, and only the class means show it;
+    # at 0.2 LSB single patterns lie more than half an LSB off.
+    converter = SyntheticConverter(NOMINAL, offset=1.3, sigma=0.25, seed=22, memory=memory)
+    x = ramp()
+    raw, forced = converter.test_mode(x)
+    with pytest.raises(tester.Refusal, match="do not explain the record"):
+        tester.solve_weights(volts(x), raw, forced)
+
+
+def test_one_pattern_far_off_is_refused():
+    vin, raw, forced = ramp_run(MISMATCHED, seed=23)
+    transitions = tester.lower_transitions(vin, raw, forced)
+    weights, offset = tester.least_squares(transitions.rows, transitions.values)
+    tester.check_solution(transitions, weights, offset)
+    moved = transitions._replace(values=transitions.values.copy())
+    moved.values[len(moved.values) // 2] += 0.8
+    with pytest.raises(tester.Refusal, match=r"lower transition \+0\.\d+ LSB from theirs"):
+        tester.check_solution(moved, weights, offset)
+    moved.values[len(moved.values) // 2] -= 1.6
+    with pytest.raises(tester.Refusal, match=r"lower transition -0\.\d+ LSB from theirs"):
+        tester.check_solution(moved, weights, offset)
+
+
+def test_rank_deficiency_is_a_refusal():
+    assert issubclass(tester.Refusal, tester.MeasurementError)
+    rows = np.ones((20, tester.DECISIONS), dtype=int)
+    with pytest.raises(tester.Refusal, match="weights not solvable"):
+        tester.least_squares(rows, np.arange(20.0))
+
+
+def seed_187():
+    """Injected and solved weights and the solved offset of the recorded case."""
+    lines = [line.split() for line in CASES.joinpath("calibration_seed187_ss_cold.txt").read_text().splitlines()
+             if line and not line.startswith("#")]
+    injected = np.array([float(line[1]) for line in lines[:-1]])
+    solved = np.array([float(line[2]) for line in lines[:-1]])
+    return injected, solved, float(lines[-1][2])
+
+
+MUST_SOLVE = {"512 bank one unit short": lambda: np.concatenate([[511.0], NOMINAL[1:]]),
+              "16 bit 0.05 over the bits after it": lambda: NOMINAL + np.eye(11)[6] * 0.05,
+              "seed 187 as injected": lambda: seed_187()[0]}
+
+
+@pytest.mark.parametrize("name", MUST_SOLVE)
+def test_converters_that_must_be_solved(name):
+    weights = MUST_SOLVE[name]()
+    vin, raw, forced = ramp_run(weights, sigma=0.19, seed=24)
+    solved, _ = tester.solve_weights(vin, raw, forced)
+    assert np.max(np.abs(solved - weights)) < 0.03
+
+
+# ----------------------------------------------------------------------------
 # Calibrated output
 # ----------------------------------------------------------------------------
 
@@ -182,6 +315,107 @@ def test_calibrated_code_does_not_round_the_value():
     table = tester.code_density_dnl(tester.calibrated_code(raw[normal], solved, offset))
     assert np.count_nonzero(table == -1) == 0
     assert np.max(np.abs(table)) < 0.5
+
+
+def span_width_errors(weights, offset, labels_of):
+    """Largest |code width - 1 step| over the span on the transfer of these
+    weights, the codes given by labels_of(patterns, widths), and whether
+    the nominal codes rise over the span."""
+    patterns, lows, highs = tester.transfer(weights, offset)
+    inside = tester.span_patterns(lows, highs)
+    widths = (highs - lows)[inside] / tester.step_of(weights)
+    bits = (patterns[inside][:, None] >> np.arange(tester.DECISIONS - 1, -1, -1)) & 1
+    nominal = tester.nominal_code(bits)
+    labels = labels_of(patterns, widths, nominal, inside, weights, offset)
+    return np.max(np.abs(tester.code_widths(labels, widths) - 1)), bool(np.all(np.diff(nominal) >= 0))
+
+
+def nominal_labels(patterns, widths, nominal, inside, weights, offset):
+    return nominal
+
+
+def calibrated_labels(patterns, widths, nominal, inside, weights, offset):
+    table, codes, _ = tester.code_table(weights, offset)
+    assert np.array_equal(table, patterns)
+    return codes[inside]
+
+
+def greedy_labels(patterns, widths, nominal, inside, weights, offset):
+    return tester.greedy_groups(widths)
+
+
+def test_seed_187_is_never_made_worse():
+    _, solved, offset = seed_187()
+    nominal, monotone = span_width_errors(solved, offset, nominal_labels)
+    calibrated, _ = span_width_errors(solved, offset, calibrated_labels)
+    assert monotone
+    assert calibrated <= nominal
+    assert nominal == pytest.approx(0.504, abs=0.001)
+
+
+@pytest.mark.xfail(strict=True, reason="on seed 187's solved transfer code 511 is 0.496 steps wide "
+                   "(-0.504) and the greedy merge with 512 is 1.498 wide (+0.498), so the greedy "
+                   "grouping is not worse than the nominal code there; the measured -0.39 and "
+                   "+0.56 LSB of the ramp hold its count noise")
+def test_seed_187_greedy_grouping_is_worse_than_nominal():
+    _, solved, offset = seed_187()
+    nominal, _ = span_width_errors(solved, offset, nominal_labels)
+    greedy, _ = span_width_errors(solved, offset, greedy_labels)
+    assert greedy > nominal
+
+
+def test_minimax_keeps_what_greedy_grouping_loses():
+    # A code 0.6 wide, then a code split over two patterns of 0.5: the greedy
+    # grouping adds the first 0.5 to the 0.6 and leaves the second alone.
+    widths = np.array([1.0, 0.6, 0.5, 0.5, 1.0, 1.0])
+    nominal = np.array([0, 1, 2, 2, 3, 4])
+    errors = {name: np.max(np.abs(tester.code_widths(labels, widths) - 1)) for name, labels in
+              (("nominal", nominal), ("greedy", tester.greedy_groups(widths)),
+               ("minimax", tester.minimax_groups(widths)))}
+    assert errors["greedy"] == pytest.approx(0.5)
+    assert errors["nominal"] == pytest.approx(0.4)
+    assert errors["minimax"] == pytest.approx(0.4)
+    assert list(tester.minimax_groups(widths)) == list(nominal)
+
+
+def test_minimax_then_least_squares():
+    # Both groupings of these widths have a worst error of 0.3; the second
+    # pass takes the one whose other codes are closer to a step.
+    widths = np.array([0.7, 0.5, 0.5, 1.3, 0.9, 0.1, 1.0])
+    groups = tester.minimax_groups(widths)
+    sizes = tester.code_widths(groups, widths)
+    assert np.max(np.abs(sizes - 1)) == pytest.approx(0.3)
+    assert list(sizes) == pytest.approx([0.7, 1.0, 1.3, 1.0, 1.0])
+
+
+def test_code_widths_counts_a_skipped_label_as_empty():
+    assert list(tester.code_widths([3, 3, 5, 6], [0.4, 0.5, 1.0, 1.1])) == pytest.approx([0.9, 0, 1.0, 1.1])
+
+
+def test_bank_one_unit_short_is_repaired():
+    weights = NOMINAL.copy()
+    weights[0] = 511.0
+    nominal, monotone = span_width_errors(weights, 0.0, nominal_labels)
+    calibrated, _ = span_width_errors(weights, 0.0, calibrated_labels)
+    assert monotone and nominal == pytest.approx(1.0, abs=0.002)
+    assert calibrated < 0.002
+
+    vin, raw, forced = ramp_run(weights, offset=0.0, sigma=0.0, per_lsb=32)
+    normal = ~forced
+    before = tester.code_density_dnl(tester.nominal_code(raw[normal]))
+    assert tester.largest_dnl(before) == (511, -1.0)
+    solved, offset = tester.solve_weights(vin, raw, forced)
+    after = tester.code_density_dnl(tester.calibrated_code(raw[normal], solved, offset))
+    assert np.max(np.abs(after)) < 0.05
+
+
+@pytest.mark.parametrize("seed", range(31, 41))
+def test_calibrated_codes_are_never_worse_than_nominal(seed):
+    weights = drawn_weights(seed, spread=0.6)
+    nominal, monotone = span_width_errors(weights, 0.7, nominal_labels)
+    calibrated, _ = span_width_errors(weights, 0.7, calibrated_labels)
+    assert monotone
+    assert calibrated <= nominal + 1e-12
 
 
 # ----------------------------------------------------------------------------
@@ -418,3 +652,14 @@ def test_command_line_prints_weights_dnl_and_noise(tmp_path, capsys):
 def test_command_line_fails_on_a_missing_record(tmp_path, capsys):
     assert tester.main([str(tmp_path / "absent.txt")]) == 1
     assert "record file is missing" in capsys.readouterr().err
+
+
+def test_command_line_prints_a_refusal_and_ends_with_2(tmp_path, capsys):
+    converter = SyntheticConverter(gapped_weights(), offset=1.3, sigma=0.25, seed=25)
+    x = ramp()
+    raw, _ = converter.test_mode(x)
+    assert tester.main([str(write_record(tmp_path / "ramp.txt", x, raw))]) == 2
+    output = capsys.readouterr().out
+    assert "refused: the solved weights leave a gap" in output
+    assert "dnl_raw_lsb = " in output
+    assert "dnl_calibrated_lsb" not in output and "offset_lsb" not in output

@@ -106,6 +106,9 @@ def pixels(gates):
     return "\n".join(lines)
 
 
+LOGIC_LINK = "saflo_sar.vvp"
+
+
 def write_deck(folder, header, netlist, vdd, vpix, gates, options, source_ohms):
     template = (ROOT / "benches" / "staircase.sp").read_text()
     conversions = sc.LEVELS
@@ -114,11 +117,17 @@ def write_deck(folder, header, netlist, vdd, vpix, gates, options, source_ohms):
     vvp = ROOT / "build" / "saflo_sar.vvp"
     if not vvp.is_file():
         sys.exit(f"staircase: {vvp} is missing; run make first")
+    # ngspice lowers the case of a path in sim_args, and Icarus then waits
+    # for ever on a file it cannot open, so the logic is linked into the run
+    # folder, where ngspice runs, under a name in lower case.
+    link = folder / LOGIC_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
     tokens = {
         "HEADER": header,
         "NETLIST": netlist,
         "ROOT": str(ROOT),
-        "VVP": str(vvp),
+        "VVP": LOGIC_LINK,
         "OPTIONS": options,
         "RSOURCE": f"{source_ohms:g}",
         "TCLK": f"{TCLK:.9e}",

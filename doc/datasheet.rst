@@ -300,21 +300,21 @@ the drawn array (design notes, sections 5.1 and 5.4).
           calibration (calibrated_dnl_yield)
         - 95 %
         - 
-        - 97.5 %
+        - 97.0 %
         - model
         - calibration
       * - Solved against injected weights, worst bit over 200 samples
           (weight_match)
         - 0.1 LSB
         - 
-        - 0.0095 LSB
+        - 0.0060 LSB
         - model
         - calibration
       * - Share with DNL within 0.5 LSB before calibration (raw_dnl_yield,
           stretch)
         - 90 %
         - 
-        - 97.5 %
+        - 97.0 %
         - model
         - calibration
 
@@ -351,25 +351,37 @@ the drawn array (design notes, sections 5.1 and 5.4).
    discharge-path term of the .noise estimate alone, which carries all but
    1 % of its power (182.8 against 183.7 uV at ss_cold), over the band of a
    line-delay transient in the same deck. The model converts a ramp of
-   137,215 conversions in test mode, 64 normal hits a code, and the tester
+   137,220 conversions in test mode, 64 normal hits a code, and the tester
    procedure (section 6) solves the weights and measures both DNLs. The
-   noise that the tester measures was 0.179 to 0.201 LSB against 0.188 to
+   noise that the tester measures was 0.179 to 0.204 LSB against 0.188 to
    0.190 LSB injected (comparator and kT/C, referred to the input). A sample
    took 2.9 to 5.4 s in CI, where sixteen runs shared the eight cores.
    Figure 3 shows the DNL before and after calibration.
 
-   With the array drawn, both DNL yields fell from 99.5 % to 97.5 %. The
-   drawn array's own weights are off by up to 0.08 LSB at ss_cold (512 LSB
+   Both DNL yields are 97.0 %, six samples failing each row. The drawn
+   array's own weights are off by up to 0.08 LSB at ss_cold (512 LSB
    bank), and that error adds to each sample's mismatch at the transitions
    of the largest banks. In the worst sample (seed 52) the 512 LSB bank
    weighs 511.76 LSB and the 256 LSB bank 256.20 LSB, and the largest DNL
-   is 0.64 LSB before and after calibration. The calibration changed the
-   largest DNL in 60 of the 200 samples. It brought one sample (seed 101)
-   from 0.53 to 0.44 LSB and moved another (seed 187) from 0.39 to 0.56 LSB,
-   where the 512 LSB bank's shortfall of about a quarter LSB moved from a
-   narrow code 511 to a wide code 512. Five samples fail each row, so the
-   two yields are equal. A run in which raw DNL fails and calibration
-   repairs it (the second review's finding F1) has not been made yet.
+   is 0.56 LSB before and after calibration. The calibration changed the
+   largest DNL in 60 of the 200 samples, lowering it in 59. It brought
+   seed 101 from 0.59 to 0.44 LSB and seed 84 from 0.48 to 0.36 LSB. The
+   tester refused none of the 200 samples (section 6).
+
+   The calibrated codes are chosen on the solved transfer, and there they
+   are never worse than the nominal code wherever the nominal codes rise
+   over the span, as they do in every sample. The DNL measured on the ramp
+   also holds the count noise of 64 hits a code, about 0.06 LSB rms a
+   code, so a measured calibrated DNL can exceed the raw one. It does in
+   one sample, seed 187: its 512 LSB bank weighs 511.75 LSB and the bits
+   below it 0.25 LSB over their nominal sum, so code 511 is 0.496 steps
+   wide on the solved transfer (-0.504) and merged with code 512, the only
+   other choice, 1.498 steps (+0.498). The calibrated codes take the
+   merge, the narrower error by 0.006, and the ramp reads 0.42 LSB raw and
+   0.53 LSB calibrated. The sample is at the limit either way, and with
+   the even ramp of commit c5c6395 it read -0.39 and +0.56 LSB. A run in
+   which raw DNL fails and calibration repairs it (the second review's
+   finding F1) has not been made yet.
 
    .. figure:: plots/calibration_dnl.png
 
@@ -485,19 +497,26 @@ are the following.
    dropped, since their input lay out of their reach.
 3. The conversions are grouped by raw pattern and kind. The lower
    transition of each group, its mean input less half the width that its
-   hit count gives, is the row of D, and its decisions with a 1 for the
-   offset are the row of A.
+   hit count gives at the ramp's density of that kind, is the row of D,
+   and its decisions with a 1 for the offset are the row of A.
 4. The weights and offset follow from W = (A^T A)^-1 A^T D, in input LSB
    (C_i x 1024 / C_sampled).
-5. DNL is taken by code density on the normal conversions, before
+5. The solve is refused, as a result, when a transition lies more than
+   0.5 LSB from the weights' prediction, a class of patterns sharing
+   their first or last three decisions more than 0.05 LSB on average, or
+   the solved transfer holds a pattern over 1.5 steps wide.
+6. DNL is taken by code density on the normal conversions, before
    calibration on the nominal code and after it on the calibrated code
-   table.
-6. Noise is fitted to the code transitions of held inputs stepped across
+   table, whose code boundaries over the span minimise the largest
+   code-width error.
+7. Noise is fitted to the code transitions of held inputs stepped across
    one code in 1/16 LSB steps.
 
 The calibration bench runs exactly these steps on the model, with 4 sweeps
-of 1/32 LSB steps from code -8 to code 1064 and 128 conversions at each of
-49 held inputs.
+of 34,305 steps of 1/32 LSB from code -8 to code 1064 (an odd number, so
+that each step gets both kinds of conversion) and 128 conversions at each
+of 49 held inputs. A refused sample counts as failing and prints
+``refused = 1``.
 
 7. Layout
 ---------

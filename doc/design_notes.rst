@@ -574,6 +574,17 @@ and its fix, in the order in which it was found.
    race a few microvolts from the trip point, where the race time depends
    steeply on that distance.
 
+5.7 Staircase hung in a folder with capitals
+   A CI run in a clone under a folder named with a capital letter never
+   finished its staircases: each ngspice sat idle after 1 s of CPU. ngspice
+   lowers the case of a path in d_cosim's sim_args, so Icarus was given a
+   file that does not exist, reported it, and the co-simulation then
+   waited for ever, until the bench's 60-minute time-out would have failed
+   it. The bench now links the compiled logic into its run folder, where
+   ngspice runs, as ``saflo_sar.vvp`` and names it so in the deck, with a
+   test that writes the deck under folders with capitals. The deck is
+   otherwise unchanged.
+
 6. Model and calibration
 ------------------------
 

@@ -241,7 +241,13 @@ def test_rank_deficiency_is_a_refusal():
 
 
 def seed_187():
-    """Injected and solved weights and the solved offset of the recorded case."""
+    """Injected and solved weights and the solved offset of the recorded case.
+
+    The file was written by the calibration bench's write_solution, added to
+    the bench of commit c5c6395 (hence "dirty" in its commit), on sample 187
+    at ss_cold with the header and netlist of that commit's CI run; every
+    figure that the bench printed equals that CI run's.
+    """
     lines = [line.split() for line in CASES.joinpath("calibration_seed187_ss_cold.txt").read_text().splitlines()
              if line and not line.startswith("#")]
     injected = np.array([float(line[1]) for line in lines[:-1]])

@@ -1,0 +1,57 @@
+# ============================================================================
+# test_staircase_bench.py    Staircase deck writer, no SPICE
+# ============================================================================
+
+import importlib.util
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+PROJECT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("staircase_bench", PROJECT / "benches" / "staircase.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    """A project root in a folder with capitals, holding the deck and a stand-in logic."""
+    top = tmp_path / "Design Root" / "SAFLO"
+    (top / "benches").mkdir(parents=True)
+    (top / "build").mkdir()
+    shutil.copy(PROJECT / "benches" / "staircase.sp", top / "benches" / "staircase.sp")
+    (top / "build" / "saflo_sar.vvp").write_text("stand-in for the compiled logic\n")
+    monkeypatch.setattr(bench, "ROOT", top)
+    return top
+
+
+def deck_in(root, name):
+    folder = root / "build" / "Runs" / name
+    folder.mkdir(parents=True)
+    gates = [1.0] * bench.COLUMNS
+    return folder, bench.write_deck(folder, "header.spice", "cells.spice", "1.8", "3.3", gates,
+                                    "reltol=1e-4", 100.0)
+
+
+def test_logic_is_named_in_lower_case_beside_the_deck(root):
+    folder, deck = deck_in(root, "TT_Sample_1")
+    arguments = re.search(r'sim_args=\["([^"]*)"\]', deck.read_text()).group(1)
+    assert arguments == arguments.lower() == "saflo_sar.vvp"
+    link = folder / arguments
+    assert link.is_symlink()
+    assert link.resolve() == (root / "build" / "saflo_sar.vvp").resolve()
+
+
+def test_deck_written_twice_keeps_one_link(root):
+    folder, _ = deck_in(root, "ss_cold")
+    bench.write_deck(folder, "header.spice", "cells.spice", "1.62", "3.0", [1.0] * bench.COLUMNS,
+                     "reltol=1e-4", 100.0)
+    assert (folder / "saflo_sar.vvp").read_text() == "stand-in for the compiled logic\n"
+
+
+def test_missing_logic_stops_the_bench(root):
+    (root / "build" / "saflo_sar.vvp").unlink()
+    with pytest.raises(SystemExit, match="saflo_sar.vvp is missing"):
+        deck_in(root, "tt")

@@ -149,7 +149,7 @@ finished.
 
 Every figure in this section comes from ``signoff run signoff/saflo.toml``,
 ``signoff run signoff/comparator.toml`` and ``signoff run
-signoff/cdac_array.toml`` in the CI run of commit 2b5ee4c, whose logs lie in
+signoff/cdac_array.toml`` in the CI run of commit e4ee3ce, whose logs lie in
 ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.
@@ -330,8 +330,8 @@ the drawn array (design notes, sections 5.1 and 5.4).
    ratio, which the model's capacitances already carry, so the model's
    offset is the rest: -0.229, -0.916 and +1.100 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 0.32 to 1.16 ms a
-   conversion, process start included, against 52 to 54 s for the
+   nominal corners. In the CI run the model took 0.69 to 0.77 ms a
+   conversion, process start included, against 37.6 to 40.3 s for the
    transistors, with sixteen runs sharing the eight cores. At ff_hot the
    transistors read 1038 at the 1.5 V level, where the model's
    unquantized code is 1039.086. The transistors' own residues put that
@@ -355,7 +355,7 @@ the drawn array (design notes, sections 5.1 and 5.4).
    procedure (section 6) solves the weights and measures both DNLs. The
    noise that the tester measures was 0.179 to 0.204 LSB against 0.188 to
    0.190 LSB injected (comparator and kT/C, referred to the input). A sample
-   took 2.9 to 5.4 s in CI, where sixteen runs shared the eight cores.
+   took 2.8 to 5.9 s in CI, where sixteen runs shared the eight cores.
    Figure 3 shows the DNL before and after calibration.
 
    Both DNL yields are 97.0 %, six samples failing each row. The drawn

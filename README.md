@@ -48,9 +48,9 @@ from the transient setting shown converged in the design notes (reltol
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
 | model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
-| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.5 % | met | model with weights from the extracted array, calibration |
-| weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0095 LSB over 200 samples | met | model with weights from the extracted array, calibration |
-| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.5 % | met | model with weights from the extracted array, calibration |
+| calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.0 % | met | model with weights from the extracted array, calibration |
+| weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0060 LSB over 200 samples, none refused | met | model with weights from the extracted array, calibration |
+| raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.0 % | met | model with weights from the extracted array, calibration |
 | logic_bench: bench around the model | 0 failures | 0 | met | RTL and model in Icarus, logic_bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | met | RTL in Icarus, logic_reset |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 1.888 ns, 0.182 ns, 0 | met | routed layout, flow |
@@ -59,10 +59,10 @@ from the transient setting shown converged in the design notes (reltol
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit 2b5ee4c in a
-fresh clone on eight cores, which took 7.8 wall minutes and
-53.9 CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took 5.5 to 5.8 minutes with sixteen runs sharing the cores
+Each figure comes from `signoff run` in the CI run of commit e4ee3ce in a
+fresh clone on eight cores, which took 8.4 wall minutes and
+56.5 CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took 5.6 to 6.2 minutes with sixteen runs sharing the cores
 (design notes, section 7). The datasheet, `doc/datasheet.rst`, gives
 every figure with its conditions and the plots. The crossings of the
 specification's ranges were rerun on the drawn array at the staircase's

@@ -875,6 +875,29 @@ and its fix, in the order in which it was found.
    of the drawn cells took seconds, well inside signoff's own tool
    time-outs.
 
+7.4 Cost of the refusing tester
+   The tester's refusal rules, the minimax code table and the odd-length
+   ramp were measured as in section 7.3 against commit 08431ef, which
+   they follow; the commits of the two new runs differ in documents only.
+   The runs are listed in the following table, in the order in which they
+   ran.
+
+   ==========  ==========  ========  =========
+   Commit      CPU-min     Wall min  Result
+   ==========  ==========  ========  =========
+   08431ef     58.2        8.5       green
+   e4ee3ce     56.5        8.4       green
+   08431ef     41.9        6.4       green
+   7f069a6     38.7        5.7       green
+   ==========  ==========  ========  =========
+
+   The medians are 50.0 and 47.6 CPU-minutes, 95 % of commit 08431ef. The
+   two runs of each commit differed by 28 to 31 %, more than the change,
+   and the commits alternated so that each pair saw the machine alike. On
+   seed 187's record the refusal rules take 4 ms of CPU and the code
+   table 17 ms, against about 2 s for the whole sample. Every figure of the two new runs is the same, and
+   every staircase and non-calibration figure equals that of 08431ef.
+
 8. Open
 -------
 

@@ -233,6 +233,60 @@ def test_one_pattern_far_off_is_refused():
         tester.check_solution(moved, weights, offset)
 
 
+def planted_classes(normal_bias, forced_bias):
+    """Transitions on nominal weights, the normal patterns ending 010 moved
+    by normal_bias and the forced ones starting 101 by forced_bias."""
+    generator = np.random.default_rng(26)
+    rows = generator.integers(0, 2, size=(1200, tester.DECISIONS))
+    forced = np.arange(len(rows)) % 2 == 1
+    values = rows @ NOMINAL + 0.5
+    values[~forced & np.all(rows[:, -3:] == [0, 1, 0], axis=1)] += normal_bias
+    values[forced & np.all(rows[:, :3] == [1, 0, 1], axis=1)] += forced_bias
+    return tester.Transitions(rows, values, np.ones(len(rows)), forced, 0, np.ones(len(rows)))
+
+
+@pytest.mark.parametrize("normal_bias, forced_bias, bias, members", [
+    (0.09, -0.06, 0.09, "normal patterns with last decisions 010"),
+    (0.06, -0.09, -0.09, "forced patterns with first decisions 101"),
+])
+def test_worst_class_is_the_largest_either_way(normal_bias, forced_bias, bias, members):
+    worst, name, count = tester.worst_class_bias(planted_classes(normal_bias, forced_bias), NOMINAL, 0.5)
+    assert worst == pytest.approx(bias, abs=1e-9)
+    assert name == members and count >= 32
+
+
+def test_class_of_fewer_than_32_patterns_is_left_out(monkeypatch):
+    # Every pattern starts 000 but 20 normal ones that start 111 and lie
+    # 0.3 LSB off; in the classes of their last decisions they are a few
+    # among some 75.
+    generator = np.random.default_rng(27)
+    rows = generator.integers(0, 2, size=(1200, tester.DECISIONS))
+    rows[:, :3] = 0
+    forced = np.arange(len(rows)) % 2 == 1
+    rows[np.flatnonzero(~forced)[:20], :3] = 1
+    values = rows @ NOMINAL + 0.5 + 0.3 * np.all(rows[:, :3] == 1, axis=1)
+    transitions = tester.Transitions(rows, values, np.ones(len(rows)), forced, 0, np.ones(len(rows)))
+    worst, _, _ = tester.worst_class_bias(transitions, NOMINAL, 0.5)
+    assert abs(worst) < 0.05
+    monkeypatch.setattr(tester, "MINIMUM_CLASS", 16)
+    worst, name, count = tester.worst_class_bias(transitions, NOMINAL, 0.5)
+    assert worst == pytest.approx(0.3) and count == 20
+    assert name == "normal patterns with first decisions 111"
+
+
+@pytest.mark.parametrize("over_16, over_2, suffix", [(1.9, 0.7, "01111"), (1.9, 1.2, "01")])
+def test_widest_gap_is_the_largest_either_way(over_16, over_2, suffix):
+    # The 16 pattern below its threshold is 1 + over_16 - over_2 wide and
+    # the 2 pattern 1 + over_2: 2.2 and 1.7 steps, or 1.7 and 2.2.
+    weights = NOMINAL.copy()
+    weights[6] += over_16
+    weights[9] += over_2
+    gap, pattern = tester.widest_gap(weights, 0.0)
+    assert gap == pytest.approx(2.2 / tester.step_of(weights) - 1, abs=1e-9)
+    assert pattern.endswith(suffix)
+    assert pattern.endswith("01111") == (suffix == "01111")
+
+
 def test_rank_deficiency_is_a_refusal():
     assert issubclass(tester.Refusal, tester.MeasurementError)
     rows = np.ones((20, tester.DECISIONS), dtype=int)

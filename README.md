@@ -191,6 +191,7 @@ SIGNOFF PASS is signed off.
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 
 CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
-the test command, `make test`. On the eight-core design machine it takes
-7.2 to 7.8 wall minutes and 49 to 54 CPU-minutes, and on two of its cores
-30.9 wall minutes (design notes, section 7.3).
+the test command, `make test`. On the eight-core design machine it took
+5.7 to 8.4 wall minutes and 39 to 57 CPU-minutes in the last two runs of
+each of the two latest commits measured, and on two of its cores
+@TWO@ wall minutes (design notes, sections 7.3 and 7.4).

@@ -244,7 +244,8 @@ offset and by the full sum, are several steps wide; taken into the choice
 they would set its largest error alone and leave every inner choice tied,
 so outside the span the patterns are grouped in turn outward from it, each
 joining the code being built while that brings the code closer to a step,
-which only numbers the codes there. The codes are numbered on the nominal
+which only numbers the codes there. That greedy grouping served the whole
+transfer up to commit 08431ef. The codes are numbered on the nominal
 code's scale. A pattern that the table lacks (one that only noise
 reaches, or a forced conversion's) takes the code of the pattern whose
 interval holds the middle of its own interval, half a step above its

@@ -191,7 +191,7 @@ SIGNOFF PASS is signed off.
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 
 CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
-the test command, `make test`. On the eight-core design machine it took
-5.7 to 8.4 wall minutes and 39 to 57 CPU-minutes in the last two runs of
-each of the two latest commits measured, and on two of its cores
-@TWO@ wall minutes (design notes, sections 7.3 and 7.4).
+the test command, `make test`. On the eight-core design machine, commits
+e4ee3ce and 7f069a6 each ran in 5.7 to 8.4 wall minutes and 39 to 57
+CPU-minutes, and on two of its cores commit @TWOCOMMIT@ ran in @TWO@ wall
+minutes (design notes, sections 7.3 and 7.4).

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from saflo import blocks  # noqa: E402
 from saflo import model  # noqa: E402
+from saflo import spectrum  # noqa: E402
 from saflo import tester  # noqa: E402
 
 LSB_V = 1.2 / 1024
@@ -43,6 +44,13 @@ NOISE_CODE = 528
 NOISE_STEPS = 49
 NOISE_REPEATS = 128
 
+# Coherent sine on the held column near full scale, at the top of the
+# Doppler band (127 cycles in 4096 conversions, 19.84 kHz at 640 kS/s)
+SAMPLE_RATE = 640e3
+SINE_COUNT = 4096
+SINE_FREQUENCY = 20e3
+SINE_DBFS = -0.5
+
 # No decision of the model depends on the hold once it is positive, because
 # the logic samples at the edge on which cmp_clk falls. 1 ns is the least
 # hold that the conversion timing asks of the arbiter.
@@ -65,6 +73,13 @@ def ramp():
     count = int(round((RAMP_HIGH - RAMP_LOW) / RAMP_STEP))
     steps = RAMP_LOW + RAMP_STEP * np.arange(count + 1 - count % 2)
     return np.concatenate([steps + sweep * RAMP_STEP / SWEEPS for sweep in range(SWEEPS)])
+
+
+def sine():
+    """Inputs in code units of a coherent sine about mid-span, and its cycles."""
+    cycles = spectrum.coherent_cycles(SINE_COUNT, SINE_FREQUENCY / SAMPLE_RATE)
+    amplitude = spectrum.FULL_SCALE * 10 ** (SINE_DBFS / 20)
+    return spectrum.sine_input(SINE_COUNT, cycles, amplitude, spectrum.SPAN_CENTRE), cycles
 
 
 def held_inputs(vin, codes):
@@ -102,16 +117,21 @@ def span_codes(vin, codes):
     return ends[0], ends[1]
 
 
-def tester_figures(data, held_vin, held_codes):
-    """The tester procedure on a ramp record and the codes of held inputs.
+def tester_figures(data, held_vin, held_codes, sine_data=None, cycles=None):
+    """The tester procedure on a ramp record and the codes of held inputs,
+    and the spectra of a sine record before and after calibration.
 
     A solve that the tester refuses is a result: the sample then has no
-    solved weights and no calibrated DNL, and it counts as failing.
+    solved weights, no calibrated DNL and no calibrated spectrum, and it
+    counts as failing.
     """
     normal = ~data.forced
     result = {"raw_dnl": tester.code_density_dnl(data.code[normal]),
               "noise": tester.noise_sigma(held_vin, held_codes),
               "refusal": None}
+    result["raw_inl"] = tester.code_density_inl(result["raw_dnl"])
+    if sine_data is not None:
+        result["raw_sine"] = spectrum.analyse(sine_data.code, cycles, count=SINE_COUNT)
     try:
         weights, offset = tester.solve_weights(data.vin, data.raw, data.forced)
     except tester.Refusal as refusal:
@@ -119,14 +139,18 @@ def tester_figures(data, held_vin, held_codes):
         return result
     calibrated = tester.calibrated_code(data.raw[normal], weights, offset)
     first, last = span_codes(data.vin[normal], calibrated)
-    result.update(weights=weights, offset=offset, first=first, last=last,
-                  dnl=tester.code_density_dnl(calibrated, first, last))
+    dnl = tester.code_density_dnl(calibrated, first, last)
+    result.update(weights=weights, offset=offset, first=first, last=last, dnl=dnl,
+                  inl=tester.code_density_inl(dnl), changed=tester.codes_changed(weights, offset))
+    if sine_data is not None:
+        result["sine"] = spectrum.analyse(tester.calibrated_code(sine_data.raw, weights, offset),
+                                          cycles, count=SINE_COUNT)
     return result
 
 
 def figures(result, injected):
     """Figures of one sample, in the order printed; a refused sample has no
-    weight error and no calibrated DNL, and its dnl_ok is 0."""
+    weight error, no calibrated DNL, INL or spectrum, and its dnl_ok is 0."""
     raw_dnl_max = float(np.max(np.abs(result["raw_dnl"])))
     lines = {}
     if result["refusal"] is None:
@@ -134,11 +158,20 @@ def figures(result, injected):
         lines["weight_err_lsb"] = f"{float(np.max(np.abs(result['weights'] - injected))):.4f}"
         lines["dnl_max_lsb"] = f"{dnl_max:.4f}"
         lines["dnl_ok"] = str(int(dnl_max <= 0.5))
+        lines["inl_max_lsb"] = f"{float(np.max(np.abs(result['inl']))):.4f}"
+        lines["codes_changed"] = str(result["changed"])
     else:
         lines["dnl_ok"] = "0"
     lines["refused"] = str(int(result["refusal"] is not None))
     lines["raw_dnl_max_lsb"] = f"{raw_dnl_max:.4f}"
     lines["raw_dnl_ok"] = str(int(raw_dnl_max <= 0.5))
+    lines["raw_inl_max_lsb"] = f"{float(np.max(np.abs(result['raw_inl']))):.4f}"
+    for key, suffix in (("raw_sine", "_raw"), ("sine", "")):
+        if key in result:
+            figures_of = result[key]
+            lines[f"sndr{suffix}_db"] = f"{figures_of.sndr_db:.2f}"
+            lines[f"enob{suffix}"] = f"{figures_of.enob:.3f}"
+            lines[f"sfdr{suffix}_db"] = f"{figures_of.sfdr_db:.2f}"
     return lines
 
 
@@ -210,14 +243,21 @@ def main():
         output, _ = model.run(folder, "noise", volts(held_inputs(data.vin[normal], data.code[normal])),
                               parameters, seed=seed + 2, col_hold=True)
         held = model.conversions(output)
-    except (model.ModelError, tester.RecordError, tester.MeasurementError) as error:
+
+        # The sine in normal mode, whose record takes the decisions off the SAR register
+        inputs, cycles = sine()
+        _, record = model.run(folder, "sine", volts(inputs), parameters, seed=seed + 3,
+                              col_hold=True, quiet=True, record=True)
+        sine_data = tester.read_record(record, test_mode=False)
+    except (model.ModelError, tester.RecordError, tester.MeasurementError,
+            spectrum.MeasurementError) as error:
         sys.exit(f"calibration: {error}")
 
     # Tester procedure
     try:
         result = tester_figures(data, np.array([v for v, _, _ in held]),
-                                np.array([k for _, k, _ in held]))
-    except (tester.RecordError, tester.MeasurementError) as error:
+                                np.array([k for _, k, _ in held]), sine_data, cycles)
+    except (tester.RecordError, tester.MeasurementError, spectrum.MeasurementError) as error:
         sys.exit(f"calibration: {error}")
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -238,6 +278,9 @@ def main():
     else:
         print(f"refused by the tester: {result['refusal']}; the sample counts as failing")
     print(f"noise injected {injected_noise_lsb:.4f} LSB, measured by the tester {result['noise']:.4f} LSB")
+    print(f"sine: {SINE_COUNT} normal conversions at {SAMPLE_RATE / 1e3:.0f} kS/s, {cycles} cycles "
+          f"({cycles * SAMPLE_RATE / SINE_COUNT / 1e3:.2f} kHz), "
+          f"{result['raw_sine'].signal_dbfs:+.2f} dBFS")
     print(f"block runs {block_time:.1f} s, ramp {ramp_time:.1f} s, "
           f"whole sample {time.monotonic() - started:.1f} s")
 
@@ -249,6 +292,13 @@ def main():
         np.savetxt(folder / "dnl_calibrated.txt",
                    np.column_stack([np.arange(result["first"], result["last"] + 1), result["dnl"]]),
                    fmt="%d %.5f", header="code dnl_lsb")
+
+    bins = np.arange(SINE_COUNT // 2 + 1)
+    columns = [bins, result["raw_sine"].spectrum_dbfs]
+    if result["refusal"] is None:
+        columns.append(result["sine"].spectrum_dbfs)
+    np.savetxt(folder / "sine_spectrum.txt", np.column_stack(columns), fmt="%.4f",
+               header="bin raw_dbfs" + (" calibrated_dbfs" if len(columns) == 3 else ""))
 
     for name, value in figures(result, injected).items():
         print(f"{name} = {value}")

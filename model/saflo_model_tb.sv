@@ -6,7 +6,9 @@
 
 // Runs the unchanged saflo_sar on saflo_core_model and converts one input
 // voltage per conversion, read from +inputs=FILE, on every column at once.
-// Each result goes to stdout; in test mode the raw record goes to +record=FILE.
+// Each result goes to stdout, and the raw record to +record=FILE, which test
+// mode requires. In test mode the record takes the decisions off the raw
+// stream; in normal mode, which has no stream, off the SAR register.
 // The Verilator build takes clk from saflo_model_main.cpp, which toggles it
 // every HALF_PERIOD as the clock below does in Icarus, because Verilator's
 // timing scheduler spent a third of a ramp on the clock's delay.
@@ -86,11 +88,11 @@ module saflo_model_tb;
         quiet     = $test$plusargs("quiet");
 
         record = 0;
-        if (test_mode) begin
-            if (!$value$plusargs("record=%s", path)) $fatal(1, "saflo_model_tb: +record=FILE is missing");
+        if ($value$plusargs("record=%s", path)) begin
             record = $fopen(path, "w");
             if (record == 0) $fatal(1, "saflo_model_tb: cannot write %s", path);
-        end
+        end else if (test_mode)
+            $fatal(1, "saflo_model_tb: +record=FILE is missing");
 
         foreach (col[i]) col[i] = 0.9;
         #300ns rst_n = 1'b1;
@@ -162,7 +164,9 @@ module saflo_model_tb;
                 $fdisplay(record, "conversion %0d vin %.9f code %0d raw %b", conversions, vin, code,
                           raw_done);
                 raw_ready = 0;
-            end
+            end else if (!test_mode && record != 0)
+                $fdisplay(record, "conversion %0d vin %.9f code %0d raw %b", conversions, vin, code,
+                          sar.result);
             if (pending.size() == 0 && inputs.size() == 0) begin
                 if (record != 0) $fclose(record);
                 $display("saflo_model_tb: %0d conversions", conversions);

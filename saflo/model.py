@@ -28,13 +28,15 @@ class ModelError(Exception):
 # ----------------------------------------------------------------------------
 
 def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False,
-        col_hold=False, col_addr=0, trace=False, quiet=False, binary=BINARY):
+        col_hold=False, col_addr=0, trace=False, quiet=False, record=False, binary=BINARY):
     """Convert one input voltage per conversion; returns stdout and the record path.
 
-    A quiet run prints no line per conversion, for a test-mode run whose
-    record holds them.
+    A test-mode run always writes the raw record, and a normal one when
+    record is set. A quiet run prints no line per conversion, so it must
+    write a record.
     """
-    if quiet and not test_mode:
+    record = record or test_mode
+    if quiet and not record:
         raise ModelError("a quiet run must write a record")
     folder = Path(folder)
     binary = Path(binary)
@@ -50,7 +52,7 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
     stimulus = folder / f"{name}_inputs.txt"
     values = np.asarray(inputs, dtype=float).ravel().tolist()
     stimulus.write_text("".join(f"{value:.9f}\n" for value in values))
-    record = folder / f"{name}_record.txt"
+    record_path = folder / f"{name}_record.txt"
     command = [str(binary), f"+inputs={stimulus}", f"+seed={int(seed)}"]
     command += [f"+{key}={parameters[key]:.9g}" for key in PARAMETERS]
     if noiseless:
@@ -60,7 +62,9 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
     if quiet:
         command.append("+quiet")
     if test_mode:
-        command += ["+test_mode=1", f"+record={record}"]
+        command.append("+test_mode=1")
+    if record:
+        command.append(f"+record={record_path}")
     command += [f"+col_hold={int(col_hold)}", f"+col_addr={int(col_addr)}"]
 
     (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
@@ -75,7 +79,7 @@ def run(folder, name, inputs, parameters, seed, noiseless=False, test_mode=False
             stream.write(result.stderr)
     if result.returncode != 0 or "saflo_model_tb:" not in output:
         raise ModelError(f"the model run {name} failed (exit {result.returncode}), see {log}")
-    return output, record if test_mode else None
+    return output, record_path if record else None
 
 
 _CONVERSION = re.compile(r"^conversion\s+(\d+)\s+vin\s+(\S+)\s+code\s+(\d+)\s+column\s+(\d+)\s*$")

@@ -169,15 +169,19 @@ def read_lines(path):
     return numbers, np.array(vins), np.array(codes), raw
 
 
-def read_record(path):
-    """Arrays of a raw record, with the forced position of every conversion."""
+def read_record(path, test_mode=True):
+    """Arrays of a raw record, with the forced position of every conversion.
+
+    A test-mode record alternates normal and forced conversions, the first
+    one normal; a record of normal mode has no forced conversion.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: record file is missing")
 
     fields = model_fields(path)
     numbers, vin, code, raw = fields if fields is not None else read_lines(path)
-    forced = np.arange(len(vin)) % 2 == 1
+    forced = (np.arange(len(vin)) % 2 == 1) & bool(test_mode)
 
     # Consistency with the logic
     sums = nominal_code(raw)
@@ -560,6 +564,16 @@ def code_table(weights, offset):
     return patterns, groups + shift, lows
 
 
+def codes_changed(weights, offset):
+    """Patterns of the span whose calibrated code differs from their nominal
+    code, on the solved transfer; 0 means that calibration changes no code."""
+    patterns, codes, lows = code_table(weights, offset)
+    _, _, highs = transfer(weights, offset)
+    inside = span_patterns(lows, highs)
+    bits = (patterns[inside][:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    return int(np.sum(codes[inside] != nominal_code(bits)))
+
+
 def calibrated_code(raw, weights, offset):
     """Code from the pattern table, on the nominal code's scale and gain.
 
@@ -604,6 +618,20 @@ def code_density_dnl(codes, first=FIRST_CODE, last=LAST_CODE):
         raise MeasurementError(f"{hits.sum()} hits over codes {first} to {last}, "
                                f"fewer than one a code")
     return hits / average - 1
+
+
+def code_density_inl(dnl):
+    """End-point INL at the lower transition of each code, from its DNL.
+
+    The DNL is taken against the mean hit count, so it sums to zero and the
+    INL is zero at both ends of the range.
+    """
+    dnl = np.asarray(dnl, dtype=float)
+    if dnl.size < 2:
+        raise MeasurementError("an INL needs the DNL of at least two codes")
+    if not np.all(np.isfinite(dnl)):
+        raise MeasurementError("a DNL value is not a number")
+    return np.concatenate([[0.0], np.cumsum(dnl[:-1])])
 
 
 def largest_dnl(dnl, first=FIRST_CODE):

@@ -119,3 +119,48 @@ def test_solution_file_holds_full_precision(tmp_path):
     assert np.array_equal([float(row[1]) for row in rows[:-1]], injected)
     assert np.array_equal([float(row[2]) for row in rows[:-1]], weights)
     assert float(rows[-1][2]) == -1 / 3
+
+
+# ----------------------------------------------------------------------------
+# Sine
+# ----------------------------------------------------------------------------
+
+def sine_record(converter):
+    x, cycles = bench.sine()
+    raw = converter.convert(x, np.zeros(len(x), dtype=bool))
+    return tester.Record(bench.volts(x), tester.nominal_code(raw), raw, np.zeros(len(x), dtype=bool)), cycles
+
+
+def test_sine_is_coherent_near_full_scale_at_the_top_of_the_band():
+    x, cycles = bench.sine()
+    assert len(x) == 4096 and cycles == 127
+    assert cycles * bench.SAMPLE_RATE / len(x) == pytest.approx(19.84e3, abs=10)
+    assert np.max(x) - np.min(x) == pytest.approx(2 * 512 * 10 ** (-0.5 / 20), rel=1e-3)
+    assert np.min(x) > tester.FIRST_CODE and np.max(x) < tester.LAST_CODE + 1
+
+
+def test_calibration_restores_the_sine_of_a_short_512_bank():
+    # two LSB short: codes 510 and 511 are missing on the nominal code
+    weights = NOMINAL.copy()
+    weights[0] = 510.0
+    data, held_vin, held_codes = sample(weights, sigma=0.05)
+    sine_data, cycles = sine_record(SyntheticConverter(weights, offset=0.8, sigma=0.05, seed=42))
+    result = bench.tester_figures(data, held_vin, held_codes, sine_data, cycles)
+    lines = bench.figures(result, weights)
+    # an ideal 10-bit quantiser at -0.5 dBFS reads 61.5 dB
+    assert 61.0 < float(lines["sndr_db"]) < 62.0
+    assert float(lines["sndr_raw_db"]) < float(lines["sndr_db"]) - 1.0
+    assert float(lines["sfdr_raw_db"]) < float(lines["sfdr_db"])
+    assert float(lines["raw_inl_max_lsb"]) > 0.9 and float(lines["inl_max_lsb"]) < 0.3
+    assert int(lines["codes_changed"]) > 400
+
+
+def test_refused_sample_has_only_the_raw_sine():
+    weights = NOMINAL.copy()
+    weights[6] = 32.0
+    data, held_vin, held_codes = sample(weights)
+    sine_data, cycles = sine_record(SyntheticConverter(weights, offset=0.8, sigma=0.19, seed=42))
+    lines = bench.figures(bench.tester_figures(data, held_vin, held_codes, sine_data, cycles), weights)
+    assert "sndr_raw_db" in lines and "sndr_db" not in lines
+    assert "inl_max_lsb" not in lines and "codes_changed" not in lines
+    assert float(lines["sndr_raw_db"]) < 50

@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from saflo import blocks, model
+from saflo import blocks, model, tester
 from saflo import staircase as sc
 
 UNIT_FF = 2.8
@@ -413,3 +413,22 @@ def test_quiet_run_writes_the_same_record_and_no_conversion_lines(tmp_path):
 def test_quiet_run_without_a_record_fails(tmp_path):
     with pytest.raises(model.ModelError, match="record"):
         model.run(tmp_path, "quiet", volts([100.5]), nominal_parameters(), seed=1, quiet=True)
+
+
+def test_normal_mode_record_holds_the_decisions_of_every_conversion(tmp_path):
+    parameters = nominal_parameters(cap_512=nominal_parameters()["cap_512"] * 0.996)
+    inputs = volts(np.linspace(20.5, 1030.5, 40))
+    _, record = model.run(tmp_path, "normal", inputs, parameters, seed=3, noiseless=True,
+                          col_hold=True, quiet=True, record=True)
+    normal = tester.read_record(record, test_mode=False)
+    assert len(normal.vin) == 40
+    assert np.allclose(normal.vin, inputs, atol=1e-9)
+
+    # the normal conversions of test mode decide alike at the same inputs
+    _, record = model.run(tmp_path, "test", inputs, parameters, seed=3, noiseless=True,
+                          test_mode=True, col_hold=True, quiet=True)
+    test = tester.read_record(record)
+    kept = ~test.forced
+    positions = np.searchsorted(normal.vin, test.vin[kept])
+    assert np.array_equal(normal.raw[positions], test.raw[kept])
+    assert np.any(normal.raw[:, tester.REDUNDANT_DECISION] == 1)

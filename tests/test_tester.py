@@ -469,6 +469,22 @@ def test_bank_one_unit_short_is_repaired():
     assert np.max(np.abs(after)) < 0.05
 
 
+@pytest.mark.parametrize("short", [0.0, 0.3])
+def test_calibration_changes_no_code_within_half_a_step(short):
+    weights = NOMINAL.copy()
+    weights[0] -= short
+    assert tester.codes_changed(weights, 0.3) == 0
+
+
+@pytest.mark.parametrize("short, changed", [(1.0, 495), (2.0, 494)])
+def test_a_short_512_bank_renumbers_the_codes_below_it(short, changed):
+    # the nominal code skips 511 (and 510), so the calibrated codes 16 up to
+    # the gap read one (two) lower; the codes above it, the majority, agree
+    weights = NOMINAL.copy()
+    weights[0] -= short
+    assert tester.codes_changed(weights, 0.0) == changed
+
+
 @pytest.mark.parametrize("seed", range(31, 41))
 def test_calibrated_codes_are_never_worse_than_nominal(seed):
     weights = drawn_weights(seed, spread=0.6)
@@ -524,6 +540,36 @@ def test_dnl_needs_the_ramp_past_both_ends():
         tester.code_density_dnl([])
 
 
+def test_inl_of_one_wide_and_one_narrow_code():
+    dnl = staircase_dnl(widths_with({300: 1.5, 700: 0.5}))
+    inl = tester.code_density_inl(dnl)
+    assert inl[0] == 0.0
+    assert inl[300 - tester.FIRST_CODE] == pytest.approx(0.0, abs=0.02)
+    assert inl[301 - tester.FIRST_CODE] == pytest.approx(0.5, abs=0.02)
+    assert inl[700 - tester.FIRST_CODE] == pytest.approx(0.5, abs=0.02)
+    assert inl[701 - tester.FIRST_CODE] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_inl_of_a_bow_keeps_its_sign_and_size(sign):
+    # widths 1 + a (k - mid) give an end-point INL of -a n^2 / 8 at mid-range
+    codes = np.arange(1056)
+    middle = (tester.FIRST_CODE + tester.LAST_CODE + 1) / 2
+    slope = sign * 5e-5
+    dnl = staircase_dnl(1 + slope * (codes + 0.5 - middle))
+    inl = tester.code_density_inl(dnl)
+    span = tester.LAST_CODE - tester.FIRST_CODE + 1
+    peak = inl[int(middle) - tester.FIRST_CODE]
+    assert peak == pytest.approx(-slope * span ** 2 / 8, rel=0.03)
+    assert abs(peak) == pytest.approx(np.max(np.abs(inl)), rel=1e-3)
+
+
+@pytest.mark.parametrize("dnl", [[], [0.1], [0.0, float("nan"), 0.0]])
+def test_inl_of_too_short_or_garbled_dnl_fails(dnl):
+    with pytest.raises(tester.MeasurementError):
+        tester.code_density_inl(dnl)
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -577,6 +623,17 @@ def test_record_reads_back(tmp_path):
     assert np.array_equal(record.raw, raw)
     assert np.array_equal(record.forced, forced)
     assert np.array_equal(record.code, tester.nominal_code(raw))
+
+
+def test_normal_mode_record_has_no_forced_conversion(tmp_path):
+    x = np.linspace(100.0, 900.0, 40)
+    raw = SyntheticConverter(MISMATCHED, offset=1.3, seed=2).convert(x, np.zeros(len(x)))
+    record = tester.read_record(write_record(tmp_path / "sine.txt", x, raw), test_mode=False)
+    assert not np.any(record.forced)
+    assert np.array_equal(record.raw, raw)
+    assert np.any(record.raw[1::2, tester.FORCED_DECISION] == 1)
+    with pytest.raises(tester.RecordError, match="forced position"):
+        tester.read_record(tmp_path / "sine.txt")
 
 
 def test_missing_record(tmp_path):

@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist logic layout model plots staircase test pytest signoff pending review review-crossings \
         review-convergence review-staircase-convergence review-staircase-array-convergence \
-        review-staircase-setting logic-check cosim-smoke clean
+        review-staircase-setting review-calibration-repair review-dynamic logic-check cosim-smoke clean
 
 all: netlist logic layout model
 
@@ -239,6 +239,47 @@ review-staircase-setting: netlist logic layout model
 	        $(SETTING_RUNS)/$$corner/spec/staircase/$$corner/staircase_run.log >> $$out 2>&1 \
 	        || echo "   FAILED at $$corner"; \
 	    done; cat $$out
+
+# Calibration over the 200 samples at ss_cold, on the design and on a copy
+# whose 512 LSB bank is one unit short, which raw DNL fails and the
+# redundancy covers
+CALIBRATION_RUNS := build/review/calibration
+VARIANT          := $(CALIBRATION_RUNS)/bank512_short
+REVIEW_JOBS      ?= $(shell nproc)
+
+calibration_run = signoff sim signoff/saflo.toml calibration --corner $(1) --samples 200 \
+    -j $(REVIEW_JOBS) --out $(2) > $(2).txt 2>&1 || { echo "   FAILED, see $(2).txt"; exit 1; }
+
+review-calibration-repair: netlist logic layout model
+	@rm -rf $(CALIBRATION_RUNS)/ss_cold $(VARIANT); mkdir -p $(VARIANT)/tree
+	@git ls-files -z | xargs -0 cp --parents -t $(VARIANT)/tree
+	@cd $(VARIANT)/tree && patch -s -p1 < $(CURDIR)/review/variants/bank512_short.patch
+	@$(MAKE) -C $(VARIANT)/tree netlist logic layout model > $(VARIANT)/build.log 2>&1 \
+	    || { echo "   FAILED, see $(VARIANT)/build.log"; exit 1; }
+	@echo "== calibration at ss_cold, design"; $(call calibration_run,ss_cold,$(CURDIR)/$(CALIBRATION_RUNS)/ss_cold)
+	@echo "== calibration at ss_cold, 512 LSB bank one unit short"; \
+	    cd $(VARIANT)/tree && $(call calibration_run,ss_cold,$(CURDIR)/$(VARIANT)/runs)
+	@out=review/results/calibration_repair.txt; \
+	    echo "# Written by make review-calibration-repair (review/calibration_summary.py)" > $$out; \
+	    $(PYTHON) review/calibration_summary.py repair $(CALIBRATION_RUNS)/ss_cold $(VARIANT)/runs >> $$out; \
+	    cat $$out
+
+# A coherent sine on the model over the 200 calibration samples at ss_cold
+# and tt, with the core power of the staircase at tt for the figure of merit
+review-dynamic: netlist logic layout model
+	@rm -rf $(CALIBRATION_RUNS)/ss_cold $(CALIBRATION_RUNS)/tt $(CALIBRATION_RUNS)/staircase
+	@mkdir -p $(CALIBRATION_RUNS)
+	@echo "== staircase at tt"; signoff sim signoff/saflo.toml staircase --corner tt --samples 0 -j 1 \
+	    --out $(CALIBRATION_RUNS)/staircase > $(CALIBRATION_RUNS)/staircase.txt 2>&1 & \
+	    for corner in ss_cold tt; do echo "== calibration at $$corner"; \
+	    $(call calibration_run,$$corner,$(CALIBRATION_RUNS)/$$corner); done; \
+	    wait $$! || { echo "   FAILED, see $(CALIBRATION_RUNS)/staircase.txt"; exit 1; }
+	@out=review/results/dynamic.txt; \
+	    echo "# Written by make review-dynamic (review/calibration_summary.py)" > $$out; \
+	    $(PYTHON) review/calibration_summary.py dynamic $(CALIBRATION_RUNS)/ss_cold $(CALIBRATION_RUNS)/tt \
+	        --corners ss_cold tt --power-log $(CALIBRATION_RUNS)/staircase/spec/staircase/tt/command.log >> $$out; \
+	    cat $$out
+	$(PYTHON) doc/plots/sine_spectrum.py --runs $(CALIBRATION_RUNS)/ss_cold
 
 # Datasheet plots from the last sign-off run in build/signoff
 plots:

@@ -182,6 +182,22 @@ def model_levels(folder, runs, volts, codes):
     return parameters, unquantized, [code for _, code, _ in converted], elapsed
 
 
+def print_model_table(volts, codes, model_codes, unquantized, continuous, trip_mv):
+    """Per level, the model against the transistors' codes; the worst continuous difference and its level."""
+    differences = model.continuous_differences(unquantized, continuous, trip_mv)
+    worst, worst_level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
+    trip_lsb = trip_mv / (1e3 * sc.LSB_V)
+    distances = [model.bin_distance(u, int(k)) for u, k in zip(unquantized, codes)]
+    print(f"continuous code less the trip point of {trip_lsb:+.4f} LSB, against the model's unquantized code")
+    print("level   column V   transistor code   model code   model unquantized   distance LSB"
+          "   continuous less trip   difference LSB")
+    for number, (volt, code, mcode, value, distance, reference, difference) in enumerate(
+            zip(volts, codes, model_codes, unquantized, distances, continuous, differences), 1):
+        print(f"{number:5d}   {volt:.6f}   {code:15d}   {mcode:10d}   {value:17.4f}   {distance:12.3f}"
+              f"   {reference - trip_lsb:20.4f}   {difference:+14.4f}")
+    return worst, worst_level
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -283,14 +299,16 @@ def main():
           f"{parameters['offset_mv']:+.3f} mV")
     print(f"decision {parameters['decision_ns']:.2f} ns from the core-level run, hold {parameters['hold_ns']:.2f} ns, "
           f"attenuation {blocks.attenuation(parameters):.4f} from the array run")
-    print("level   column V   transistor code   model code   model unquantized   distance LSB")
-    distances = [model.bin_distance(u, int(k)) for u, k in zip(unquantized, codes)]
-    for number, (volt, code, mcode, value, distance) in enumerate(
-            zip(volts, codes, model_codes, unquantized, distances), 1):
-        print(f"{number:5d}   {volt:.6f}   {code:15d}   {mcode:10d}   {value:17.3f}   {distance:12.3f}")
+    try:
+        worst, worst_level = print_model_table(volts, codes, model_codes, unquantized, continuous,
+                                               parameters["trip_mv"])
+    except model.ModelError as error:
+        sys.exit(f"staircase: {error}")
     print(f"model took {1e3 * model_time / len(volts):.2f} ms per conversion, "
           f"the transistors {elapsed / (len(volts) + 1):.1f} s")
     print(f"model_err_lsb = {model.model_error_lsb(unquantized, [int(k) for k in codes]):.4f}")
+    print(f"model_continuous_lsb = {worst:.4f}")
+    print(f"widest continuous difference at level {worst_level}")
 
 
 if __name__ == "__main__":

@@ -146,3 +146,37 @@ def model_error_lsb(unquantized, codes):
     if not codes or len(unquantized) != len(codes):
         raise ModelError("model and transistor levels differ in number")
     return max(bin_distance(u, k) for u, k in zip(unquantized, codes))
+
+
+# ----------------------------------------------------------------------------
+# Continuous agreement
+# ----------------------------------------------------------------------------
+
+def continuous_differences(unquantized, continuous, trip_mv):
+    """Model's unquantized code less the transistors' continuous code moved by the trip point, in LSB.
+
+    The core-level run bisects the trip point on the input voltage, so it
+    is divided by the input LSB and not by the array's attenuation. A
+    positive trip point asks for a higher input, so the model reads lower
+    by it, and the continuous code is moved down by the same amount.
+
+    Note that the trip point also holds the top-plate pedestal and the
+    array's MSB ratio, which the continuous code carries already, so both
+    count twice in this difference.
+    """
+    unquantized = list(unquantized)
+    continuous = list(continuous)
+    if not continuous or len(unquantized) != len(continuous):
+        raise ModelError("model and transistor levels differ in number")
+    values = unquantized + continuous + [trip_mv]
+    if not all(math.isfinite(v) for v in values):
+        raise ModelError("an unquantized code, continuous code or trip point is not a number")
+    trip_lsb = trip_mv / (1e3 * sc.LSB_V)
+    return [u - (c - trip_lsb) for u, c in zip(unquantized, continuous)]
+
+
+def continuous_error_lsb(unquantized, continuous, trip_mv):
+    """Largest magnitude of continuous_differences, and its level counted from 1."""
+    differences = continuous_differences(unquantized, continuous, trip_mv)
+    level = max(range(len(differences)), key=lambda index: abs(differences[index]))
+    return abs(differences[level]), level + 1

@@ -117,6 +117,77 @@ def test_missing_or_repeated_trial_fails():
 
 
 # ----------------------------------------------------------------------------
+# Continuous agreement
+# ----------------------------------------------------------------------------
+
+# settling share of the 1 LSB staircase budget
+CONTINUOUS_LIMIT_LSB = 0.1
+LSB_MV = 1e3 * LSB_V
+
+
+def staircase_codes():
+    """Continuous codes of the eight staircase levels, 0.3 to 1.5 V, on an ideal array."""
+    levels = np.array(sc.target_levels())
+    return 16 + (levels - 0.3) / LSB_V, levels
+
+
+@pytest.mark.parametrize("gain_lsb, passes", [(0.7, False), (0.02, True)])
+def test_gain_error_against_the_settling_share(gain_lsb, passes):
+    # The gain error grows from nothing at 0.3 V to gain_lsb at 1.5 V. On
+    # these levels even 0.7 LSB leaves the model within 0.45 LSB of every
+    # transistor code's bin, so the 0.5 LSB of model_agreement passes it.
+    trip_mv = -0.6
+    continuous, levels = staircase_codes()
+    unquantized = continuous - trip_mv / LSB_MV + gain_lsb * (levels - 0.3) / 1.2
+    codes = np.floor(continuous - trip_mv / LSB_MV).astype(int)
+    assert model.model_error_lsb(unquantized, codes) < 0.45
+
+    error, level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
+    assert error == pytest.approx(gain_lsb, abs=1e-9)
+    assert level == 8
+    assert (error <= CONTINUOUS_LIMIT_LSB) == passes
+
+
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_continuous_difference_keeps_the_sign_of_the_model_shift(shift):
+    # a model that converts higher than the transistors and their trip point reads positive
+    continuous, _ = staircase_codes()
+    trip_mv = 0.8
+    unquantized = continuous - trip_mv / LSB_MV + shift
+    differences = model.continuous_differences(unquantized, continuous, trip_mv)
+    assert differences == pytest.approx(np.full(8, shift), abs=1e-9)
+
+
+def test_positive_trip_point_expects_lower_model_codes():
+    # 1.171875 mV is one input LSB: the model must read one code lower to agree
+    assert model.continuous_differences([99.0], [100.0], 1.171875) == pytest.approx([0.0], abs=1e-12)
+    assert model.continuous_differences([100.0], [100.0], 1.171875) == pytest.approx([1.0], abs=1e-12)
+    assert model.continuous_differences([101.0], [100.0], -1.171875) == pytest.approx([0.0], abs=1e-12)
+
+
+def test_worst_continuous_level_is_picked_in_either_order():
+    assert model.continuous_error_lsb([10.03, 20.0 - 0.08], [10.0, 20.0], 0.0) == pytest.approx((0.08, 2))
+    assert model.continuous_error_lsb([20.0 - 0.08, 10.03], [20.0, 10.0], 0.0) == pytest.approx((0.08, 1))
+    assert model.continuous_error_lsb([10.09, 20.0 - 0.04], [10.0, 20.0], 0.0) == pytest.approx((0.09, 1))
+    assert model.continuous_error_lsb([20.0 - 0.04, 10.09], [20.0, 10.0], 0.0) == pytest.approx((0.09, 2))
+
+
+def test_continuous_agreement_with_unequal_or_garbled_levels_fails():
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([1.5, 2.5], [1.5], 0.0)
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([1.5], [1.5, 2.5], 0.0)
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([], [], 0.0)
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([float("nan"), 2.5], [1.5, 2.5], 0.0)
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([1.5, 2.5], [1.5, float("inf")], 0.0)
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([1.5, 2.5], [1.5, 2.5], float("nan"))
+
+
+# ----------------------------------------------------------------------------
 # Block-run readers
 # ----------------------------------------------------------------------------
 
@@ -265,6 +336,44 @@ def test_model_offset_counts_the_array_ratio_once(tmp_path):
 
     # the ratio counted a second time moves every level by about one LSB
     assert array - twice == pytest.approx(np.full(3, 1.03), abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Continuous agreement through the model
+# ----------------------------------------------------------------------------
+
+def model_unquantized(folder, name, inputs, parameters):
+    output, _ = model.run(folder, name, inputs, parameters, seed=1, noiseless=True, trace=True)
+    return model.unquantized_codes(output, len(inputs))
+
+
+@pytest.mark.parametrize("shift_lsb", [0.0, 0.1, -0.1])
+def test_model_offset_beside_the_trip_point_reads_with_its_sign(tmp_path, shift_lsb):
+    # The stand-in transistors convert exactly their input with a trip point
+    # of +1 mV. A model whose own offset puts it 0.1 LSB higher reads +0.1
+    # at every level. Dividing the trip point by the attenuation would
+    # leave 0.17 LSB on a model with no shift, and the wrong sign 1.7 LSB.
+    trip_mv = 1.0
+    continuous, levels = staircase_codes()
+    parameters = nominal_parameters(offset_mv=trip_mv - shift_lsb * LSB_MV)
+    unquantized = model_unquantized(tmp_path, "shifted", levels, parameters)
+    differences = model.continuous_differences(unquantized, continuous, trip_mv)
+    assert differences == pytest.approx(np.full(8, shift_lsb), abs=2e-3)
+
+
+@pytest.mark.parametrize("gain_lsb, passes", [(0.7, False), (0.02, True)])
+def test_model_gain_error_against_the_settling_share(tmp_path, gain_lsb, passes):
+    # One LSB of input is half a unit, and the sampled array is 1024 LSB,
+    # so the termination made gain_lsb LSB larger raises the code at 1.5 V
+    # by gain_lsb and leaves 0.3 V where it was.
+    trip_mv = -0.6
+    continuous, levels = staircase_codes()
+    parameters = nominal_parameters(offset_mv=trip_mv, cap_term=UNIT_FF / 2 * (1 + gain_lsb))
+    unquantized = model_unquantized(tmp_path, "gain", levels, parameters)
+    error, level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
+    assert error == pytest.approx(gain_lsb, rel=0.02)
+    assert level == 8
+    assert (error <= CONTINUOUS_LIMIT_LSB) == passes
 
 
 def test_path_noise_of_a_white_spectrum(tmp_path):

@@ -55,3 +55,23 @@ def test_missing_logic_stops_the_bench(root):
     (root / "build" / "saflo_sar.vvp").unlink()
     with pytest.raises(SystemExit, match="saflo_sar.vvp is missing"):
         deck_in(root, "tt")
+
+
+# ----------------------------------------------------------------------------
+# Model table
+# ----------------------------------------------------------------------------
+
+def test_model_table_moves_the_continuous_code_by_the_trip_point(capsys):
+    # a trip point of exactly one input LSB, 1.2 V / 1024
+    worst, level = bench.print_model_table([0.4, 0.869], [100, 499], [99, 498], [99.25, 499.6],
+                                           [100.2, 500.7], 1.171875)
+    assert (worst, level) == pytest.approx((0.1, 2))
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("    ")]
+    assert [row[0] for row in rows] == ["1", "2"]
+    assert [float(row[6]) for row in rows] == pytest.approx([99.2, 499.7])
+    assert [float(row[7]) for row in rows] == pytest.approx([0.05, -0.1])
+
+
+def test_model_table_with_a_level_missing_fails():
+    with pytest.raises(bench.model.ModelError):
+        bench.print_model_table([0.4, 0.869], [100, 499], [99, 498], [99.25, 499.6], [100.2], 0.0)

@@ -5,7 +5,9 @@ SAFLO core trip point: floating array, top-plate switch, kickback
 * Tokens between @ signs are filled in by the bench that runs this deck.
 * One MSB decision of the whole core under bench control waveforms, with
 * the top plate floating after its sampling edge and vcm through 100 Ohm,
-* so that pedestal and kickback are in the trip point.
+* so that pedestal and kickback are in the trip point. The top plate at the
+* trip point, 2 ns before the decision as the staircase reads it, is the
+* comparator's own threshold, without the pedestal that the residue holds.
 
 .include @HEADER@
 .include @NETLIST@
@@ -101,8 +103,8 @@ while $step lt 10
 
   * Both edges are interpolated, so the 2 ns maximum step does not round
   * them. A run with no edge leaves the name unset and the reader fails.
-  unlet t_rdy t_release race hold
-  unset race_ns hold_ns
+  unlet t_rdy t_release race hold top_trip vcm_trip threshold
+  unset race_ns hold_ns threshold_mv
   meas tran t_rdy when v(rdy) = $&half rise = 1 td = 538n
   let race = (t_rdy - 537.2n) * 1e9
   set race_ns = "$&race"
@@ -111,6 +113,11 @@ while $step lt 10
   meas tran t_release when v(rdy) = $&half fall = 1 td = 586.1n
   let hold = (t_release - 586.1n) * 1e9
   set hold_ns = "$&hold"
+
+  meas tran top_trip find v(xcore.top) at=535.1n
+  meas tran vcm_trip find v(vcm) at=535.1n
+  let threshold = (top_trip - vcm_trip) * 1e3
+  set threshold_mv = "$&threshold"
   if cmp_late gt 0.5
     set high = "$&mid"
   else
@@ -121,7 +128,8 @@ while $step lt 10
   set step = "$&next"
 end
 
-* the race of the last step, a few uV from the trip point, is the slowest
+* the race of the last step, a few uV from the trip point, is the slowest,
+* and its top plate is within a few uV of the threshold
 let trip_mv = (($low + $high)/2 - 0.88125) * 1e3
 let low_mv = ($low - 0.88125) * 1e3
 let high_mv = ($high - 0.88125) * 1e3
@@ -129,5 +137,6 @@ echo "trip_mv = $&trip_mv"
 echo "bracket_mv = $&low_mv $&high_mv"
 echo "race_ns = $race_ns"
 echo "hold_ns = $hold_ns"
+echo "threshold_mv = $threshold_mv"
 .endc
 .end

@@ -167,7 +167,7 @@ def start_block_runs(folder, header, netlist, vdd, nominal):
 def model_levels(folder, runs, volts, codes):
     """The model's unquantized codes at the sampled levels, and its parameters."""
     caps = blocks.array_capacitances(blocks.finish(runs["array"]))
-    trip_mv, race_ns, hold_ns = blocks.core_offset(blocks.finish(runs["offset"]))
+    trip_mv, race_ns, hold_ns, threshold_mv = blocks.core_offset(blocks.finish(runs["offset"]))
     parameters = dict(caps, offset_mv=blocks.model_offset_mv(trip_mv, caps), noise_uv=0.0,
                       temp_c=float(environment("SIGNOFF_TEMP")),
                       decision_ns=race_ns, hold_ns=hold_ns)
@@ -179,22 +179,29 @@ def model_levels(folder, runs, volts, codes):
         raise model.ModelError(f"the model converted {len(converted)} of {len(volts)} levels")
     unquantized = model.unquantized_codes(output, len(volts))
     parameters["trip_mv"] = trip_mv
+    parameters["threshold_mv"] = threshold_mv
     return parameters, unquantized, [code for _, code, _ in converted], elapsed
 
 
-def print_model_table(volts, codes, model_codes, unquantized, continuous, trip_mv):
-    """Per level, the model against the transistors' codes; the worst continuous difference and its level."""
-    differences = model.continuous_differences(unquantized, continuous, trip_mv)
-    worst, worst_level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
-    trip_lsb = trip_mv / (1e3 * sc.LSB_V)
+def print_model_table(volts, codes, model_codes, unquantized, residues, threshold_mv):
+    """Per level, the model against the transistors' codes; the worst continuous difference and its level.
+
+    The transistors' unquantized code is the residue code plus the
+    comparator's threshold over that level's top-plate step per LSB.
+    """
+    continuous = [value for value, _ in residues]
+    thresholds = [1e-3 * threshold_mv / step for _, step in residues]
+    differences = model.continuous_differences(unquantized, continuous, thresholds)
+    worst, worst_level = model.continuous_error_lsb(unquantized, continuous, thresholds)
     distances = [model.bin_distance(u, int(k)) for u, k in zip(unquantized, codes)]
-    print(f"continuous code less the trip point of {trip_lsb:+.4f} LSB, against the model's unquantized code")
+    print(f"transistors' unquantized code: residue code plus the threshold of {threshold_mv:+.3f} mV "
+          f"on the top plate")
     print("level   column V   transistor code   model code   model unquantized   distance LSB"
-          "   continuous less trip   difference LSB")
-    for number, (volt, code, mcode, value, distance, reference, difference) in enumerate(
-            zip(volts, codes, model_codes, unquantized, distances, continuous, differences), 1):
+          "   transistor unquantized   difference LSB")
+    for number, (volt, code, mcode, value, distance, reference, threshold, difference) in enumerate(
+            zip(volts, codes, model_codes, unquantized, distances, continuous, thresholds, differences), 1):
         print(f"{number:5d}   {volt:.6f}   {code:15d}   {mcode:10d}   {value:17.4f}   {distance:12.3f}"
-              f"   {reference - trip_lsb:20.4f}   {difference:+14.4f}")
+              f"   {reference + threshold:22.4f}   {difference:+14.4f}")
     return worst, worst_level
 
 
@@ -277,6 +284,7 @@ def main():
     print(f"inl_lsb = {sc.inl_lsb(volts, codes):.4f}")
     print(f"offset_mv = {sc.offset_mv(volts, codes):.4f}")
     print(f"power_uw = {power:.3f}")
+    print(f"core_power_uw = {sc.power_uw({name: currents[name] for name in SUPPLIES}):.3f}")
     print(f"level_error_mv = {1e3 * float(np.max(np.abs(volts - targets))):.4f}")
 
     if not nominal:
@@ -300,8 +308,8 @@ def main():
     print(f"decision {parameters['decision_ns']:.2f} ns from the core-level run, hold {parameters['hold_ns']:.2f} ns, "
           f"attenuation {blocks.attenuation(parameters):.4f} from the array run")
     try:
-        worst, worst_level = print_model_table(volts, codes, model_codes, unquantized, continuous,
-                                               parameters["trip_mv"])
+        worst, worst_level = print_model_table(volts, codes, model_codes, unquantized, residues,
+                                               parameters["threshold_mv"])
     except model.ModelError as error:
         sys.exit(f"staircase: {error}")
     print(f"model took {1e3 * model_time / len(volts):.2f} ms per conversion, "

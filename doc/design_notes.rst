@@ -804,6 +804,53 @@ and its fix, in the order in which it was found.
    (seed 54, 0.36 to 0.22); the greedy grouping was never worse than the
    nominal code.
 
+6.17 Trip point counted the pedestal twice
+   The first continuous agreement put the core-level trip point, in mV at
+   the input, beside the transistors' residue code. It read 0.095, 0.344
+   and 0.942 LSB at tt, ss_cold and ff_hot against the 0.1 LSB limit,
+   nearly the same at every level of a corner, so the model's gain and
+   linearity were not at fault. The residue code is taken from the top
+   plate, which already holds the top-plate switch's pedestal and the
+   array's ratios, and the trip point holds them again. A transient of
+   the core-level deck at its trip input read the top plate +0.320,
+   +0.505 and +0.086 mV from vcm 2 ns before the decision, the comparator's
+   own threshold, against trip points of -0.327, -0.991 and +0.972 mV. The
+   core-level deck now prints that top plate at the last step of its
+   bisection (``threshold_mv``), and the staircase adds it to the residue
+   code over each level's step per LSB.
+
+6.18 Calibration shown to repair
+   At the array's own mismatch the raw DNL already passes in 97 % of the
+   samples, so the calibrated row cannot tell a working calibration from
+   none. A review run (``make review-calibration-repair``) takes a copy of
+   the design whose 512 LSB bank has lost one of its 256 units, in the
+   schematic and in the placement table, and runs the 200 calibration
+   samples at ss_cold on it. The bits after the 512 LSB bank add up to
+   543 LSB, so the redundancy covers the shortfall. The results are
+   listed in the following table, beside those of the design in the same
+   run (``review/results/calibration_repair.txt``).
+
+   ================================  ==================  ==================
+   Figure over 200 samples           Design              512 LSB bank short
+   ================================  ==================  ==================
+   Raw DNL within 0.5 LSB            97.0 %              0.0 %
+   Calibrated DNL within 0.5 LSB     97.0 %              98.0 %
+   Largest raw DNL, median / worst   0.359 / 0.594 LSB   1.000 / 1.000 LSB
+   Largest calibrated DNL            0.344 / 0.562 LSB   0.329 / 0.516 LSB
+   Largest raw INL                   0.311 / 0.547 LSB   1.179 / 1.356 LSB
+   Largest calibrated INL            0.308 / 0.548 LSB   0.305 / 0.503 LSB
+   Samples refused                   0                   0
+   ================================  ==================  ==================
+
+   The INL is the end-point INL by code density. In every sample of the
+   short bank the nominal code skips one code next to 512, and
+   calibration renumbers the codes on one side of it (518 patterns of the
+   span change their code at the median). At the array's own mismatch
+   the calibrated codes differ from the nominal codes in 199 of the 200
+   samples, on 24 patterns of the span at the median, so calibration
+   does act there, but it moves code edges that lie within half a step
+   either way.
+
 7. CI cost
 ----------
 

@@ -254,20 +254,23 @@ _TRIP = re.compile(rf"^trip_mv\s*=\s*({_NUMBER})\s*$")
 _BRACKET = re.compile(rf"^bracket_mv\s*=\s*({_NUMBER})\s+({_NUMBER})\s*$")
 _RACE = re.compile(rf"^race_ns\s*=\s*({_NUMBER})\s*$")
 _HOLD = re.compile(rf"^hold_ns\s*=\s*({_NUMBER})\s*$")
+_THRESHOLD = re.compile(rf"^threshold_mv\s*=\s*({_NUMBER})\s*$")
 BRACKET_MV = 5.0
 
 
 def core_offset(text):
-    """Trip point (mV at the input), race and hold times (ns) of the core run."""
+    """Trip point (mV at the input), race and hold times (ns) of the core run,
+    and the comparator's threshold (mV on the top plate against vcm)."""
     found = {}
     for line in text.splitlines():
-        for key, pattern in (("trip", _TRIP), ("bracket", _BRACKET), ("race", _RACE), ("hold", _HOLD)):
+        for key, pattern in (("trip", _TRIP), ("bracket", _BRACKET), ("race", _RACE), ("hold", _HOLD),
+                             ("threshold", _THRESHOLD)):
             match = pattern.match(line.strip())
             if match:
                 if key in found:
                     raise BlockError(f"core offset: {key} printed twice")
                 found[key] = [float(group) for group in match.groups()]
-    missing = [key for key in ("trip", "bracket", "race", "hold") if key not in found]
+    missing = [key for key in ("trip", "bracket", "race", "hold", "threshold") if key not in found]
     if missing:
         raise BlockError(f"core offset: no {', '.join(missing)} in the log")
     low, high = found["bracket"]
@@ -279,7 +282,11 @@ def core_offset(text):
     hold = found["hold"][0]
     if not 0 < hold < 30:
         raise BlockError(f"core offset: rdy released {hold:.2f} ns after cmp_clk fell, outside 0 to 30 ns")
-    return found["trip"][0], race, hold
+    threshold = found["threshold"][0]
+    if not -BRACKET_MV < threshold < BRACKET_MV:
+        raise BlockError(f"core offset: top plate {threshold:+.3f} mV from vcm at the trip point, "
+                         f"outside the search window")
+    return found["trip"][0], race, hold, threshold
 
 
 # ----------------------------------------------------------------------------

@@ -156,31 +156,34 @@ def model_error_lsb(unquantized, codes):
 # Continuous agreement
 # ----------------------------------------------------------------------------
 
-def continuous_differences(unquantized, continuous, trip_mv):
-    """Model's unquantized code less the transistors' continuous code moved by the trip point, in LSB.
+def continuous_differences(unquantized, continuous, threshold_lsb):
+    """Model's unquantized code less the transistors' own, per level in LSB.
 
-    The core-level run bisects the trip point on the input voltage, so it
-    is divided by the input LSB and not by the array's attenuation. A
-    positive trip point asks for a higher input, so the model reads lower
-    by it, and the continuous code is moved down by the same amount.
-
-    Note that the trip point also holds the top-plate pedestal and the
-    array's MSB ratio, which the continuous code carries already, so both
-    count twice in this difference.
+    The transistors' unquantized code is their continuous code from the
+    top-plate residues, which holds the pedestal and the array's ratios,
+    plus their comparator's threshold on the top plate over the step per
+    LSB (threshold_lsb, one value or one a level). A comparator that
+    decides 1 while the top plate is below +t converts the input t/k LSB
+    higher than a zero threshold would. The input-referred trip point of
+    the core-level run would count the pedestal twice.
     """
     unquantized = list(unquantized)
     continuous = list(continuous)
     if not continuous or len(unquantized) != len(continuous):
         raise ModelError("model and transistor levels differ in number")
-    values = unquantized + continuous + [trip_mv]
-    if not all(math.isfinite(v) for v in values):
-        raise ModelError("an unquantized code, continuous code or trip point is not a number")
-    trip_lsb = trip_mv / (1e3 * sc.LSB_V)
-    return [u - (c - trip_lsb) for u, c in zip(unquantized, continuous)]
+    thresholds = np.asarray(threshold_lsb, dtype=float)
+    if thresholds.ndim == 0:
+        thresholds = np.full(len(continuous), thresholds)
+    if thresholds.shape != (len(continuous),):
+        raise ModelError("give one threshold, or one for every level")
+    thresholds = thresholds.tolist()
+    if not all(math.isfinite(v) for v in unquantized + continuous + thresholds):
+        raise ModelError("an unquantized code, continuous code or threshold is not a number")
+    return [u - (c + t) for u, c, t in zip(unquantized, continuous, thresholds)]
 
 
-def continuous_error_lsb(unquantized, continuous, trip_mv):
+def continuous_error_lsb(unquantized, continuous, threshold_lsb):
     """Largest magnitude of continuous_differences, and its level counted from 1."""
-    differences = continuous_differences(unquantized, continuous, trip_mv)
+    differences = continuous_differences(unquantized, continuous, threshold_lsb)
     level = max(range(len(differences)), key=lambda index: abs(differences[index]))
     return abs(differences[level]), level + 1

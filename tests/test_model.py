@@ -136,13 +136,13 @@ def test_gain_error_against_the_settling_share(gain_lsb, passes):
     # The gain error grows from nothing at 0.3 V to gain_lsb at 1.5 V. On
     # these levels even 0.7 LSB leaves the model within 0.45 LSB of every
     # transistor code's bin, so the 0.5 LSB of model_agreement passes it.
-    trip_mv = -0.6
+    threshold_lsb = 0.51
     continuous, levels = staircase_codes()
-    unquantized = continuous - trip_mv / LSB_MV + gain_lsb * (levels - 0.3) / 1.2
-    codes = np.floor(continuous - trip_mv / LSB_MV).astype(int)
+    unquantized = continuous + threshold_lsb + gain_lsb * (levels - 0.3) / 1.2
+    codes = np.floor(continuous + threshold_lsb).astype(int)
     assert model.model_error_lsb(unquantized, codes) < 0.45
 
-    error, level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
+    error, level = model.continuous_error_lsb(unquantized, continuous, threshold_lsb)
     assert error == pytest.approx(gain_lsb, abs=1e-9)
     assert level == 8
     assert (error <= CONTINUOUS_LIMIT_LSB) == passes
@@ -150,19 +150,24 @@ def test_gain_error_against_the_settling_share(gain_lsb, passes):
 
 @pytest.mark.parametrize("shift", [0.05, -0.05])
 def test_continuous_difference_keeps_the_sign_of_the_model_shift(shift):
-    # a model that converts higher than the transistors and their trip point reads positive
+    # a model that converts higher than the transistors with their threshold reads positive
     continuous, _ = staircase_codes()
-    trip_mv = 0.8
-    unquantized = continuous - trip_mv / LSB_MV + shift
-    differences = model.continuous_differences(unquantized, continuous, trip_mv)
+    unquantized = continuous - 0.68 + shift
+    differences = model.continuous_differences(unquantized, continuous, -0.68)
     assert differences == pytest.approx(np.full(8, shift), abs=1e-9)
 
 
-def test_positive_trip_point_expects_lower_model_codes():
-    # 1.171875 mV is one input LSB: the model must read one code lower to agree
-    assert model.continuous_differences([99.0], [100.0], 1.171875) == pytest.approx([0.0], abs=1e-12)
-    assert model.continuous_differences([100.0], [100.0], 1.171875) == pytest.approx([1.0], abs=1e-12)
-    assert model.continuous_differences([101.0], [100.0], -1.171875) == pytest.approx([0.0], abs=1e-12)
+def test_threshold_above_vcm_expects_higher_model_codes():
+    assert model.continuous_differences([101.0], [100.0], 1.0) == pytest.approx([0.0], abs=1e-12)
+    assert model.continuous_differences([100.0], [100.0], 1.0) == pytest.approx([-1.0], abs=1e-12)
+    assert model.continuous_differences([99.0], [100.0], -1.0) == pytest.approx([0.0], abs=1e-12)
+
+
+def test_threshold_of_every_level():
+    assert model.continuous_differences([10.5, 20.25], [10.0, 20.0], [0.5, 0.25]) == pytest.approx([0.0, 0.0])
+    assert model.continuous_differences([10.5, 20.25], [10.0, 20.0], [0.25, 0.5]) == pytest.approx([0.25, -0.25])
+    with pytest.raises(model.ModelError, match="one for every level"):
+        model.continuous_differences([10.5, 20.25], [10.0, 20.0], [0.5, 0.25, 0.0])
 
 
 def test_worst_continuous_level_is_picked_in_either_order():
@@ -185,6 +190,8 @@ def test_continuous_agreement_with_unequal_or_garbled_levels_fails():
         model.continuous_error_lsb([1.5, 2.5], [1.5, float("inf")], 0.0)
     with pytest.raises(model.ModelError):
         model.continuous_error_lsb([1.5, 2.5], [1.5, 2.5], float("nan"))
+    with pytest.raises(model.ModelError):
+        model.continuous_error_lsb([1.5, 2.5], [1.5, 2.5], [0.0, float("nan")])
 
 
 # ----------------------------------------------------------------------------
@@ -288,8 +295,9 @@ def test_plate_transfers_must_add_up_to_every_plate_together():
 
 
 def test_core_offset_reader():
-    good = "trip_mv = -1.079\nbracket_mv = -1.084 -1.074\nrace_ns = 22.68\nhold_ns = 15.2\n"
-    assert blocks.core_offset(good) == (-1.079, 22.68, 15.2)
+    good = ("trip_mv = -1.079\nbracket_mv = -1.084 -1.074\nrace_ns = 22.68\nhold_ns = 15.2\n"
+            "threshold_mv = 0.505\n")
+    assert blocks.core_offset(good) == (-1.079, 22.68, 15.2, 0.505)
     pinned = good.replace("-1.084 -1.074", "-5 -4.990")
     with pytest.raises(blocks.BlockError):
         blocks.core_offset(pinned)
@@ -299,6 +307,10 @@ def test_core_offset_reader():
         blocks.core_offset(good + "trip_mv = 0.1\n")
     with pytest.raises(blocks.BlockError):
         blocks.core_offset(good.replace("race_ns = 22.68", "race_ns = 60"))
+    with pytest.raises(blocks.BlockError, match="no threshold"):
+        blocks.core_offset(good.replace("threshold_mv = 0.505\n", ""))
+    with pytest.raises(blocks.BlockError, match="outside the search window"):
+        blocks.core_offset(good.replace("threshold_mv = 0.505", "threshold_mv = 7.5"))
 
 
 def test_msb_trial_level_follows_the_model_capacitances():
@@ -348,16 +360,16 @@ def model_unquantized(folder, name, inputs, parameters):
 
 
 @pytest.mark.parametrize("shift_lsb", [0.0, 0.1, -0.1])
-def test_model_offset_beside_the_trip_point_reads_with_its_sign(tmp_path, shift_lsb):
-    # The stand-in transistors convert exactly their input with a trip point
-    # of +1 mV. A model whose own offset puts it 0.1 LSB higher reads +0.1
-    # at every level. Dividing the trip point by the attenuation would
-    # leave 0.17 LSB on a model with no shift, and the wrong sign 1.7 LSB.
-    trip_mv = 1.0
+def test_model_offset_beside_the_threshold_reads_with_its_sign(tmp_path, shift_lsb):
+    # The stand-in transistors convert exactly their input, and their
+    # comparator's threshold reads it 0.85 LSB low. A model whose own
+    # offset puts it 0.1 LSB higher reads +0.1 at every level; the offset
+    # taken with the wrong sign would leave 1.7 LSB.
+    threshold_lsb = -0.85
     continuous, levels = staircase_codes()
-    parameters = nominal_parameters(offset_mv=trip_mv - shift_lsb * LSB_MV)
+    parameters = nominal_parameters(offset_mv=-(threshold_lsb + shift_lsb) * LSB_MV)
     unquantized = model_unquantized(tmp_path, "shifted", levels, parameters)
-    differences = model.continuous_differences(unquantized, continuous, trip_mv)
+    differences = model.continuous_differences(unquantized, continuous, threshold_lsb)
     assert differences == pytest.approx(np.full(8, shift_lsb), abs=2e-3)
 
 
@@ -366,11 +378,12 @@ def test_model_gain_error_against_the_settling_share(tmp_path, gain_lsb, passes)
     # One LSB of input is half a unit, and the sampled array is 1024 LSB,
     # so the termination made gain_lsb LSB larger raises the code at 1.5 V
     # by gain_lsb and leaves 0.3 V where it was.
-    trip_mv = -0.6
+    threshold_lsb = 0.51
     continuous, levels = staircase_codes()
-    parameters = nominal_parameters(offset_mv=trip_mv, cap_term=UNIT_FF / 2 * (1 + gain_lsb))
+    parameters = nominal_parameters(offset_mv=-threshold_lsb * LSB_MV,
+                                    cap_term=UNIT_FF / 2 * (1 + gain_lsb))
     unquantized = model_unquantized(tmp_path, "gain", levels, parameters)
-    error, level = model.continuous_error_lsb(unquantized, continuous, trip_mv)
+    error, level = model.continuous_error_lsb(unquantized, continuous, threshold_lsb)
     assert error == pytest.approx(gain_lsb, rel=0.02)
     assert level == 8
     assert (error <= CONTINUOUS_LIMIT_LSB) == passes

@@ -61,17 +61,18 @@ def test_missing_logic_stops_the_bench(root):
 # Model table
 # ----------------------------------------------------------------------------
 
-def test_model_table_moves_the_continuous_code_by_the_trip_point(capsys):
-    # a trip point of exactly one input LSB, 1.2 V / 1024
-    worst, level = bench.print_model_table([0.4, 0.869], [100, 499], [99, 498], [99.25, 499.6],
-                                           [100.2, 500.7], 1.171875)
+def test_model_table_adds_the_threshold_over_each_step(capsys):
+    # 0.45 mV on the top plate is half an LSB at 0.9 mV a step, a quarter at 1.8 mV
+    residues = [(100.2, 0.9e-3), (500.7, 1.8e-3)]
+    worst, level = bench.print_model_table([0.4, 0.869], [100, 500], [100, 500], [100.75, 500.85],
+                                           residues, 0.45)
     assert (worst, level) == pytest.approx((0.1, 2))
     rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("    ")]
     assert [row[0] for row in rows] == ["1", "2"]
-    assert [float(row[6]) for row in rows] == pytest.approx([99.2, 499.7])
+    assert [float(row[6]) for row in rows] == pytest.approx([100.7, 500.95])
     assert [float(row[7]) for row in rows] == pytest.approx([0.05, -0.1])
 
 
 def test_model_table_with_a_level_missing_fails():
     with pytest.raises(bench.model.ModelError):
-        bench.print_model_table([0.4, 0.869], [100, 499], [99, 498], [99.25, 499.6], [100.2], 0.0)
+        bench.print_model_table([0.4, 0.869], [100, 499], [99, 498], [99.25, 499.6], [(100.2, 0.9e-3)], 0.0)

@@ -895,8 +895,18 @@ and its fix, in the order in which it was found.
    two runs of each commit differed by 28 to 31 %, more than the change,
    and the commits alternated so that each pair saw the machine alike. On
    seed 187's record the refusal rules take 4 ms of CPU and the code
-   table 17 ms, against about 2 s for the whole sample. Every figure of the two new runs is the same, and
-   every staircase and non-calibration figure equals that of 08431ef.
+   table 17 ms, against about 2 s for the whole sample. Every figure of the
+   two new runs is the same, and every staircase and non-calibration figure
+   equals that of 08431ef.
+
+   On two cores (``taskset -c 0,1``), ``.ci/run`` of commit a33d0c0, which
+   differs from these in documents only, was green in 47.1 wall minutes and
+   84.1 CPU-minutes. It was not alone: eighteen staircase runs (three
+   corners with their mismatch samples) and 400 calibration samples of a
+   review run shared the other six cores, and its staircases took 16.2 to 16.5 minutes against
+   9.1 in the two-core run of section 7.3, alone there. Scaled by 2.32 it
+   would take 109 minutes on the slowest machine seen, inside CI's 120, and
+   its slowest staircase 38 minutes, inside the 60-minute time-out.
 
 8. Open
 -------

@@ -274,9 +274,9 @@ def lower_transitions(vin, raw, forced):
     sparse = density[sparsest]
     if sparse < MINIMUM_DENSITY - 1 / (2 * DENSITY_WINDOW):
         kind = bool(group_forced[sparsest])
-        mean = (len(inputs[kind]) - 1) / (inputs[kind][-1] - inputs[kind][0])
+        whole = (len(inputs[kind]) - 1) / (inputs[kind][-1] - inputs[kind][0])
         raise MeasurementError(f"ramp too fast: {sparse:.2f} {'forced' if kind else 'normal'} "
-                               f"conversions per LSB where sparsest, {mean:.2f} over the whole "
+                               f"conversions per LSB where sparsest, {whole:.2f} over the whole "
                                f"ramp, at least {MINIMUM_DENSITY:.0f} of each kind needed")
 
     return Transitions(rows[usable], values[usable], hits[usable], group_forced[usable], dropped,
@@ -393,12 +393,16 @@ def check_solution(transitions, weights, offset):
                       f"wide, more than {1 + MAXIMUM_GAP}, and no code can be narrower than its pattern")
 
 
-def solve_weights(vin, raw, forced):
-    """Weights and offset in input LSB from a ramp record, or Refusal."""
-    transitions = lower_transitions(vin, raw, forced)
+def solve_transitions(transitions):
+    """Weights and offset in input LSB from the lower transitions, or Refusal."""
     weights, offset = least_squares(transitions.rows, transitions.values)
     check_solution(transitions, weights, offset)
     return weights, offset
+
+
+def solve_weights(vin, raw, forced):
+    """Weights and offset in input LSB from a ramp record, or Refusal."""
+    return solve_transitions(lower_transitions(vin, raw, forced))
 
 
 # ----------------------------------------------------------------------------
@@ -738,8 +742,7 @@ def main(argv=None):
         raw_dnl = code_density_dnl(record.code[normal])
         transitions = lower_transitions(record.vin, record.raw, record.forced)
         try:
-            weights, offset = least_squares(transitions.rows, transitions.values)
-            check_solution(transitions, weights, offset)
+            weights, offset = solve_transitions(transitions)
             calibrated_dnl = code_density_dnl(calibrated_code(record.raw[normal], weights, offset))
         except Refusal as error:
             refusal = error

@@ -908,6 +908,15 @@ and its fix, in the order in which it was found.
    would take 109 minutes on the slowest machine seen, inside CI's 120, and
    its slowest staircase 38 minutes, inside the 60-minute time-out.
 
+   Alone on the machine, on the same two cores, ``.ci/run`` of commit
+   379fb32 (the tester's solve shared by its command line, no change of
+   behaviour) was green in 33.6 wall minutes and 58.3 CPU-minutes, against
+   30.9 and 53.5 for 2b5ee4c in section 7.3. Its slowest staircase
+   transient took 10.8 minutes, a calibration sample at most 6.0 s and the
+   flow under 2 minutes. Scaled by 2.32 the run takes 78 minutes, inside
+   CI's 120, and the slowest staircase 25 minutes, under half its 60-minute
+   time-out.
+
 8. Open
 -------
 

@@ -193,6 +193,6 @@ SIGNOFF PASS is signed off.
 CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
 the test command, `make test`. On the eight-core design machine, commits
 e4ee3ce and 7f069a6 each ran in 5.7 to 8.4 wall minutes and 39 to 57
-CPU-minutes, and on two of its cores commit a33d0c0 ran in 47.1 wall
-minutes with other runs on the six cores left (design notes, sections 7.3
+CPU-minutes, and on two of its cores, alone on the machine, commit 379fb32
+ran in 33.6 wall minutes and 58.3 CPU-minutes (design notes, sections 7.3
 and 7.4).

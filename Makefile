@@ -261,23 +261,34 @@ review-calibration-repair: netlist logic layout model
 	    cd $(VARIANT)/tree && $(call calibration_run,ss_cold,$(CURDIR)/$(VARIANT)/runs)
 	@out=review/results/calibration_repair.txt; \
 	    echo "# Written by make review-calibration-repair (review/calibration_summary.py)" > $$out; \
-	    $(PYTHON) review/calibration_summary.py repair $(CALIBRATION_RUNS)/ss_cold $(VARIANT)/runs >> $$out; \
+	    $(PYTHON) review/calibration_summary.py repair $(CALIBRATION_RUNS)/ss_cold $(VARIANT)/runs >> $$out \
+	        || { rm -f $$out; exit 1; }; \
 	    cat $$out
 
 # A coherent sine on the model over the 200 calibration samples at ss_cold
-# and tt, with the core power of the staircase at tt for the figure of merit
+# and tt, with the core power of the staircase at each corner for the figure
+# of merit. The calibration rows are judged at ss_cold alone, so at tt
+# signoff sim may exit 1 on a missed row; the summary then requires all 200
+# samples with every figure, so a crashed or cut-short run still fails.
 review-dynamic: netlist logic layout model
-	@rm -rf $(CALIBRATION_RUNS)/ss_cold $(CALIBRATION_RUNS)/tt $(CALIBRATION_RUNS)/staircase
+	@rm -rf $(CALIBRATION_RUNS)/ss_cold $(CALIBRATION_RUNS)/tt $(CALIBRATION_RUNS)/staircase_*
 	@mkdir -p $(CALIBRATION_RUNS)
-	@echo "== staircase at tt"; signoff sim signoff/saflo.toml staircase --corner tt --samples 0 -j 1 \
-	    --out $(CALIBRATION_RUNS)/staircase > $(CALIBRATION_RUNS)/staircase.txt 2>&1 & \
-	    for corner in ss_cold tt; do echo "== calibration at $$corner"; \
-	    $(call calibration_run,$$corner,$(CALIBRATION_RUNS)/$$corner); done; \
-	    wait $$! || { echo "   FAILED, see $(CALIBRATION_RUNS)/staircase.txt"; exit 1; }
+	@for corner in ss_cold tt; do echo "== staircase at $$corner"; \
+	    signoff sim signoff/saflo.toml staircase --corner $$corner --samples 0 -j 1 \
+	    --out $(CALIBRATION_RUNS)/staircase_$$corner > $(CALIBRATION_RUNS)/staircase_$$corner.txt 2>&1 & done; \
+	    echo "== calibration at ss_cold"; $(call calibration_run,ss_cold,$(CALIBRATION_RUNS)/ss_cold); \
+	    echo "== calibration at tt"; signoff sim signoff/saflo.toml calibration --corner tt --samples 200 \
+	        -j $(REVIEW_JOBS) --out $(CALIBRATION_RUNS)/tt > $(CALIBRATION_RUNS)/tt.txt 2>&1 \
+	        || echo "   signoff sim exited $$? at tt, see $(CALIBRATION_RUNS)/tt.txt"; \
+	    wait; for corner in ss_cold tt; do \
+	    grep -q '^core_power_uw = ' $(CALIBRATION_RUNS)/staircase_$$corner/spec/staircase/$$corner/command.log \
+	    || { echo "   FAILED, see $(CALIBRATION_RUNS)/staircase_$$corner.txt"; exit 1; }; done
 	@out=review/results/dynamic.txt; \
 	    echo "# Written by make review-dynamic (review/calibration_summary.py)" > $$out; \
 	    $(PYTHON) review/calibration_summary.py dynamic $(CALIBRATION_RUNS)/ss_cold $(CALIBRATION_RUNS)/tt \
-	        --corners ss_cold tt --power-log $(CALIBRATION_RUNS)/staircase/spec/staircase/tt/command.log >> $$out; \
+	        --corners ss_cold tt --power-logs $(CALIBRATION_RUNS)/staircase_ss_cold/spec/staircase/ss_cold/command.log \
+	        $(CALIBRATION_RUNS)/staircase_tt/spec/staircase/tt/command.log >> $$out \
+	        || { rm -f $$out; exit 1; }; \
 	    cat $$out
 	$(PYTHON) doc/plots/sine_spectrum.py --runs $(CALIBRATION_RUNS)/ss_cold
 

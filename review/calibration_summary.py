@@ -6,8 +6,10 @@
 """Tables of the calibration bench's samples from signoff sim run folders.
 
 ``repair DESIGN VARIANT`` compares the design's samples with those of a
-variant, and ``dynamic --power-log LOG RUN ...`` gives the sine's figures
-of each run with the Walden figure of merit from a staircase's power.
+variant, and ``dynamic RUN ... --corners C ... --power-logs LOG ...`` gives
+the sine's figures of each run with the Walden figure of merit from the
+core power that the staircase at the same corner printed. Every run must
+hold the given number of samples, each with its figures.
 """
 
 import argparse
@@ -53,8 +55,8 @@ def read_figures(text, source):
     return figures
 
 
-def read_run(run, corner):
-    """Figures of every sample of one corner, by seed."""
+def read_run(run, corner, count=None):
+    """Figures of every sample of one corner, by seed; count samples if given."""
     folder = Path(run) / "spec" / "calibration"
     folders = list(folder.glob(f"{corner}_sample_*"))
     if not folders:
@@ -66,6 +68,8 @@ def read_run(run, corner):
             raise SummaryError(f"{log}: missing")
         seed = int(sample.name.rsplit("_", 1)[1])
         samples[seed] = read_figures(log.read_text(), log)
+    if count is not None and len(samples) != count:
+        raise SummaryError(f"{folder}: {len(samples)} {corner} samples, not {count}")
     return dict(sorted(samples.items()))
 
 
@@ -85,7 +89,10 @@ def median_and_worst(seeds, values, worst):
     return float(np.median(values)), float(values[index]), int(seeds[index])
 
 
-def core_power_uw(text, source):
+def core_power_uw(text, source, corner=None):
+    """Core power that a staircase log printed; at the given corner if one is given."""
+    if corner is not None and not re.search(rf"^Staircase at {re.escape(corner)},", text, re.MULTILINE):
+        raise SummaryError(f"{source}: not a staircase at {corner}")
     found = _CORE_POWER.findall(text)
     if len(found) != 1:
         raise SummaryError(f"{source}: expected one core_power_uw line, found {len(found)}")
@@ -134,26 +141,34 @@ def table(samples, rows, worst):
     return lines
 
 
-def repair(design, variant, corner):
+def repair(design, variant, corner, count=None):
     lines = []
     for title, run in (("design", design), ("512 LSB bank one unit short", variant)):
-        samples = read_run(run, corner)
+        samples = read_run(run, corner, count)
         lines += [f"== {title} at {corner} ({run})"] + yields(samples)
-        lines += table(samples, LINEARITY, "max") + [""]
+        lines += table(samples, LINEARITY, "max") + table(samples, DYNAMIC, "min")[1:] + [""]
     return lines
 
 
-def dynamic(runs, corners, power_uw):
-    lines = [f"core power at tt {power_uw:.2f} uW (staircase, converter without logic and pixel)", ""]
-    for run, corner in zip(runs, corners):
-        samples = read_run(run, corner)
-        lines += [f"== {corner} ({run}), {len(samples)} samples"]
-        lines += table(samples, DYNAMIC, "min")
+def walden_fj(power_uw, enob):
+    """Walden figure of merit, P / (2^ENOB fs), in fJ per conversion step."""
+    return power_uw * 1e-6 / (2 ** enob * SAMPLE_RATE) * 1e15
+
+
+def dynamic(runs, corners, powers_uw, count=None):
+    """Sine figures of each run, with the figure of merit at that corner's core power."""
+    if not len(runs) == len(corners) == len(powers_uw):
+        raise SummaryError("give one corner and one core power for every run")
+    lines = []
+    for run, corner, power_uw in zip(runs, corners, powers_uw):
+        samples = read_run(run, corner, count)
+        lines += [f"== {corner} ({run}), core power {power_uw:.2f} uW "
+                  f"(staircase at {corner}, converter without logic and pixel)"]
+        lines += yields(samples) + table(samples, DYNAMIC, "min")
         for name in ("enob_raw", "enob"):
             median, value, _ = median_and_worst(*column(samples, name), "min")
-            fom = [power_uw * 1e-6 / (2 ** bits * SAMPLE_RATE) * 1e15 for bits in (median, value)]
-            lines.append(f"Walden figure of merit from {name}: {fom[0]:.1f} fJ per step at the "
-                         f"median, {fom[1]:.1f} at the worst")
+            lines.append(f"Walden figure of merit from {name}: {walden_fj(power_uw, median):.1f} fJ per "
+                         f"step at the median, {walden_fj(power_uw, value):.1f} at the worst")
         lines.append("")
     return lines
 
@@ -168,18 +183,22 @@ def main(argv=None):
     second = commands.add_parser("dynamic")
     second.add_argument("runs", type=Path, nargs="+")
     second.add_argument("--corners", nargs="+", required=True)
-    second.add_argument("--power-log", type=Path, required=True)
+    second.add_argument("--power-logs", type=Path, nargs="+", required=True)
+    for command in (first, second):
+        command.add_argument("--samples", type=int, default=200, help="samples every run must hold")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "repair":
-            lines = repair(arguments.design, arguments.variant, arguments.corner)
+            lines = repair(arguments.design, arguments.variant, arguments.corner, arguments.samples)
         else:
-            if len(arguments.corners) != len(arguments.runs):
-                raise SummaryError("give one corner for every run")
-            log = arguments.power_log
-            if not log.is_file():
-                raise SummaryError(f"{log}: missing")
-            lines = dynamic(arguments.runs, arguments.corners, core_power_uw(log.read_text(), log))
+            if len(arguments.power_logs) != len(arguments.corners):
+                raise SummaryError("give one staircase log for every corner")
+            powers = []
+            for log, corner in zip(arguments.power_logs, arguments.corners):
+                if not log.is_file():
+                    raise SummaryError(f"{log}: missing")
+                powers.append(core_power_uw(log.read_text(), log, corner))
+            lines = dynamic(arguments.runs, arguments.corners, powers, arguments.samples)
     except SummaryError as error:
         sys.exit(f"calibration_summary: {error}")
     print("\n".join(lines).rstrip())

@@ -99,9 +99,51 @@ def test_figure_of_merit_at_a_known_power(tmp_path):
     # 100 uW at ENOB 9 and 640 kS/s is 305.2 fJ per step
     text = SAMPLE.replace("enob_raw = 8.844", "enob_raw = 9.000").replace("enob = 9.654", "enob = 10.000")
     run = write_run(tmp_path, {1: text})
-    lines = summary.dynamic([run], ["ss_cold"], 100.0)
+    lines = summary.dynamic([run], ["ss_cold"], [100.0])
     assert "from enob_raw: 305.2 fJ per step" in "\n".join(lines)
     assert "from enob: 152.6 fJ per step" in "\n".join(lines)
+
+
+def test_each_corner_takes_its_own_power(tmp_path):
+    # the same sample at two corners: the figure of merit scales with each power
+    first = write_run(tmp_path / "a", {1: SAMPLE.replace("enob = 9.654", "enob = 9.000")})
+    second = write_run(tmp_path / "b", {1: SAMPLE.replace("enob = 9.654", "enob = 9.000")}, corner="tt")
+    text = "\n".join(summary.dynamic([first, second], ["ss_cold", "tt"], [50.0, 100.0]))
+    assert text.index("from enob: 152.6") < text.index("from enob: 305.2")
+    text = "\n".join(summary.dynamic([second, first], ["tt", "ss_cold"], [100.0, 50.0]))
+    assert text.index("from enob: 305.2") < text.index("from enob: 152.6")
+    with pytest.raises(summary.SummaryError, match="one corner and one core power"):
+        summary.dynamic([first, second], ["ss_cold", "tt"], [50.0])
+
+
+def test_run_short_of_samples_fails(tmp_path):
+    run = write_run(tmp_path, {1: SAMPLE, 2: SAMPLE})
+    assert len(summary.read_run(run, "ss_cold", 2)) == 2
+    with pytest.raises(summary.SummaryError, match="2 ss_cold samples, not 200"):
+        summary.read_run(run, "ss_cold", 200)
+    with pytest.raises(summary.SummaryError, match="2 ss_cold samples, not 200"):
+        summary.dynamic([run], ["ss_cold"], [30.0], 200)
+
+
+def test_staircase_of_another_corner_fails():
+    log = "Staircase at tt, scan mode\ncore_power_uw = 29.8\n"
+    assert summary.core_power_uw(log, "log", "tt") == 29.8
+    with pytest.raises(summary.SummaryError, match="not a staircase at ss_cold"):
+        summary.core_power_uw(log, "log", "ss_cold")
+
+
+def test_command_line_of_dynamic(tmp_path, capsys):
+    run = write_run(tmp_path / "run", {1: SAMPLE, 2: SAMPLE})
+    log = tmp_path / "staircase.log"
+    log.write_text("Staircase at ss_cold, scan mode\ncore_power_uw = 30.0\n")
+    summary.main(["dynamic", str(run), "--corners", "ss_cold", "--power-logs", str(log), "--samples", "2"])
+    out = capsys.readouterr().out
+    assert "core power 30.00 uW" in out and "raw DNL within 0.5 LSB in 0 (0.0%), calibrated in 2" in out
+    with pytest.raises(SystemExit, match="not a staircase at tt"):
+        summary.main(["dynamic", str(run), "--corners", "tt", "--power-logs", str(log), "--samples", "2"])
+    with pytest.raises(SystemExit, match="one staircase log for every corner"):
+        summary.main(["dynamic", str(run), str(run), "--corners", "ss_cold", "tt", "--power-logs", str(log),
+                      "--samples", "2"])
 
 
 @pytest.mark.parametrize("text, message", [

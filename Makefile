@@ -264,6 +264,8 @@ review-calibration-repair: netlist logic layout model
 	    $(PYTHON) review/calibration_summary.py repair $(CALIBRATION_RUNS)/ss_cold $(VARIANT)/runs >> $$out \
 	        || { rm -f $$out; exit 1; }; \
 	    cat $$out
+	$(PYTHON) doc/plots/sine_spectrum.py --runs $(VARIANT)/runs --out doc/plots/sine_repair.png \
+	    --title "512 LSB bank one unit short" --target "make review-calibration-repair"
 
 # A coherent sine on the model over the 200 calibration samples at ss_cold
 # and tt, with the core power of the staircase at each corner for the figure

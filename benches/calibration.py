@@ -166,6 +166,8 @@ def figures(result, injected):
     lines["raw_dnl_max_lsb"] = f"{raw_dnl_max:.4f}"
     lines["raw_dnl_ok"] = str(int(raw_dnl_max <= 0.5))
     lines["raw_inl_max_lsb"] = f"{float(np.max(np.abs(result['raw_inl']))):.4f}"
+    # the injected weights' own DNL, with no noise and unlimited hits
+    lines["raw_dnl_noiseless_lsb"] = f"{float(np.max(np.abs(tester.transfer_dnl(injected)))):.4f}"
     for key, suffix in (("raw_sine", "_raw"), ("sine", "")):
         if key in result:
             figures_of = result[key]

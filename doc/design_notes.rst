@@ -840,6 +840,10 @@ and its fix, in the order in which it was found.
    Largest raw INL                   0.311 / 0.547 LSB   1.179 / 1.356 LSB
    Largest calibrated INL            0.308 / 0.548 LSB   0.305 / 0.503 LSB
    Samples refused                   0                   0
+   SNDR raw, median / worst          59.7 / 59.2 dB      55.5 / 54.5 dB
+   SNDR calibrated                   59.8 / 59.1 dB      59.8 / 59.3 dB
+   SFDR raw                          81.5 / 71.0 dB      60.9 / 59.5 dB
+   SFDR calibrated                   81.7 / 70.0 dB      81.1 / 70.8 dB
    ================================  ==================  ==================
 
    The INL is the end-point INL by code density. In every sample of the
@@ -850,6 +854,48 @@ and its fix, in the order in which it was found.
    samples, on 24 patterns of the span at the median, so calibration
    does act there, but it moves code edges that lie within half a step
    either way.
+   The sine rows come from the coherent sine of section 6.19 on each
+   sample. The short bank's missing code puts a spur at the third harmonic
+   (-60.9 dBFS at the median) that calibration removes.
+
+6.19 A sine on the model
+   The sine of ``make review-dynamic`` (``review/results/dynamic.txt``) is
+   4096 normal conversions of one held column at 640 kS/s, 127 cycles
+   (19.84 kHz) at -0.5 dBFS about the middle of the span, on the model with
+   each calibration sample's array run and noise, raw and through the
+   sample's solved code table. No window is needed, since the record holds
+   whole cycles. At ss_cold the median SNDR is 59.7 dB raw and 59.8 dB
+   calibrated (ENOB 9.63), the worst 59.1 dB (seed 187); at tt 59.1 dB
+   (ENOB 9.52). The input-referred noise, 0.19 LSB rms at ss_cold and
+   0.24 LSB at tt beside the 0.29 LSB of quantisation, accounts for all
+   but 0.17 dB (0.03 bit) of the loss from 9.92 bits (an ideal 10-bit
+   converter at -0.5 dBFS), so the converter is noise-limited, and calibration
+   changes the SNDR by hundredths of a dB at the array's own mismatch.
+   The model's bus follows the column at once, so the sine holds the
+   static transfer and the noise, not tracking or the sampling switch's
+   distortion. The staircase at each corner prints the core power
+   (vdda, references and vcm, the pixel and the logic excluded): 21.4 uW
+   at ss_cold and 29.8 uW at tt, which with the median calibrated ENOB
+   give a Walden figure of merit of 42.1 and 63.5 fJ per step.
+
+6.20 DNL yield at tt
+   The sine review also runs the 200 calibration samples at tt, where no
+   row judges them: the calibrated DNL yield there is 89.5 % and the raw
+   one 86.0 %, against 97.0 % for both at ss_cold. The largest DNL at the
+   median is 0.42 LSB at tt and 0.34 LSB at ss_cold. Two causes were
+   read from the samples' own weights. First, the drawn array's weight
+   errors are larger at tt: over the 200 samples the 512 LSB bank reads
+   0.113 LSB low on average at tt and 0.089 LSB at ss_cold, the 8 LSB bank
+   0.079 and 0.063 LSB high, since the wiring's capacitance does not
+   follow the capacitors' corner. The noiseless transfer of the injected
+   weights has its largest DNL over 0.5 LSB in 9 samples at tt and in 1
+   at ss_cold (medians 0.28 and 0.24 LSB). Second, the ramp's count noise
+   at 64 hits a code lifts the measured largest DNL over the noiseless one
+   by 0.14 and 0.12 LSB at the median: at about 0.06 LSB rms a code, the
+   largest count error of over 1000 codes alone is near 0.2 LSB. The
+   specification's row is judged at ss_cold, where it is met; the margin
+   at tt rests on the array's wiring and on the tester's hits a code,
+   and neither has been changed yet.
 
 7. CI cost
 ----------

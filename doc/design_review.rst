@@ -526,12 +526,48 @@ table.
        gap, with the reason in the procedure.
      - As for F6: no sample of the calibration run is refused, and the
        largest gap in the 200 ramp records of c5c6395 is 0.082 steps.
+   * - F1
+     - At the array's own mismatch the raw DNL passes in 97 % of the
+       samples, so calibrated_dnl_yield cannot tell a working calibration
+       from none.
+     - Serious
+     - A review run on a copy of the design whose 512 LSB bank has lost
+       one of its 256 units, in the schematic and in the placement table
+       (``review/variants/bank512_short.patch``). The redundancy below
+       the bank covers the shortfall, so calibration must repair it. The
+       calibration bench now also prints the end-point INL and the number
+       of span patterns whose calibrated code differs from the nominal one
+       (design notes, section 6.18).
+     - ``make review-calibration-repair``
+       (``review/results/calibration_repair.txt``), 200 samples at ss_cold:
+       short bank raw DNL yield 0.0 %, calibrated 98.0 %, none refused;
+       largest DNL at the median 1.000 raw and 0.329 LSB calibrated, INL
+       1.179 and 0.305 LSB; SNDR 55.5 dB raw and 59.8 dB calibrated. The
+       design in the same run: 97.0 % both, calibrated codes differing from
+       the nominal ones in 199 of 200 samples, on 24 span patterns at the
+       median. ``tests/test_tester.py`` repairs the short bank on a drawn
+       converter.
+   * - F3
+     - model_agreement, the distance of the model's unquantized code from
+       each transistor code's bin, passes a 0.7 LSB gain error.
+     - Serious
+     - The staircase prints each level's model code before quantisation
+       against the transistors' own: their continuous code from the
+       top-plate residues plus the comparator's threshold on the top plate,
+       read by the core-level trip run at its trip input, over that level's
+       step per LSB. The input-referred trip point would count the
+       top-plate pedestal twice (design notes, section 6.17). Own row
+       model_continuous at 0.1 LSB, the settling share of the 1 LSB
+       staircase budget.
+     - Row model_continuous (CI, three corners): 0.018, 0.032 and
+       0.013 LSB at tt, ss_cold and ff_hot. ``tests/test_model.py``: a
+       model whose termination gives a 0.7 LSB gain error reads 0.7 LSB and
+       fails the row's limit while model_agreement stays under 0.45 LSB,
+       and one with 0.02 LSB passes, on the equations and through the
+       model binary.
 
 2. Open findings
 ----------------
 
-C1 to C5 (comparator layout), F1 and F3 (calibration shown to repair,
-continuous model agreement), A3 and A5 are not yet addressed. F1 and F3
-are serious, and no test or run covers them yet: F1 needs a recorded run in
-which raw DNL fails and calibration repairs it, and F3 a continuous
-agreement row with a test that a 0.7 LSB gain error fails it.
+C1 to C5 (comparator layout), A3 and A5 are not yet addressed; they belong
+to the repair of the drawn comparator. None of them is serious.

@@ -108,6 +108,7 @@ def core_power_uw(text, source, corner=None):
 
 LINEARITY = (("raw_dnl_max_lsb", "largest |DNL| before calibration (LSB)"),
              ("dnl_max_lsb", "largest |DNL| after calibration (LSB)"),
+             ("raw_dnl_noiseless_lsb", "the same with no noise, unlimited hits (LSB)"),
              ("raw_inl_max_lsb", "largest |INL| before calibration (LSB)"),
              ("inl_max_lsb", "largest |INL| after calibration (LSB)"),
              ("codes_changed", "patterns whose code calibration changes"))

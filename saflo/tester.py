@@ -624,6 +624,24 @@ def code_density_dnl(codes, first=FIRST_CODE, last=LAST_CODE):
     return hits / average - 1
 
 
+def transfer_dnl(weights, first=FIRST_CODE, last=LAST_CODE):
+    """DNL of the nominal codes first to last on the noiseless transfer of
+    these weights, against their mean width: what code density reads with
+    no noise and unlimited hits. The offset moves every code alike and
+    drops out."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (DECISIONS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise MeasurementError(f"give {DECISIONS} positive weights, not {weights.tolist()}")
+    patterns, lows, highs = transfer(weights, 0.0)
+    bits = (patterns[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    labels = nominal_code(bits)
+    if labels.min() >= first or labels.max() <= last:
+        raise MeasurementError(f"the transfer's codes {labels.min()} to {labels.max()} do not run past "
+                               f"codes {first} to {last}")
+    widths = code_widths(labels, highs - lows)[first - labels.min():last + 1 - labels.min()]
+    return widths / widths.mean() - 1
+
+
 def code_density_inl(dnl):
     """End-point INL at the lower transition of each code, from its DNL.
 

@@ -153,6 +153,8 @@ def test_calibration_restores_the_sine_of_a_short_512_bank():
     assert float(lines["sfdr_raw_db"]) < float(lines["sfdr_db"])
     assert float(lines["raw_inl_max_lsb"]) > 0.9 and float(lines["inl_max_lsb"]) < 0.3
     assert int(lines["codes_changed"]) > 400
+    # codes 510 and 511 have no width on the injected weights' own transfer
+    assert float(lines["raw_dnl_noiseless_lsb"]) == 1.0
 
 
 def test_refused_sample_has_only_the_raw_sine():

@@ -23,6 +23,7 @@ refused = 0
 raw_dnl_max_lsb = 0.5437
 raw_dnl_ok = 0
 raw_inl_max_lsb = 0.9000
+raw_dnl_noiseless_lsb = 0.4100
 sndr_raw_db = 55.00
 enob_raw = 8.844
 sfdr_raw_db = 60.00

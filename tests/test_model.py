@@ -5,6 +5,8 @@
 import math
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -121,7 +123,15 @@ def test_missing_or_repeated_trial_fails():
 # ----------------------------------------------------------------------------
 
 # settling share of the 1 LSB staircase budget
-CONTINUOUS_LIMIT_LSB = 0.1
+def continuous_limit_lsb():
+    """The model_continuous row's limit, as signoff/saflo.toml gives it."""
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "saflo.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row.get("name") == "model_continuous"]
+    assert len(rows) == 1, "signoff/saflo.toml has no single model_continuous row"
+    return rows[0]["max"]
+
+
+CONTINUOUS_LIMIT_LSB = continuous_limit_lsb()
 LSB_MV = 1e3 * LSB_V
 
 

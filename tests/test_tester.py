@@ -780,3 +780,31 @@ def test_command_line_prints_a_refusal_and_ends_with_2(tmp_path, capsys):
     assert "refused: the solved weights leave a gap" in output
     assert "dnl_raw_lsb = " in output
     assert "dnl_calibrated_lsb" not in output and "offset_lsb" not in output
+
+
+# ----------------------------------------------------------------------------
+# DNL of a noiseless transfer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("msb, code, value", [(512.3, 512, 0.3), (511.7, 511, -0.3), (511.0, 511, -1.0)])
+def test_transfer_dnl_of_a_known_msb_error(msb, code, value):
+    # the MSB's transition at 512.3 LSB widens code 512, which the bits
+    # below it reach from 512 on; at 511.7 it cuts code 511 short
+    weights = tester.NOMINAL_WEIGHTS.astype(float)
+    weights[0] = msb
+    dnl = tester.transfer_dnl(weights)
+    assert len(dnl) == tester.LAST_CODE - tester.FIRST_CODE + 1
+    worst, signed = tester.largest_dnl(dnl)
+    assert worst == code
+    assert signed == pytest.approx(value, abs=0.002)
+
+
+def test_transfer_dnl_of_nominal_weights_is_zero():
+    assert np.max(np.abs(tester.transfer_dnl(tester.NOMINAL_WEIGHTS))) < 1e-12
+
+
+@pytest.mark.parametrize("weights", [tester.NOMINAL_WEIGHTS[:10], np.r_[tester.NOMINAL_WEIGHTS[:10], np.nan],
+                                     np.r_[tester.NOMINAL_WEIGHTS[:10], -1.0], [0.0] * 11])
+def test_transfer_dnl_of_garbled_weights_fails(weights):
+    with pytest.raises(tester.MeasurementError):
+        tester.transfer_dnl(weights)

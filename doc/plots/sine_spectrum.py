@@ -42,7 +42,11 @@ def median_sample(runs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff sim output folder")
-    runs = parser.parse_args().runs
+    parser.add_argument("--out", type=Path, default=PLOT, help="plot to write")
+    parser.add_argument("--title", default="", help="what the runs are, for the title")
+    parser.add_argument("--target", default="make review-dynamic", help="make target of the runs")
+    arguments = parser.parse_args()
+    runs = arguments.runs
     sndr, folder = median_sample(runs)
     table = np.loadtxt(folder / "sine_spectrum.txt")
     if table.ndim != 2 or table.shape != (COUNT // 2 + 1, 3):
@@ -59,13 +63,15 @@ def main():
         axis.grid(linewidth=0.3)
     axes[1].set_xlabel("frequency (kHz)")
     seed = folder.name.rsplit("_", 1)[1]
-    figure.suptitle(f"{COUNT} conversions at 640 kS/s, seed {seed} at ss_cold, "
+    corner = folder.name.split("_sample_")[0]
+    title = f"{arguments.title}\n" if arguments.title else ""
+    figure.suptitle(f"{title}{COUNT} conversions at 640 kS/s, seed {seed} at {corner}, "
                     f"median calibrated SNDR {sndr:.2f} dB", fontsize=9)
-    figure.text(0.01, 0.01, f"make review-dynamic ({runs}); model with the sample's array run "
+    figure.text(0.01, 0.01, f"{arguments.target} ({runs}); model with the sample's array run "
                 "and noise, no window", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(PLOT)
-    print(f"wrote {PLOT}")
+    figure.savefig(arguments.out)
+    print(f"wrote {arguments.out}")
 
 
 if __name__ == "__main__":

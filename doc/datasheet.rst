@@ -296,6 +296,14 @@ the drawn array (design notes, sections 5.1 and 5.4).
         - 0.086 LSB at ff_hot
         - model and extracted core
         - staircase
+      * - Model against transistors before quantisation: the model's
+          unquantized code against the transistors' residue code plus their
+          comparator's threshold, worst level (own row model_continuous)
+        - 0.1 LSB
+        - 0.018 LSB
+        - 0.032 LSB at ss_cold
+        - model and extracted core
+        - staircase
       * - Share of 200 samples at ss_cold with DNL within 0.5 LSB after
           calibration (calibrated_dnl_yield)
         - 95 %
@@ -340,6 +348,19 @@ the drawn array (design notes, sections 5.1 and 5.4).
    decision to every decision, so it misses the threshold there by
    0.086 LSB.
 
+   model_agreement alone would pass a model whose gain is 0.7 LSB off over
+   the span, since every level would still lie within 0.45 LSB of its
+   code's bin. model_continuous compares the codes before quantisation.
+   The transistors' unquantized code of a level is its continuous code
+   from the top-plate residues, which holds the pedestal and the array's
+   ratios, plus the comparator's own threshold over that level's
+   top-plate step per LSB. The threshold is the top plate against vcm
+   that the core-level run reads 2 ns before the decision at its trip
+   input: +0.320, +0.505 and +0.086 mV at tt, ss_cold and ff_hot. The
+   input-referred trip point would count the pedestal a second time
+   (design notes, section 6.17). The limit is the 0.1 LSB settling share
+   of the 1 LSB staircase budget.
+
    In the calibration bench each sample's array run drives a unit current
    into the top plate of the extracted array, with its own mismatch draw for
    every unit, the comparator input and the top-plate switch on the top
@@ -379,9 +400,53 @@ the drawn array (design notes, sections 5.1 and 5.4).
    other choice, 1.498 steps (+0.498). The calibrated codes take the
    merge, the narrower error by 0.006, and the ramp reads 0.42 LSB raw and
    0.53 LSB calibrated. The sample is at the limit either way, and with
-   the even ramp of commit c5c6395 it read -0.39 and +0.56 LSB. A run in
-   which raw DNL fails and calibration repairs it (the second review's
-   finding F1) has not been made yet.
+   the even ramp of commit c5c6395 it read -0.39 and +0.56 LSB.
+
+   At the array's own mismatch, calibration does change codes: in 199 of
+   the 200 samples the calibrated code differs from the nominal code on
+   some patterns of the span, 24 at the median. It moves code edges that
+   lie within half a step either way, so the DNL yields stay equal. To
+   show a repair, ``make review-calibration-repair`` runs the same 200
+   samples at ss_cold on a copy of the design whose 512 LSB bank has lost
+   one of its 256 units, in the schematic and in the layout. The bits
+   after that bank add up to 543 LSB, so the redundancy covers the
+   shortfall. The review run's figures (model, with each sample's run of
+   the extracted array; ``review/results/calibration_repair.txt``, outside
+   CI) are listed in the following table. The design's column repeats the
+   calibration run of CI with the same seeds. The INL is the end-point INL
+   by code density.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Figure over 200 samples at ss_cold, median / worst
+        - Design
+        - 512 LSB bank one unit short
+      * - DNL within 0.5 LSB, raw / calibrated
+        - 97.0 % / 97.0 %
+        - 0.0 % / 98.0 %
+      * - Largest DNL before calibration
+        - 0.359 / 0.594 LSB
+        - 1.000 / 1.000 LSB
+      * - Largest DNL after calibration
+        - 0.344 / 0.562 LSB
+        - 0.329 / 0.516 LSB
+      * - Largest INL before calibration
+        - 0.311 / 0.547 LSB
+        - 1.179 / 1.356 LSB
+      * - Largest INL after calibration
+        - 0.308 / 0.548 LSB
+        - 0.305 / 0.503 LSB
+      * - Span patterns whose code calibration changes
+        - 24 / 508
+        - 518 / 525
+      * - Samples refused by the tester
+        - 0
+        - 0
+
+   On the short bank the nominal code skips a code next to 512 in every
+   sample, and calibration renumbers the codes on one side of it.
 
    .. figure:: plots/calibration_dnl.png
 
@@ -435,6 +500,81 @@ the drawn array (design notes, sections 5.1 and 5.4).
    The logic goes through the stock OpenROAD flow on sky130hd by
    ``flow/run.sh`` and is timed at the slow and the fast Liberty corner,
    each alone, with a derate of 0.95 early and 1.05 late.
+
+4.5 Dynamic figures
+   The sine figures come from ``make review-dynamic`` and ``make
+   review-calibration-repair`` (``review/results/dynamic.txt`` and
+   ``review/results/calibration_repair.txt``), review runs outside CI, on
+   the real-number model with each calibration sample's run of the
+   extracted array and its noise. Each converts 4096 conversions of one
+   held column at 640 kS/s, a coherent sine of 127 cycles (19.84 kHz) at
+   -0.5 dBFS, and takes the spectrum with no window, raw and through the
+   sample's calibrated code table. The model's bus follows the column at
+   once, so these figures hold the static transfer and the noise, and not
+   tracking or the sampling switch's distortion. The figures over the 200
+   samples are listed in the following table.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Figure, median / worst
+        - ss_cold
+        - tt
+        - ss_cold, 512 LSB bank one unit short
+      * - SNDR raw
+        - 59.7 / 59.2 dB
+        - 59.1 / 58.5 dB
+        - 55.5 / 54.5 dB
+      * - SNDR calibrated
+        - 59.8 / 59.1 dB
+        - 59.1 / 58.5 dB
+        - 59.8 / 59.3 dB
+      * - ENOB calibrated
+        - 9.63 / 9.52 bit
+        - 9.52 / 9.43 bit
+        - 9.64 / 9.55 bit
+      * - SFDR raw
+        - 81.5 / 71.0 dB
+        - 80.6 / 70.5 dB
+        - 60.9 / 59.5 dB
+      * - SFDR calibrated
+        - 81.7 / 70.0 dB
+        - 80.6 / 70.2 dB
+        - 81.1 / 70.8 dB
+      * - Core power (vdda, references, vcm), extracted core, staircase
+        - 21.4 uW
+        - 29.8 uW
+        - 
+      * - Walden figure of merit, P / (2^ENOB fs), median calibrated ENOB
+        - 42.1 fJ per step
+        - 63.5 fJ per step
+        - 
+
+   The figure of merit takes the converter's own power from the staircase
+   at the same corner, with the logic and the pixel's supply excluded,
+   and the model's ENOB. The converter is noise-limited: the input-referred
+   noise of 0.19 LSB rms at ss_cold and 0.24 LSB at tt, beside the
+   quantisation's 0.29 LSB, accounts for all but 0.17 dB of the loss from
+   an ideal 10-bit converter's 9.92 bits at -0.5 dBFS (design notes,
+   section 6.19). At the array's own mismatch calibration changes the
+   SNDR by hundredths of a dB. On the short bank the missing code costs
+   4.2 dB of SNDR and leaves the largest spur 60.9 dB below the sine at
+   the median (the third harmonic in the sample of Figure 5), and
+   calibration restores both. The same 200 samples at tt
+   have a calibrated DNL yield of 89.5 % and a raw one of 86.0 %; no row
+   judges them there (design notes, section 6.20). Figures 4 and 5 show
+   the spectra.
+
+   .. figure:: plots/sine_spectrum.png
+
+      Figure 4. Spectrum of the sample with the median calibrated SNDR at
+      ss_cold, before and after calibration (model, make review-dynamic).
+
+   .. figure:: plots/sine_repair.png
+
+      Figure 5. The same with the 512 LSB bank one unit short (model, make
+      review-calibration-repair).
 
 5. References and common mode
 -----------------------------
@@ -525,14 +665,14 @@ The comparator is drawn by ``layout/comparator.tcl`` in Magic, with the two
 delay lines interleaved stage by stage, the input devices and the 15 fF
 loads as matched units, and the arbiter on the axis of symmetry. It passes
 the kit's DRC and LVS against its schematic in ``signoff/comparator.toml``,
-and covers 3174 um^2. Figure 4 shows it.
+and covers 3174 um^2. Figure 6 shows it.
 
 .. figure:: plots/comparator_layout.png
 
-   Figure 4. Comparator layout (Magic, from ``make layout``).
+   Figure 6. Comparator layout (Magic, from ``make layout``).
 
 The capacitor array is drawn by ``layout/cdac_array.tcl`` in Magic (Figure
-5). Its 531 units of 1 x 1 um sit in 19 rows of 29 columns at a pitch of
+7). Its 531 units of 1 x 1 um sit in 19 rows of 29 columns at a pitch of
 2.6 um by 3.0 um, inside one ring of dummy units, and cover 6113 um^2 with
 the bank collectors. Every bank of two or more units is placed in pairs
 symmetric about the centre, with the 2 LSB unit at the centre and the
@@ -576,7 +716,7 @@ and finished (``review/results/cdac_array_antenna.txt``).
 
 .. figure:: plots/cdac_array_layout.png
 
-   Figure 5. Capacitor array layout (Magic, from ``make layout``).
+   Figure 7. Capacitor array layout (Magic, from ``make layout``).
 
 The SAR logic is placed and routed by the stock OpenROAD flow on sky130hd
 into 250 standard cells and 4631 um^2 of die at 48 % utilization,

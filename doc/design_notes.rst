@@ -855,8 +855,9 @@ and its fix, in the order in which it was found.
    does act there, but it moves code edges that lie within half a step
    either way.
    The sine rows come from the coherent sine of section 6.19 on each
-   sample. The short bank's missing code puts a spur at the third harmonic
-   (-60.9 dBFS at the median) that calibration removes.
+   sample. The short bank's missing code leaves the largest spur 60.9 dB
+   below the sine at the median (the third harmonic in the sample that
+   the datasheet plots), and calibration removes it.
 
 6.19 A sine on the model
    The sine of ``make review-dynamic`` (``review/results/dynamic.txt``) is
@@ -887,9 +888,10 @@ and its fix, in the order in which it was found.
    errors are larger at tt: over the 200 samples the 512 LSB bank reads
    0.113 LSB low on average at tt and 0.089 LSB at ss_cold, the 8 LSB bank
    0.079 and 0.063 LSB high, since the wiring's capacitance does not
-   follow the capacitors' corner. The noiseless transfer of the injected
-   weights has its largest DNL over 0.5 LSB in 9 samples at tt and in 1
-   at ss_cold (medians 0.28 and 0.24 LSB). Second, the ramp's count noise
+   follow the capacitors' corner. The calibration bench prints the
+   largest DNL of the nominal codes on the noiseless transfer of the
+   injected weights (``raw_dnl_noiseless_lsb``), which is over 0.5 LSB in
+   9 samples at tt and in 1 at ss_cold (medians 0.28 and 0.24 LSB). Second, the ramp's count noise
    at 64 hits a code lifts the measured largest DNL over the noiseless one
    by 0.14 and 0.12 LSB at the median: at about 0.06 LSB rms a code, the
    largest count error of over 1000 codes alone is near 0.2 LSB. The

@@ -108,7 +108,7 @@ def core_power_uw(text, source, corner=None):
 
 LINEARITY = (("raw_dnl_max_lsb", "largest |DNL| before calibration (LSB)"),
              ("dnl_max_lsb", "largest |DNL| after calibration (LSB)"),
-             ("raw_dnl_noiseless_lsb", "the same with no noise, unlimited hits (LSB)"),
+             ("raw_dnl_noiseless_lsb", "largest |DNL| raw, no noise, endless hits (LSB)"),
              ("raw_inl_max_lsb", "largest |INL| before calibration (LSB)"),
              ("inl_max_lsb", "largest |INL| after calibration (LSB)"),
              ("codes_changed", "patterns whose code calibration changes"))
@@ -131,7 +131,18 @@ def yields(samples):
             f"raw DNL within 0.5 LSB in {int(raw.sum())} ({raw.mean():.1%}), "
             f"calibrated in {int(calibrated.sum())} ({calibrated.mean():.1%})",
             f"calibration changes no code in {int(np.sum(changed == 0))} of the "
-            f"{len(changed)} solved samples"]
+            f"{len(changed)} solved samples"] + noiseless_yield(samples)
+
+
+def noiseless_yield(samples):
+    """How many samples' own weights keep DNL within 0.5 LSB with no noise, where printed."""
+    seeds, values = column(samples, "raw_dnl_noiseless_lsb")
+    if len(seeds) == 0:
+        return []
+    if len(seeds) != len(samples):
+        raise SummaryError(f"raw_dnl_noiseless_lsb printed by {len(seeds)} of {len(samples)} samples")
+    within = int(np.sum(values <= 0.5))
+    return [f"raw DNL of the injected weights with no noise within 0.5 LSB in {within} ({within / len(values):.1%})"]
 
 
 def table(samples, rows, worst):
@@ -165,7 +176,7 @@ def dynamic(runs, corners, powers_uw, count=None):
         samples = read_run(run, corner, count)
         lines += [f"== {corner} ({run}), core power {power_uw:.2f} uW "
                   f"(staircase at {corner}, converter without logic and pixel)"]
-        lines += yields(samples) + table(samples, DYNAMIC, "min")
+        lines += yields(samples) + table(samples, LINEARITY, "max") + table(samples, DYNAMIC, "min")[1:]
         for name in ("enob_raw", "enob"):
             median, value, _ = median_and_worst(*column(samples, name), "min")
             lines.append(f"Walden figure of merit from {name}: {walden_fj(power_uw, median):.1f} fJ per "

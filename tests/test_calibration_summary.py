@@ -78,7 +78,8 @@ def test_worst_of_nothing_or_of_an_unknown_kind_fails():
 
 
 def test_refused_sample_counts_as_failing_and_has_no_calibrated_figures(tmp_path):
-    refused = "dnl_ok = 0\nrefused = 1\nraw_dnl_max_lsb = 7.3\nraw_dnl_ok = 0\nraw_inl_max_lsb = 4.0\n"
+    refused = ("dnl_ok = 0\nrefused = 1\nraw_dnl_max_lsb = 7.3\nraw_dnl_ok = 0\nraw_inl_max_lsb = 4.0\n"
+               "raw_dnl_noiseless_lsb = 7.1\n")
     run = write_run(tmp_path, {1: SAMPLE, 2: refused})
     samples = summary.read_run(run, "ss_cold")
     lines = summary.yields(samples)
@@ -159,3 +160,17 @@ def test_core_power_missing_or_garbled_fails(text, message):
 
 def test_core_power_is_read():
     assert summary.core_power_uw("power_uw = 70.1\ncore_power_uw = 55.25\n", "log") == 55.25
+
+
+def test_noiseless_yield_counts_the_limit_as_within(tmp_path):
+    figure = "raw_dnl_noiseless_lsb = 0.4100"
+    run = write_run(tmp_path, {1: SAMPLE, 2: SAMPLE.replace(figure, "raw_dnl_noiseless_lsb = 0.5000"),
+                               3: SAMPLE.replace(figure, "raw_dnl_noiseless_lsb = 0.5100")})
+    lines = summary.yields(summary.read_run(run, "ss_cold"))
+    assert lines[-1] == "raw DNL of the injected weights with no noise within 0.5 LSB in 2 (66.7%)"
+
+
+def test_noiseless_figure_missing_from_some_samples_fails(tmp_path):
+    run = write_run(tmp_path, {1: SAMPLE, 2: SAMPLE.replace("raw_dnl_noiseless_lsb = 0.4100\n", "")})
+    with pytest.raises(summary.SummaryError, match="printed by 1 of 2 samples"):
+        summary.yields(summary.read_run(run, "ss_cold"))

@@ -48,6 +48,7 @@ from the transient setting shown converged in the design notes (reltol
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
 | model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| model_continuous (own row): model before quantisation against the transistors' residue code plus their comparator's threshold, worst level | 0.1 LSB | 0.018, 0.032, 0.013 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
 | calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.0 % | met | model with weights from the extracted array, calibration |
 | weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0060 LSB over 200 samples, none refused | met | model with weights from the extracted array, calibration |
 | raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.0 % | met | model with weights from the extracted array, calibration |
@@ -77,6 +78,19 @@ layout is drawn by `layout/comparator.tcl` and shown in
 three corners is in `doc/plots/comparator_decision.png`. The capacitor array
 is drawn by `layout/cdac_array.tcl` and shown in
 `doc/plots/cdac_array_layout.png`.
+
+Two review runs outside CI, on the model with the 200 calibration samples'
+runs of the extracted array, are recorded in `review/results`. With the
+512 LSB bank one unit short, raw DNL passes in no sample at ss_cold and
+calibration brings 98.0 % within 0.5 LSB (`make review-calibration-repair`).
+A coherent sine of 4096 conversions at -0.5 dBFS reads a median SNDR of
+59.8 dB (ENOB 9.63) at ss_cold and 59.1 dB (9.52) at tt after calibration,
+SFDR 81.7 and 80.6 dB, and a Walden figure of merit of 42.1 and
+63.5 fJ per step on the core power of 21.4 and 29.8 uW, logic and pixel
+excluded (`make review-dynamic`). The model's bus follows the column at
+once, so the sine holds the static transfer and the noise, not tracking.
+At tt the calibrated DNL yield is 89.5 %, where no row judges it (design
+notes, section 6.20).
 
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 The real-number model of the core, `model/saflo_core_model.sv`, takes its
@@ -187,6 +201,8 @@ SIGNOFF PASS is signed off.
 | `make review-staircase-convergence` | Convergence table of the staircase (several CPU-hours) |
 | `make review-staircase-array-convergence` | The staircase's setting against its reference on the drawn array, at three corners |
 | `make review-staircase-setting` | The staircase as CI runs it, judged against the recorded reltol 1e-5 runs at three corners |
+| `make review-calibration-repair` | The 200 calibration samples at ss_cold on the design and on a copy whose 512 LSB bank is one unit short |
+| `make review-dynamic` | A coherent sine on the model over the 200 calibration samples at ss_cold and tt, SNDR, ENOB, SFDR and the Walden figure of merit |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 

@@ -356,7 +356,7 @@ the drawn array (design notes, sections 5.1 and 5.4).
    ratios, plus the comparator's own threshold over that level's
    top-plate step per LSB. The threshold is the top plate against vcm
    that the core-level run reads 2 ns before the decision at its trip
-   input: +0.320, +0.505 and +0.086 mV at tt, ss_cold and ff_hot. The
+   input: +0.316, +0.501 and +0.090 mV at tt, ss_cold and ff_hot. The
    input-referred trip point would count the pedestal a second time
    (design notes, section 6.17). The limit is the 0.1 LSB settling share
    of the 1 LSB staircase budget.

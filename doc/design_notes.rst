@@ -816,8 +816,11 @@ and its fix, in the order in which it was found.
    +0.505 and +0.086 mV from vcm 2 ns before the decision, the comparator's
    own threshold, against trip points of -0.327, -0.991 and +0.972 mV. The
    core-level deck now prints that top plate at the last step of its
-   bisection (``threshold_mv``), and the staircase adds it to the residue
-   code over each level's step per LSB.
+   bisection (``threshold_mv``: +0.316, +0.501 and +0.090 mV), and the
+   staircase adds it to the residue code over each level's step per LSB.
+   The row then reads 0.018, 0.032 and 0.013 LSB (staircase runs of
+   this work at each corner with ``--samples 0``; every other staircase
+   figure equal to the CI run of 5d220f5).
 
 6.18 Calibration shown to repair
    At the array's own mismatch the raw DNL already passes in 97 % of the

@@ -108,7 +108,7 @@ def core_power_uw(text, source, corner=None):
 
 LINEARITY = (("raw_dnl_max_lsb", "largest |DNL| before calibration (LSB)"),
              ("dnl_max_lsb", "largest |DNL| after calibration (LSB)"),
-             ("raw_dnl_noiseless_lsb", "largest |DNL| raw, no noise, endless hits (LSB)"),
+             ("raw_dnl_noiseless_lsb", "largest |DNL| raw, noiseless (LSB)"),
              ("raw_inl_max_lsb", "largest |INL| before calibration (LSB)"),
              ("inl_max_lsb", "largest |INL| after calibration (LSB)"),
              ("codes_changed", "patterns whose code calibration changes"))

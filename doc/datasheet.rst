@@ -432,6 +432,9 @@ the drawn array (design notes, sections 5.1 and 5.4).
       * - Largest DNL after calibration
         - 0.344 / 0.562 LSB
         - 0.329 / 0.516 LSB
+      * - Largest DNL of the injected weights' noiseless transfer, raw
+        - 0.243 / 0.562 LSB
+        - 1.000 / 1.000 LSB
       * - Largest INL before calibration
         - 0.311 / 0.547 LSB
         - 1.179 / 1.356 LSB
@@ -446,7 +449,10 @@ the drawn array (design notes, sections 5.1 and 5.4).
         - 0
 
    On the short bank the nominal code skips a code next to 512 in every
-   sample, and calibration renumbers the codes on one side of it.
+   sample, and calibration renumbers the codes on one side of it. The
+   noiseless row is the DNL that the injected weights give with no noise
+   and endless hits; the measured DNL lies about 0.1 LSB above it, the
+   ramp's count noise at 64 hits a code.
 
    .. figure:: plots/calibration_dnl.png
 

@@ -149,7 +149,7 @@ finished.
 
 Every figure in this section comes from ``signoff run signoff/saflo.toml``,
 ``signoff run signoff/comparator.toml`` and ``signoff run
-signoff/cdac_array.toml`` in the CI run of commit e4ee3ce, whose logs lie in
+signoff/cdac_array.toml`` in the CI run of commit c88dacb, whose logs lie in
 ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.
@@ -338,8 +338,8 @@ the drawn array (design notes, sections 5.1 and 5.4).
    ratio, which the model's capacitances already carry, so the model's
    offset is the rest: -0.229, -0.916 and +1.100 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 0.69 to 0.77 ms a
-   conversion, process start included, against 37.6 to 40.3 s for the
+   nominal corners. In the CI run the model took 0.60 to 0.70 ms a
+   conversion, process start included, against 53.2 to 57.3 s for the
    transistors, with sixteen runs sharing the eight cores. At ff_hot the
    transistors read 1038 at the 1.5 V level, where the model's
    unquantized code is 1039.086. The transistors' own residues put that
@@ -373,10 +373,11 @@ the drawn array (design notes, sections 5.1 and 5.4).
    1 % of its power (182.8 against 183.7 uV at ss_cold), over the band of a
    line-delay transient in the same deck. The model converts a ramp of
    137,220 conversions in test mode, 64 normal hits a code, and the tester
-   procedure (section 6) solves the weights and measures both DNLs. The
+   procedure (section 6) solves the weights and measures both DNLs and
+   INLs. The same sample then converts the sine of section 4.5. The
    noise that the tester measures was 0.179 to 0.204 LSB against 0.188 to
    0.190 LSB injected (comparator and kT/C, referred to the input). A sample
-   took 2.8 to 5.9 s in CI, where sixteen runs shared the eight cores.
+   took 3.4 to 8.8 s in CI, where sixteen runs shared the eight cores.
    Figure 3 shows the DNL before and after calibration.
 
    Both DNL yields are 97.0 %, six samples failing each row. The drawn

@@ -1031,3 +1031,27 @@ and its fix, in the order in which it was found.
    ``latp``, and ``held`` couples 0.92 fF to ``latn`` against 0.39 fF to
    ``latp``. Its effect is part of the 30-sample offset of the extracted
    comparator (1.25 mV sigma at ss_cold).
+
+7.5 Cost of the sine and the continuous agreement
+   Each calibration sample now also converts a 4096-conversion sine on the
+   model and takes its spectra, INL and the noiseless DNL of its injected
+   weights, and the core-level trip run reads the top plate at its last
+   step. Measured as in section 7.3, alternating with commit 5d220f5,
+   which this work follows, the runs are listed in the following table in
+   the order in which they ran.
+
+   ==========  ==========  ========  =========
+   Commit      CPU-min     Wall min  Result
+   ==========  ==========  ========  =========
+   5d220f5     79.1        11.6      green
+   c88dacb     79.5        11.9      green
+   5d220f5     64.9        9.6       green
+   c88dacb     66.9        9.8       green
+   ==========  ==========  ========  =========
+
+   The medians are 72.0 and 73.2 CPU-minutes, 102 % of commit 5d220f5.
+   The machine was slower than in section 7.4 for both commits alike
+   (5d220f5 took 60.4 CPU-minutes there). The longest calibration sample
+   took 8.8 s in the first run of c88dacb and 9.0 s in the run of
+   5d220f5 before it. Every figure of the c88dacb runs equals that of
+   5d220f5, and the three model_continuous figures are new.

@@ -60,10 +60,10 @@ from the transient setting shown converged in the design notes (reltol
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit e4ee3ce in a
-fresh clone on eight cores, which took 8.4 wall minutes and
-56.5 CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took 5.6 to 6.2 minutes with sixteen runs sharing the cores
+Each figure comes from `signoff run` in the CI run of commit c88dacb in a
+fresh clone on eight cores, which took 11.9 wall minutes and
+79.5 CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took 8.0 to 8.6 minutes with sixteen runs sharing the cores
 (design notes, section 7). The datasheet, `doc/datasheet.rst`, gives
 every figure with its conditions and the plots. The crossings of the
 specification's ranges were rerun on the drawn array at the staircase's
@@ -207,8 +207,9 @@ SIGNOFF PASS is signed off.
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |
 
 CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
-the test command, `make test`. On the eight-core design machine, commits
-e4ee3ce and 7f069a6 each ran in 5.7 to 8.4 wall minutes and 39 to 57
-CPU-minutes, and on two of its cores, alone on the machine, commit 379fb32
+the test command, `make test`. On the eight-core design machine, two
+runs of commit c88dacb took 9.8 to 11.9 wall minutes and 67 to 80
+CPU-minutes, 102 % of the commit before it in runs alternating with it,
+and on two of its cores, alone on the machine, commit 379fb32
 ran in 33.6 wall minutes and 58.3 CPU-minutes (design notes, sections 7.3
-and 7.4).
+to 7.5).

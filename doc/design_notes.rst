@@ -1055,3 +1055,12 @@ and its fix, in the order in which it was found.
    took 8.8 s in the first run of c88dacb and 9.0 s in the run of
    5d220f5 before it. Every figure of the c88dacb runs equals that of
    5d220f5, and the three model_continuous figures are new.
+
+   On two cores (``taskset -c 0,1``), alone on the machine, ``.ci/run`` of
+   commit 2664786, which differs from c88dacb in documents only, was green
+   in 36.0 wall minutes and 63.8 CPU-minutes, with every figure equal to
+   the eight-core runs. Its slowest staircase transient took 12.5 minutes,
+   a calibration sample at most 5.2 s, the spec rows 28.2 minutes and the
+   faults 7.0 minutes. Scaled by 2.32 the run takes 84 minutes, inside
+   CI's 120, and the slowest staircase 29 minutes, under half its 60-minute
+   time-out.

@@ -210,6 +210,6 @@ CI runs `.ci/run`, which installs what it needs, builds with `make` and runs
 the test command, `make test`. On the eight-core design machine, two
 runs of commit c88dacb took 9.8 to 11.9 wall minutes and 67 to 80
 CPU-minutes, 102 % of the commit before it in runs alternating with it,
-and on two of its cores, alone on the machine, commit 379fb32
-ran in 33.6 wall minutes and 58.3 CPU-minutes (design notes, sections 7.3
-to 7.5).
+and on two of its cores, alone on the machine, commit 2664786 (documents
+after c88dacb) ran in 36.0 wall minutes and 63.8 CPU-minutes (design
+notes, sections 7.3 to 7.5).

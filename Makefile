@@ -15,7 +15,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist logic layout model plots staircase test pytest signoff pending review review-crossings \
         review-convergence review-staircase-convergence review-staircase-array-convergence \
-        review-staircase-setting review-calibration-repair review-dynamic logic-check cosim-smoke clean
+        review-staircase-setting review-calibration-repair review-dynamic review-antenna review-core-offset-convergence \
+        logic-check cosim-smoke clean
 
 all: netlist logic layout model
 
@@ -293,6 +294,66 @@ review-dynamic: netlist logic layout model
 	        || { rm -f $$out; exit 1; }; \
 	    cat $$out
 	$(PYTHON) doc/plots/sine_spectrum.py --runs $(CALIBRATION_RUNS)/ss_cold
+
+# The core-level trip run of the staircase at each corner, rerun with reltol
+# ten times tighter (bypass off as in the deck) in the same folder, with the
+# init file that signoff gave the bench's ngspice
+OFFSET_RUNS   := build/review/core_offset
+OFFSET_RELTOL := 3e-6
+OFFSET_TIGHT  := 3e-7
+
+review-core-offset-convergence: netlist logic layout model
+	@rm -rf $(OFFSET_RUNS); mkdir -p $(OFFSET_RUNS)
+	@for corner in tt ss_cold ff_hot; do \
+	    ( signoff sim signoff/saflo.toml staircase --corner $$corner --samples 0 -j 1 \
+	        --out $(OFFSET_RUNS)/$$corner > $(OFFSET_RUNS)/$$corner.txt 2>&1; \
+	      cd $(OFFSET_RUNS)/$$corner/spec/staircase/$$corner && \
+	      sed 's/^\.option method=gear reltol=$(OFFSET_RELTOL) bypass=0$$/.option method=gear reltol=$(OFFSET_TIGHT) bypass=0/' \
+	          core_offset.sp > core_offset_tight.sp && grep -q '^\.option .*reltol=$(OFFSET_TIGHT) ' core_offset_tight.sp && \
+	      SPICE_USERINIT_DIR=$(CURDIR)/$(OFFSET_RUNS)/$$corner/spice \
+	          ngspice -b core_offset_tight.sp > core_offset_tight.log 2>&1 ) & \
+	    done; wait
+	@out=review/results/core_offset_convergence.txt; \
+	    echo "# Written by make review-core-offset-convergence (review/core_offset_convergence.py)" > $$out; \
+	    status=0; for corner in tt ss_cold ff_hot; do run=$(OFFSET_RUNS)/$$corner/spec/staircase/$$corner; \
+	    echo "== $$corner" >> $$out; \
+	    $(PYTHON) review/core_offset_convergence.py $$run/core_offset.log $$run/core_offset_tight.log \
+	        $$run/command.log >> $$out 2>&1 || { echo "   does not hold or FAILED at $$corner"; status=1; }; \
+	    done; cat $$out; exit $$status
+
+# Magic's antenna check on every drawn cell, recorded. A planted cell with
+# one gate on a large metal1 plate (tests/cases/antenna_plant.tcl) must be
+# listed first; a run that does not finish, or lists an area on a drawn
+# cell, fails.
+ANTENNA_CELLS := comparator cdac_array
+ANTENNA_WORK  := build/review/antenna
+antenna_check = ( cd $(ANTENNA_WORK)/$(1) && CELL=$(1) GDS=$(2) magic -dnull -noconsole -rcfile $(MAGICRC) \
+    $(CURDIR)/review/antenna.tcl < /dev/null ) > $(ANTENNA_WORK)/$(1)/magic.log 2>&1 \
+    && grep -q '^antennacheck finished' $(ANTENNA_WORK)/$(1)/magic.log \
+    && ! grep -q 'Cannot run antenna checks' $(ANTENNA_WORK)/$(1)/magic.log \
+    || { echo "   FAILED, the check did not run to its end, see $(ANTENNA_WORK)/$(1)/magic.log"; exit 1; }
+antenna_areas = $$(sed -n 's/^antenna feedback areas: \([0-9]*\)$$/\1/p' $(ANTENNA_WORK)/$(1)/magic.log)
+
+review-antenna: layout
+	@rm -rf $(ANTENNA_WORK); mkdir -p $(ANTENNA_WORK)/antenna_plant
+	@echo "== antenna check of the planted violation"; \
+	    ( cd $(ANTENNA_WORK)/antenna_plant && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        $(CURDIR)/tests/cases/antenna_plant.tcl < /dev/null > draw.log 2>&1 ); \
+	    $(call antenna_check,antenna_plant,$(CURDIR)/$(ANTENNA_WORK)/antenna_plant/antenna_plant.gds); \
+	    areas=$(call antenna_areas,antenna_plant); \
+	    [ -n "$$areas" ] && [ "$$areas" -gt 0 ] \
+	        || { echo "   FAILED, the planted violation was not listed"; exit 1; }; \
+	    echo "   listed, $$areas feedback areas"
+	@set -e; for cell in $(ANTENNA_CELLS); do mkdir -p $(ANTENNA_WORK)/$$cell; \
+	    out=review/results/$${cell}_antenna.txt; \
+	    echo "== antenna check of $$cell"; \
+	    $(call antenna_check,$$cell,$(CURDIR)/build/gds/$$cell.gds); \
+	    { echo "# Written by make review-antenna (review/antenna.tcl): gds read build/gds/$$cell.gds,"; \
+	      echo "# load $$cell, extract all, antennacheck with debug, feedback areas counted"; echo; \
+	      cat $(ANTENNA_WORK)/$$cell/magic.log; } > $$out; \
+	    areas=$(call antenna_areas,$$cell); \
+	    [ "$$areas" = 0 ] || { echo "   FAILED, $${areas:-no count of} feedback areas, see $$out"; exit 1; }; \
+	    echo "   finished, no violation, see $$out"; done
 
 # Datasheet plots from the last sign-off run in build/signoff
 plots:

@@ -15,9 +15,10 @@ SAFLO core trip point: floating array, top-plate switch, kickback
 
 * series MIM units leave midpoints with no DC path; 1 TOhm is far below any leakage that matters
 .option rshunt=1e12
-* gear at reltol 3e-5 with bypass off moved the trip point by 0.035 mV
-* against reltol 3e-6 in the core-level convergence runs of the design notes
-.option method=gear reltol=3e-5 bypass=0
+* gear with bypass off; at reltol 3e-5 the threshold at ff_hot moved
+* 0.044 mV against 3e-6, and at 3e-6 trip point and threshold hold against
+* 3e-7 at every corner (design notes, section 5.8)
+.option method=gear reltol=3e-6 bypass=0
 
 .param tclk=97.66n
 .param vin=0.88125

@@ -292,15 +292,15 @@ the drawn array (design notes, sections 5.1 and 5.4).
       * - Model against transistors, distance of the model's unquantized code
           from each transistor code's bin (model_agreement)
         - 0.5 LSB
-        - 0.007 LSB
-        - 0.086 LSB at ff_hot
+        - 0.000 LSB
+        - 0.035 LSB at ff_hot
         - model and extracted core
         - staircase
       * - Model against transistors before quantisation: the model's
           unquantized code against the transistors' residue code plus their
           comparator's threshold, worst level (own row model_continuous)
         - 0.1 LSB
-        - 0.018 LSB
+        - 0.019 LSB
         - 0.032 LSB at ss_cold
         - model and extracted core
         - staircase
@@ -331,22 +331,23 @@ the drawn array (design notes, sections 5.1 and 5.4).
    (``benches/array_weights.sp``), and its offset, decision time and hold
    from a core-level bisection of the MSB trip point with the array
    floating, the top-plate switch and its sampling edge, and vcm through
-   100 Ohm (``benches/core_offset.sp``, gear at reltol 3e-5 with bypass off).
+   100 Ohm (``benches/core_offset.sp``, gear at reltol 3e-6 with bypass off,
+   shown converged against 3e-7 by ``make review-core-offset-convergence``).
    These runs are made beside the transient and never use it. The trip
-   points are -0.327, -0.991 and +0.972 mV at tt, ss_cold and ff_hot. Of
+   points are -0.307, -0.971 and +1.031 mV at tt, ss_cold and ff_hot. Of
    these, -0.098, -0.075 and -0.128 mV come from the drawn array's own MSB
    ratio, which the model's capacitances already carry, so the model's
-   offset is the rest: -0.229, -0.916 and +1.100 mV. The mismatch samples
+   offset is the rest: -0.209, -0.896 and +1.159 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
    nominal corners. In the CI run the model took 0.60 to 0.70 ms a
    conversion, process start included, against 53.2 to 57.3 s for the
    transistors, with sixteen runs sharing the eight cores. At ff_hot the
    transistors read 1038 at the 1.5 V level, where the model's
-   unquantized code is 1039.086. The transistors' own residues put that
+   unquantized code is 1039.035. The transistors' own residues put that
    level within 0.013 LSB of the last decision's threshold (design notes,
    section 5.4), and the model applies the trip point of the first
    decision to every decision, so it misses the threshold there by
-   0.086 LSB.
+   0.035 LSB.
 
    model_agreement alone would pass a model whose gain is 0.7 LSB off over
    the span, since every level would still lie within 0.45 LSB of its
@@ -356,7 +357,7 @@ the drawn array (design notes, sections 5.1 and 5.4).
    ratios, plus the comparator's own threshold over that level's
    top-plate step per LSB. The threshold is the top plate against vcm
    that the core-level run reads 2 ns before the decision at its trip
-   input: +0.316, +0.501 and +0.090 mV at tt, ss_cold and ff_hot. The
+   input: +0.301, +0.485 and +0.047 mV at tt, ss_cold and ff_hot. The
    input-referred trip point would count the pedestal a second time
    (design notes, section 6.17). The limit is the 0.1 LSB settling share
    of the 1 LSB staircase budget.
@@ -718,8 +719,10 @@ attenuation of the array alone.
      - 0.860
 
 The top plate has 151.8 fF of wiring to vssa, and the bottom-plate tracks
-about 1.3 pF in all. Magic's antenna check on the array listed no violation
-and finished (``review/results/cdac_array_antenna.txt``).
+about 1.3 pF in all. Magic's antenna check lists no violation on the
+array or on the comparator (``make review-antenna``, which first requires a
+planted violation to be listed; ``review/results/cdac_array_antenna.txt``
+and ``review/results/comparator_antenna.txt``).
 
 .. figure:: plots/cdac_array_layout.png
 

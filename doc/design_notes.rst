@@ -180,6 +180,20 @@ and its fix, in the order in which it was found.
    16 on b5, 8 each on brp, brn and b4, 4 on b3, 2 on b2, 1 on b1, the four
    units of the two series pairs, and 120 dummies with both plates on vssa.
 
+2.16 Antenna check that could not list a violation
+   The array's antenna check was first recorded as Magic's log after
+   ``extract all`` and ``antennacheck``, which ends with "antennacheck
+   finished" and named no violation. A planted cell, one minimum nfet
+   whose gate reaches a 200 by 200 um metal1 plate
+   (``tests/cases/antenna_plant.tcl``), printed the same log: without
+   ``antennacheck debug`` Magic lists its violations only as feedback
+   areas. ``make review-antenna`` now runs the check with debug on, prints
+   the count of feedback areas, and fails unless the planted cell is
+   listed (ratio 4564 against the limit of 400 on metal1, 6 areas) and
+   every drawn cell has none. The comparator and the array both have
+   none (``review/results/comparator_antenna.txt`` and
+   ``review/results/cdac_array_antenna.txt``).
+
 3. Comparator
 -------------
 
@@ -585,6 +599,26 @@ and its fix, in the order in which it was found.
    test that writes the deck under folders with capitals. The deck is
    otherwise unchanged.
 
+5.8 Threshold of the core-level run at ff_hot
+   The comparator's threshold that the continuous agreement adds (6.17)
+   comes from the core-level trip run, which 5.3 had judged on its trip
+   point at ss_cold alone. Its deck at reltol 3e-5, run by the staircase
+   bench, was set against copies at 3e-6 run by hand: the threshold moved
+   -0.016, -0.017 and -0.044 mV at tt, ss_cold and ff_hot, and at ff_hot
+   that is 0.054 LSB over the smallest top-plate step per LSB, over the
+   0.05 LSB on which the staircase's setting is judged; the trip point
+   there moved +0.059 mV, 0.050 LSB at the input. The deck now runs at
+   3e-6. ``make review-core-offset-convergence`` runs the staircase at
+   each corner and its deck again at 3e-7 with the bench's init file
+   (``review/results/core_offset_convergence.txt``): the trip points
+   move by at most 0.010 mV, one step of the bisection, and the
+   thresholds by at most 0.014 mV, 0.017 LSB. The trip points are now
+   -0.307, -0.971 and +1.031 mV, model_agreement reads 0.000, 0.000 and
+   0.035 LSB and model_continuous 0.019, 0.032 and 0.012 LSB. The
+   transistors' codes are unchanged, since the run only sets the model.
+   It takes about 95 s alone, beside the staircase's transient of 8
+   minutes.
+
 6. Model and calibration
 ------------------------
 
@@ -821,6 +855,8 @@ and its fix, in the order in which it was found.
    The row then reads 0.018, 0.032 and 0.013 LSB (staircase runs of
    this work at each corner with ``--samples 0``; every other staircase
    figure equal to the CI run of 5d220f5).
+   With the deck at reltol 3e-6 (5.8) the thresholds are +0.301, +0.485
+   and +0.047 mV and the row reads 0.019, 0.032 and 0.012 LSB.
 
 6.18 Calibration shown to repair
    At the array's own mismatch the raw DNL already passes in 97 % of the

@@ -83,7 +83,8 @@ table.
      - ``tests/test_model.py``: a model shifted by 0.3 LSB passes and one
        shifted by 0.7 LSB fails by 0.68 LSB, with levels at a code centre
        and 0.02 LSB from an edge, both ways. Sign-off row model_agreement on
-       the extracted core: 0.007, 0.000, 0.000 LSB at tt, ss_cold and ff_hot.
+       the extracted core (CI): 0.000, 0.000, 0.035 LSB at tt, ss_cold and
+       ff_hot.
    * - R5
      - Twelve identical drivers make 32r sample the input, so 0.3 V maps to
        code 0 and there is no over-range.
@@ -255,10 +256,12 @@ table.
        floating array, the top-plate switch and vcm through 100 Ohm, at a
        converged setting, and from no run that it is compared with.
      - The staircase bench runs ``benches/core_offset.sp`` beside its
-       transient at each nominal corner (gear, reltol 3e-5, bypass off,
-       within 0.035 mV of reltol 3e-6 at ss_cold in ``review/r3_kickback``):
-       trip points -0.327, -0.991, +0.972 mV on the extracted core. Sign-off
-       row model_agreement: 0.007, 0.000, 0.000 LSB at tt, ss_cold and ff_hot.
+       transient at each nominal corner (gear, reltol 3e-6, bypass off;
+       trip point within 0.010 mV and threshold within 0.015 mV of reltol
+       3e-7 at every corner, ``make review-core-offset-convergence``): trip
+       points -0.307, -0.971, +1.031 mV on the extracted core. Sign-off row
+       model_agreement (CI): 0.000, 0.000, 0.035 LSB at tt, ss_cold and
+       ff_hot.
    * - L6
      - 200 calibration samples with code-density DNL and per-sample
        comparator runs can outgrow CI.
@@ -302,9 +305,9 @@ table.
        given the trip point that array prints, converts within 0.001 LSB of
        the same array with only the comparator's offset, and the ratio
        counted twice moves every level by 1.03 LSB. Sign-off row
-       model_agreement on the extracted array: 0.007, 0.000 and 0.000 LSB
-       at tt, ss_cold and ff_hot, with MSB ratio shifts of -0.098, -0.075 and
-       -0.128 mV.
+       model_agreement on the extracted array (CI): 0.000, 0.000 and
+       0.035 LSB at tt, ss_cold and ff_hot, with MSB ratio shifts of -0.098,
+       -0.075 and -0.128 mV.
    * - F2
      - The code-density estimate is biased where saturated forced
        conversions are dropped: 0.09 LSB near multiples of 64 and about
@@ -559,8 +562,9 @@ table.
        top-plate pedestal twice (design notes, section 6.17). Own row
        model_continuous at 0.1 LSB, the settling share of the 1 LSB
        staircase budget.
-     - Row model_continuous (CI, three corners): 0.018, 0.032 and
-       0.013 LSB at tt, ss_cold and ff_hot. ``tests/test_model.py``: a
+     - Row model_continuous (CI, three corners): 0.019, 0.032 and
+       0.012 LSB at tt, ss_cold and ff_hot, from a core-level run shown
+       converged (design notes, section 5.8). ``tests/test_model.py``: a
        model whose termination gives a 0.7 LSB gain error reads 0.7 LSB and
        fails the row's limit while model_agreement stays under 0.45 LSB,
        and one with 0.02 LSB passes, on the equations and through the
@@ -569,5 +573,9 @@ table.
 2. Open findings
 ----------------
 
-C1 to C5 (comparator layout), A3 and A5 are not yet addressed; they belong
-to the repair of the drawn comparator. None of them is serious.
+C1 to C4 (comparator layout), A3 and A5 are not yet addressed, nor C5's
+single size table for the comparator's stages; they belong to the repair of
+the drawn comparator. None of them is serious. C5's antenna check is run on
+both drawn cells by ``make review-antenna``, which first requires a planted
+violation to be listed: no violation on the comparator or the array
+(design notes, section 2.16).

@@ -47,8 +47,8 @@ from the transient setting shown converged in the design notes (reltol
 | power at tt, live column sink included, logic excluded | 100 uW | 65.7 uW | met | extracted core, staircase at tt |
 | comparator_noise: estimate from .noise | 500 uV | 217, 184, 256 uV (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_noise at each corner |
 | arbiter_decision: 0.3 mV about each sample's own threshold | 40 ns | 21.8 to 22.3 ns over 30 samples | met | extracted comparator, arbiter at ss_cold, 30 samples |
-| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.007, 0.000, 0.086 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
-| model_continuous (own row): model before quantisation against the transistors' residue code plus their comparator's threshold, worst level | 0.1 LSB | 0.018, 0.032, 0.013 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| model_agreement: model against transistors on every staircase level | 0.5 LSB | 0.000, 0.000, 0.035 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
+| model_continuous (own row): model before quantisation against the transistors' residue code plus their comparator's threshold, worst level | 0.1 LSB | 0.019, 0.032, 0.012 LSB (tt, ss_cold, ff_hot) | met | model, and extracted core, staircase at each corner |
 | calibrated_dnl_yield: DNL within 0.5 LSB after calibration, 200 samples at ss_cold | 95 % | 97.0 % | met | model with weights from the extracted array, calibration |
 | weight_match: solved against injected weights, worst bit | 0.1 LSB | 0.0060 LSB over 200 samples, none refused | met | model with weights from the extracted array, calibration |
 | raw_dnl_yield (stretch): DNL within 0.5 LSB before calibration | 90 % | 97.0 % | met | model with weights from the extracted array, calibration |
@@ -202,6 +202,8 @@ SIGNOFF PASS is signed off.
 | `make review-staircase-array-convergence` | The staircase's setting against its reference on the drawn array, at three corners |
 | `make review-staircase-setting` | The staircase as CI runs it, judged against the recorded reltol 1e-5 runs at three corners |
 | `make review-calibration-repair` | The 200 calibration samples at ss_cold on the design and on a copy whose 512 LSB bank is one unit short |
+| `make review-core-offset-convergence` | The staircase's core-level trip run at three corners against reltol ten times tighter |
+| `make review-antenna` | Magic's antenna check on the comparator and the array, after a planted violation |
 | `make review-dynamic` | A coherent sine on the model over the 200 calibration samples at ss_cold and tt, SNDR, ENOB, SFDR and the Walden figure of merit |
 | `make logic-check` | Self-checking logic testbench, reset test and synthesis check |
 | `make cosim-smoke` | The logic inside ngspice with a behavioural comparator |

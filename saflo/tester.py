@@ -79,6 +79,11 @@ def nominal_code(raw):
     return np.asarray(raw, dtype=int) @ NOMINAL_WEIGHTS
 
 
+def pattern_bits(patterns):
+    """Decisions of each pattern held as an integer, first decision as the top bit."""
+    return (np.asarray(patterns, dtype=int)[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+
+
 # ----------------------------------------------------------------------------
 # Raw record
 # ----------------------------------------------------------------------------
@@ -248,7 +253,7 @@ def lower_transitions(vin, raw, forced):
     np.minimum.at(low, inverse, x)
     np.maximum.at(high, inverse, x)
     group_forced = (groups % 2).astype(bool)
-    rows = (groups[:, None] // 2 >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    rows = pattern_bits(groups // 2)
 
     # Samples per LSB of the same kind around each pattern
     density = np.zeros(len(groups))
@@ -563,7 +568,7 @@ def code_table(weights, offset):
                              below_count + span.max() + 1 + above]).astype(int)
 
     # Numbered on the nominal code's scale over the span
-    bits = (patterns[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    bits = pattern_bits(patterns)
     shift = int(np.round(np.median(nominal_code(bits[first:last]) - groups[first:last])))
     return patterns, groups + shift, lows
 
@@ -574,7 +579,7 @@ def codes_changed(weights, offset):
     patterns, codes, lows = code_table(weights, offset)
     _, _, highs = transfer(weights, offset)
     inside = span_patterns(lows, highs)
-    bits = (patterns[inside][:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    bits = pattern_bits(patterns[inside])
     return int(np.sum(codes[inside] != nominal_code(bits)))
 
 
@@ -633,7 +638,7 @@ def transfer_dnl(weights, first=FIRST_CODE, last=LAST_CODE):
     if weights.shape != (DECISIONS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
         raise MeasurementError(f"give {DECISIONS} positive weights, not {weights.tolist()}")
     patterns, lows, highs = transfer(weights, 0.0)
-    bits = (patterns[:, None] >> np.arange(DECISIONS - 1, -1, -1)) & 1
+    bits = pattern_bits(patterns)
     labels = nominal_code(bits)
     if labels.min() >= first or labels.max() <= last:
         raise MeasurementError(f"the transfer's codes {labels.min()} to {labels.max()} do not run past "

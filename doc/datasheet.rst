@@ -149,7 +149,7 @@ finished.
 
 Every figure in this section comes from ``signoff run signoff/saflo.toml``,
 ``signoff run signoff/comparator.toml`` and ``signoff run
-signoff/cdac_array.toml`` in the CI run of commit c88dacb, whose logs lie in
+signoff/cdac_array.toml`` in the CI run of commit 8543cd3, whose logs lie in
 ``build/signoff``. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low), with the pixel supply at 3.3, 3.0 and 3.6 V.
@@ -339,8 +339,8 @@ the drawn array (design notes, sections 5.1 and 5.4).
    ratio, which the model's capacitances already carry, so the model's
    offset is the rest: -0.209, -0.896 and +1.159 mV. The mismatch samples
    skip the core-level run and the model, since the row is judged at the
-   nominal corners. In the CI run the model took 0.60 to 0.70 ms a
-   conversion, process start included, against 53.2 to 57.3 s for the
+   nominal corners. In the CI run the model took 0.36 to 0.84 ms a
+   conversion, process start included, against 31.8 to 32.4 s for the
    transistors, with sixteen runs sharing the eight cores. At ff_hot the
    transistors read 1038 at the 1.5 V level, where the model's
    unquantized code is 1039.035. The transistors' own residues put that
@@ -378,7 +378,7 @@ the drawn array (design notes, sections 5.1 and 5.4).
    INLs. The same sample then converts the sine of section 4.5. The
    noise that the tester measures was 0.179 to 0.204 LSB against 0.188 to
    0.190 LSB injected (comparator and kT/C, referred to the input). A sample
-   took 3.4 to 8.8 s in CI, where sixteen runs shared the eight cores.
+   took 3.0 to 5.1 s in CI, where sixteen runs shared the eight cores.
    Figure 3 shows the DNL before and after calibration.
 
    Both DNL yields are 97.0 %, six samples failing each row. The drawn

@@ -938,6 +938,15 @@ and its fix, in the order in which it was found.
    at tt rests on the array's wiring and on the tester's hits a code,
    and neither has been changed yet.
 
+6.21 Sine review stopped at tt
+   The first ``make review-dynamic`` stopped after the calibration run at
+   tt, because signoff sim exits 1 when a row misses, and the calibration
+   rows, judged at ss_cold, miss at tt (6.20). The target now records that
+   exit and goes on, and the summary instead requires all 200 samples of
+   each run with every figure, so that a crashed or cut-short run still
+   fails; each corner's figure of merit takes the core power of the
+   staircase at that corner, which the summary checks by the log's corner.
+
 7. CI cost
 ----------
 

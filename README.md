@@ -60,10 +60,10 @@ from the transient setting shown converged in the design notes (reltol
 | line_delay (own row of the drawn comparator): clk to the later line end, 0.3 mV | 30 ns | 16.8, 21.2, 14.3 ns (tt, ss_cold, ff_hot) | met | extracted comparator, comparator_line in `signoff/comparator.toml` |
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
-Each figure comes from `signoff run` in the CI run of commit c88dacb in a
-fresh clone on eight cores, which took 11.9 wall minutes and
-79.5 CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took 8.0 to 8.6 minutes with sixteen runs sharing the cores
+Each figure comes from `signoff run` in the CI run of commit 8543cd3 in a
+fresh clone on eight cores, which took 6.8 wall minutes and
+46.5 CPU-minutes (user and system time of `.ci/run`); each staircase
+transient took 4.8 to 4.9 minutes with sixteen runs sharing the cores
 (design notes, section 7). The datasheet, `doc/datasheet.rst`, gives
 every figure with its conditions and the plots. The crossings of the
 specification's ranges were rerun on the drawn array at the staircase's

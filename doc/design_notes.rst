@@ -1060,23 +1060,6 @@ and its fix, in the order in which it was found.
    CI's 120, and the slowest staircase 25 minutes, under half its 60-minute
    time-out.
 
-8. Open
--------
-
-8.1 Kickback of the drawn comparator
-   The layout about doubles the top-plate kick at ss_cold (-0.85 to
-   -0.75 mV over 30 samples, against -0.41 to -0.33 mV on the schematic),
-   mainly through about 0.30 fF of ``clk_b`` to ``inp`` coupling in the
-   kickback device and its wiring. It is within the 2 mV budget. The
-   kickback devices keep their schematic size (1.1/2), and a smaller one
-   (about 1.0 um wide) is not yet tried.
-
-8.2 Arbiter wiring not symmetric
-   In the drawn arbiter ``latn`` has 2.16 fF to vssa against 3.20 fF on
-   ``latp``, and ``held`` couples 0.92 fF to ``latn`` against 0.39 fF to
-   ``latp``. Its effect is part of the 30-sample offset of the extracted
-   comparator (1.25 mV sigma at ss_cold).
-
 7.5 Cost of the sine and the continuous agreement
    Each calibration sample now also converts a 4096-conversion sine on the
    model and takes its spectra, INL and the noiseless DNL of its injected
@@ -1109,3 +1092,65 @@ and its fix, in the order in which it was found.
    faults 7.0 minutes. Scaled by 2.32 the run takes 84 minutes, inside
    CI's 120, and the slowest staircase 29 minutes, under half its 60-minute
    time-out.
+
+   The work was measured again a day later, after the core-level trip run
+   moved to reltol 3e-6 and the tester's pattern decisions became one
+   function, on commit 7f86724 (whose code equals 8543cd3), alternating
+   with commit 5d220f5 in fresh clones, eight cores, alone:
+
+   ==========  ==========  ========  =========
+   Commit      CPU-min     Wall min  Result
+   ==========  ==========  ========  =========
+   5d220f5     117.0       17.0      green
+   7f86724     126.6       18.1      green
+   5d220f5     139.0       20.4      green
+   7f86724     152.4       21.8      green
+   ==========  ==========  ========  =========
+
+   The medians are 128.0 and 139.5 CPU-minutes, 109 % of commit 5d220f5.
+   The machine ran slower with each run, by about a tenth a run for both
+   commits, so the order, which put 5d220f5 first, favours it; the same
+   code took 46.5 CPU-minutes and 6.8 wall minutes the day before, in a
+   run alone. A staircase transient took 12.4 to 16.4 minutes in these
+   runs against 4.8 to 4.9 the day before, and a calibration sample 8.2
+   to 12.8 s at the median for both commits. Every figure of the two runs
+   of 7f86724 is the same, and differs from 5d220f5 only in
+   model_agreement at tt and ff_hot (the core-level run at reltol 3e-6,
+   section 5.8) and in the new model_continuous.
+
+   On two cores (``taskset -c 0,1``), alone, the run of 7f86724 on that
+   slower day was green in 79.1 wall minutes and 140.1 CPU-minutes, every
+   figure equal to the eight-core runs. Its spec rows took 61.7 minutes,
+   the faults 15.9, the slowest staircase transient 25.3 minutes and a
+   calibration sample at most 14.3 s. The machine that day ran this code
+   2.2 times slower than the day before (36.0 wall minutes for 2664786),
+   about the twice-slower two-core machine that CI allows for; scaled by
+   2.32 from the faster day the run takes 84 minutes. On the slower day
+   itself the slowest staircase stood at 42 % of its 60-minute time-out;
+   a machine twice slower still would take it to 51 minutes and the whole
+   run to about 160, over CI's 120. That margin is not there, and the
+   staircase, which is most of it, is the place to win it back.
+
+8. Open
+-------
+
+8.1 Kickback of the drawn comparator
+   The layout about doubles the top-plate kick at ss_cold (-0.85 to
+   -0.75 mV over 30 samples, against -0.41 to -0.33 mV on the schematic),
+   mainly through about 0.30 fF of ``clk_b`` to ``inp`` coupling in the
+   kickback device and its wiring. It is within the 2 mV budget. The
+   kickback devices keep their schematic size (1.1/2), and a smaller one
+   (about 1.0 um wide) is not yet tried.
+
+8.2 Arbiter wiring not symmetric
+   In the drawn arbiter ``latn`` has 2.16 fF to vssa against 3.20 fF on
+   ``latp``, and ``held`` couples 0.92 fF to ``latn`` against 0.39 fF to
+   ``latp``. Its effect is part of the 30-sample offset of the extracted
+   comparator (1.25 mV sigma at ss_cold).
+
+8.3 CI time on a slow two-core machine
+   On a day when the design machine ran 2.2 times slower, ``.ci/run`` on
+   two of its cores took 79.1 minutes, and a machine twice slower still
+   would take about 160, over CI's 120 (section 7.5). The 16 staircase
+   transients, a quarter hour each on eight cores that day, are most of
+   it.

@@ -213,5 +213,9 @@ the test command, `make test`. On the eight-core design machine, two
 runs of commit c88dacb took 9.8 to 11.9 wall minutes and 67 to 80
 CPU-minutes, 102 % of the commit before it in runs alternating with it,
 and on two of its cores, alone on the machine, commit 2664786 (documents
-after c88dacb) ran in 36.0 wall minutes and 63.8 CPU-minutes (design
-notes, sections 7.3 to 7.5).
+after c88dacb) ran in 36.0 wall minutes and 63.8 CPU-minutes. A day
+later the same machine ran slower for old and new code alike: two runs
+of commit 7f86724 took 18.1 and 21.8 wall minutes and 126.6 and 152.4
+CPU-minutes, 109 % of the previous landed commit's median, and on two
+cores 79.1 wall minutes and 140.1 CPU-minutes (design notes, sections
+7.3 to 7.5).

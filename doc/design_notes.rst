@@ -1151,6 +1151,6 @@ and its fix, in the order in which it was found.
 8.3 CI time on a slow two-core machine
    On a day when the design machine ran 2.2 times slower, ``.ci/run`` on
    two of its cores took 79.1 minutes, and a machine twice slower still
-   would take about 160, over CI's 120 (section 7.5). The 16 staircase
+   would take about 160, over CI's 120 (section 7.5). The eight staircase
    transients, a quarter hour each on eight cores that day, are most of
    it.

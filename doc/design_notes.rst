@@ -1129,7 +1129,10 @@ and its fix, in the order in which it was found.
    itself the slowest staircase stood at 42 % of its 60-minute time-out;
    a machine twice slower still would take it to 51 minutes and the whole
    run to about 160, over CI's 120. That margin is not there, and the
-   staircase, which is most of it, is the place to win it back.
+   staircase, which is most of it, is the place to win it back. The
+   staircase's time-out went from 60 to 120 minutes, over twice the 59
+   minutes that 25.3 scaled by 2.32 gives; the calibration sample's
+   5 minutes stay over twice its 14.3 s so scaled.
 
 8. Open
 -------
@@ -1153,4 +1156,4 @@ and its fix, in the order in which it was found.
    two of its cores took 79.1 minutes, and a machine twice slower still
    would take about 160, over CI's 120 (section 7.5). The eight staircase
    transients, a quarter hour each on eight cores that day, are most of
-   it.
+   it. ``signoff/pending`` lists it as ci:two_core, which CI prints.

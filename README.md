@@ -64,8 +64,9 @@ Each figure comes from `signoff run` in the CI run of commit 8543cd3 in a
 fresh clone on eight cores, which took 6.8 wall minutes and
 46.5 CPU-minutes (user and system time of `.ci/run`); each staircase
 transient took 4.8 to 4.9 minutes with sixteen runs sharing the cores
-(design notes, section 7). The datasheet, `doc/datasheet.rst`, gives
-every figure with its conditions and the plots. The crossings of the
+(design notes, section 7). The CI runs of 7f86724 and 3685256, which
+differ from it in documents only, gave every figure the same a day later.
+The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and the plots. The crossings of the
 specification's ranges were rerun on the drawn array at the staircase's
 current setting (`review/results/crossings.rst`). The staircase at the fast,
 hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.54 LSB with an offset of
@@ -218,4 +219,5 @@ later the same machine ran slower for old and new code alike: two runs
 of commit 7f86724 took 18.1 and 21.8 wall minutes and 126.6 and 152.4
 CPU-minutes, 109 % of the previous landed commit's median, and on two
 cores 79.1 wall minutes and 140.1 CPU-minutes (design notes, sections
-7.3 to 7.5).
+7.3 to 7.5). A two-core machine twice slower than that day would need
+about 160 minutes, over CI's 120; `signoff/pending` lists it.

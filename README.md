@@ -61,24 +61,24 @@ from the transient setting shown converged in the design notes (reltol
 | bank_weight (own row of the drawn array): worst bank weight against nominal | 0.25 LSB | 0.100, 0.078, 0.132 LSB (tt, ss_cold, ff_hot) | met | extracted array, cdac_weights in `signoff/cdac_array.toml` |
 
 Each figure comes from `signoff run` in the CI run of commit 8543cd3 in a
-fresh clone on eight cores, which took 6.8 wall minutes and
-46.5 CPU-minutes (user and system time of `.ci/run`); each staircase
-transient took 4.8 to 4.9 minutes with sixteen runs sharing the cores
-(design notes, section 7). The CI runs of 7f86724 and 3685256, which
-differ from it in documents only, gave every figure the same a day later.
-The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and the plots. The crossings of the
-specification's ranges were rerun on the drawn array at the staircase's
-current setting (`review/results/crossings.rst`). The staircase at the fast,
-hot, low-supply crossing (ff, 85 C, 1.62 V) reads 0.54 LSB with an offset of
--3.06 mV, and the comparator's noise estimate is highest there, 269 uV.
-The comparator's own figures at ss_cold, from its extracted layout, are a line
-delay of 21.2 ns, a hold of `cmp` of at least 15.0 ns after `cmp_clk` falls,
-and an offset of 1.25 mV sigma (3.8 mV at 3 sigma) over 30 samples. Its
-layout is drawn by `layout/comparator.tcl` and shown in
-`doc/plots/comparator_layout.png`; its decision time against input at the
-three corners is in `doc/plots/comparator_decision.png`. The capacitor array
-is drawn by `layout/cdac_array.tcl` and shown in
-`doc/plots/cdac_array_layout.png`.
+fresh clone on eight cores, which took 6.8 wall minutes and 46.5
+CPU-minutes (user and system time of `.ci/run`); each staircase transient
+took 4.8 to 4.9 minutes with sixteen runs sharing the cores (design notes,
+section 7). The CI runs of 7f86724 and 3685256, which differ from it in
+documents only, gave every figure the same a day later. The datasheet,
+`doc/datasheet.rst`, gives every figure with its conditions and the plots.
+The crossings of the specification's ranges were rerun on the drawn array
+at the staircase's current setting (`review/results/crossings.rst`). The
+staircase at the fast, hot, low-supply crossing (ff, 85 C, 1.62 V) reads
+0.54 LSB with an offset of -3.06 mV, and the comparator's noise estimate
+is highest there, 269 uV. The comparator's own figures at ss_cold, from
+its extracted layout, are a line delay of 21.2 ns, a hold of `cmp` of at
+least 15.0 ns after `cmp_clk` falls, and an offset of 1.25 mV sigma (3.8
+mV at 3 sigma) over 30 samples. Its layout is drawn by
+`layout/comparator.tcl` and shown in `doc/plots/comparator_layout.png`;
+its decision time against input at the three corners is in
+`doc/plots/comparator_decision.png`. The capacitor array is drawn by
+`layout/cdac_array.tcl` and shown in `doc/plots/cdac_array_layout.png`.
 
 Two review runs outside CI, on the model with the 200 calibration samples'
 runs of the extracted array, are recorded in `review/results`. With the

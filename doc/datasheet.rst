@@ -615,12 +615,13 @@ conversions.
      - below 0.01 pC
 
 About half of that charge goes into the wiring of the drawn array's bottom
-plates. The staircase stays within its row with vrefp, vrefn and vcm each
-fed through 10 kOhm and no decoupling on the pins, 0.57 LSB at tt on the
-drawn array (at reltol 3e-4, ``review/results/staircase_sources.txt``), so
-each pin must see at most 10 kOhm, the highest source resistance tried.
-Before the array was drawn, 1, 3 and 10 kOhm gave 0.39, 0.41 and 0.49 LSB.
-The sign-off benches feed every reference through 100 Ohm.
+plates. With vrefp, vrefn and vcm each fed through 10 kOhm and no decoupling
+on the pins, the staircase stays within its row at tt, 0.57 LSB on the drawn
+array (at reltol 3e-4, ``review/results/staircase_sources.txt``), but fails
+it at ss_cold, where the pins do not settle within the half cycle and the
+error follows the charge each code draws. The sign-off transients feed each
+pin through 100 Ohm and every row is met, so each pin must see at most
+100 Ohm when it is not decoupled.
 
 6. Test mode and tester procedure
 ---------------------------------

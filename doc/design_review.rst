@@ -228,11 +228,12 @@ table.
      - The documents did not say that the IP holds no feedback amplifier or
        self-biased block, nor what the references and vcm must supply.
      - Minor
-     - The README says both, with the charge per conversion and the highest
-       source impedance tried, from staircase runs.
-     - ``review/convergence.toml`` benches ``stair_source_1k`` and
-       ``stair_source_3k`` at tt: the staircase holds 0.39 and 0.41 LSB with
-       the references and vcm each through 1 and 3 kOhm.
+     - README and datasheet say both: the charge per conversion, and at most
+       100 Ohm on each undecoupled pin, the sign-off setting; 10 kOhm holds
+       the staircase at tt only.
+     - Staircase rows through 100 Ohm at every corner (CI);
+       ``review/staircase_convergence.toml`` bench ``stair_source_10k`` at
+       tt, 0.57 LSB.
    * - L4
      - Convergence judged on whole codes fails a converged setting or passes
        a poor one, because one of eight levels always lies near a code edge.

@@ -151,13 +151,15 @@ one per level).
 | vcm, charge per conversion | below 0.01 pC at every corner | | |
 
 About half of that charge goes into the bottom-plate wiring of the drawn
-array (design notes, section 2.13). The staircase stays within its row with
-vrefp, vrefn and vcm each fed through 10 kOhm and no decoupling on the pins:
-0.57 LSB on the drawn array at tt and reltol 3e-4 (`review/staircase_convergence.toml`,
-bench `stair_source_10k`, recorded in `review/results/staircase_sources.txt`).
-Before the array was drawn, 1, 3 and 10 kOhm gave 0.39, 0.41 and 0.49 LSB.
-On the chip each pin should therefore see at most 10 kOhm, the highest
-source resistance tried.
+array (design notes, section 2.13). With vrefp, vrefn and vcm each fed
+through 10 kOhm and no decoupling on the pins, the staircase stays within its
+row at tt (0.57 LSB on the drawn array at reltol 3e-4,
+`review/staircase_convergence.toml`, bench `stair_source_10k`, recorded in
+`review/results/staircase_sources.txt`) but fails it at ss_cold, where the
+pins do not settle within the half cycle and the error follows the charge
+each code draws. The sign-off transients feed each pin through 100 Ohm and
+every row is met, so each pin must see at most 100 Ohm when it is not
+decoupled.
 
 ## 5. Repository
 
